@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------------------
+# Makefile: Kahlin builds, simulations and tests
+# ------------------------------------------------------------------------------
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CONFIG  := signoff/kahlin.toml
+SIGNOFF ?= signoff
+
+include mk/logic.mk
+
+.PHONY: all sim test unit signoff sensitivity r9 clean
+
+all: logic-build logic-cells
+
+# ------------------------------------------------------------------------------
+# Whole circuit at typical
+# ------------------------------------------------------------------------------
+sim: logic-build
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --out build/sim | tee build/sim.log
+	@grep -hE '^(trim_code|errors|code_error_max_lsb|code_at_[0-9]+ps) = ' build/sim/spec/top/tt/run.log
+
+# ------------------------------------------------------------------------------
+# What CI runs
+# ------------------------------------------------------------------------------
+test: unit logic-test signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic-build logic-cells
+	@echo "Open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Design runs outside CI
+# ------------------------------------------------------------------------------
+sensitivity:
+	$(SIGNOFF) sim benches/design_runs.toml sensitivity --corner tt,slow,fast --at temp=-40,125 --out build/sensitivity
+	for run in build/sensitivity/spec/sensitivity/*/; do \
+	    echo "$$run"; $(PYTHON) scripts/measure.py sensitivity "$$run" || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+Kahlin DAC range: line delay at every trim code
+* ------------------------------------------------------------------------------
+* dac_range.sp: line delay over the 32 codes at the corner supply
+* ------------------------------------------------------------------------------
+
+.include kahlin_tb.inc
+.include trim_stimulus.inc
+
+.control
+set num_threads=1
+let supply = 0
+let half = 0
+let level = 0
+let source_level = 0
+let delay_ns = 0
+let step_ps = 0
+let previous = 0
+let shortest = 1
+let longest = 0
+let step_max = 0
+let code = 0
+alterparam mode = 1
+alterparam start_at = 0.2n
+reset
+op
+let supply = v(vdd)
+let half = supply / 2
+while code lt 32
+  foreach bit 0 1 2 3 4
+    let level = floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1))
+    let source_level = level * supply
+    alter vtrim$bit dc = $&source_level
+  end
+  tran 10p 5.5n
+  meas tran line_delay trig v(xdut.xline.pd) val=half rise=1 targ v(xdut.p16) val=half rise=1
+  let delay_ns = line_delay * 1e9
+  echo "delay_code_$&code = $&delay_ns"
+  if code gt 0
+    let step_ps = (line_delay - previous) * 1e12
+    echo "step_code_$&code = $&step_ps"
+    if abs(step_ps) gt step_max
+      let step_max = abs(step_ps)
+    end
+  end
+  if line_delay lt shortest
+    let shortest = line_delay
+  end
+  if line_delay gt longest
+    let longest = line_delay
+  end
+  let previous = line_delay
+  let code = code + 1
+end
+let delay_min_ns = shortest * 1e9
+let delay_max_ns = longest * 1e9
+let step_max_ps = step_max
+echo "delay_min_ns = $&delay_min_ns"
+echo "delay_max_ns = $&delay_max_ns"
+echo "step_max_ps = $&step_max_ps"
+rusage
+.endc
+.end

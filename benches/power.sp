@@ -1,0 +1,75 @@
+Kahlin power: full-scale interval every reference period
+* ------------------------------------------------------------------------------
+* power.sp: supply power of each block at typical
+* ------------------------------------------------------------------------------
+* After the trim, start is a 1.0 ns pulse every 2.0 ns and stop follows each
+* rising start by 1.9 ns. This lies outside the start rule of the port table on
+* purpose, so that every node of the line toggles twice a period. The power is
+* averaged over five periods from 7.3 ns.
+*
+* The trim logic is the synthesised kit-cell netlist on its own supply. Its
+* rst_n is released at 5 ns, so it runs a trim with its clock on throughout
+* the window, which bounds its share from above.
+
+.include kahlin_tb.inc
+.include trim_stimulus.inc
+.include $ROOT/build/logic/kahlin_trim_cells.spice
+
+* trim logic
+vlogic  vdd_logic 0 {vdd}
+vrstl   rst_logic 0 pwl(0 0 5n 0 5.05n {vdd})
+xlogic clk rst_logic 0 q15 lt0 lt1 lt2 lt3 lt4 ldone lcal llaunch lsample
++ vdd_logic 0 kahlin_trim_cells
+
+.control
+set num_threads=1
+.include trim_search.inc
+let trim_code = code
+echo "trim_code = $&trim_code"
+
+alterparam mode = 1
+alterparam width = 0.95n
+alterparam period = 2n
+alterparam interval = 1.9n
+alterparam pulses = 9
+reset
+tran 10p 19n
+let supply = v(vdd)[0]
+let half = supply / 2
+let from = 7.3e-9
+let to = 17.3e-9
+
+* block shares from the supply straps
+foreach block buf front line tap smp dac amp
+  let strap = (v(vdd) - v(xdut.vdd_$block)) / 0.5
+  meas tran current avg strap from=$&from to=$&to
+  let share_mw = current * supply * 1e3
+  echo "{$block}_mw = $&share_mw"
+end
+let macro = ((v(vdd) - v(xdut.vdd_buf)) + (v(vdd) - v(xdut.vdd_front)) + (v(vdd) - v(xdut.vdd_line)) + (v(vdd) - v(xdut.vdd_tap)) + (v(vdd) - v(xdut.vdd_smp)) + (v(vdd) - v(xdut.vdd_dac)) + (v(vdd) - v(xdut.vdd_amp))) / 0.5
+meas tran macro_current avg macro from=$&from to=$&to
+let bias_power = v(ibias) * 10e-6
+meas tran bias_input avg bias_power from=$&from to=$&to
+let logic_power = -i(vlogic) * supply
+meas tran logic_average avg logic_power from=$&from to=$&to
+let logic_mw = logic_average * 1e3
+let bias_mw = bias_input * 1e3
+echo "logic_mw = $&logic_mw"
+echo "bias_input_mw = $&bias_mw"
+let total_mw = macro_current * supply * 1e3 + logic_mw + bias_mw
+echo "total_mw = $&total_mw"
+
+* last tap, two toggles a period
+let above = v(xdut.p16) gt half
+let inside = (time gt from) * (time lt to)
+let points = length(above)
+let later = above[1,points-1]
+let earlier = above[0,points-2]
+let window = inside[1,points-1]
+let toggles = mean(abs(later - earlier) * window) * (points - 1)
+let tap_toggle_errors = abs(toggles - 10)
+echo "last_tap_toggles = $&toggles"
+echo "tap_toggle_errors = $&tap_toggle_errors"
+rusage
+.endc
+.end

@@ -1,0 +1,167 @@
+rail_op: rail stage operating point and start-up with the DAC at code 16
+* ------------------------------------------------------------------------------
+* rail_op.sp: rail stage headroom, input common mode and start-up
+* ------------------------------------------------------------------------------
+* Copy a sets the operating point on the corner supply. Copy b is the same
+* circuit on a supply that ramps from 0 V, so that the bias and the rails are
+* seen to come up from ibias alone.
+
+vdd  vdd  0 {vdd}
+vdds vdds 0 pwl(0 0 100n {vdd})
+
+* ------------------------------------------------------------------------------
+* Copy a
+* ------------------------------------------------------------------------------
+vrefa  vrefsa 0    0.9
+rrefa  vrefsa vrefa 1k
+iiba   0      ibiasa 10u
+
+xbiasa ibiasa vbna vdd 0 bias_mirror
+xhi    vrefa  vhi  vbna vdd 0 rail_stage gain=1.10 v0=1.10
+xlo    vrefa  vlo  vbna vdd 0 rail_stage gain=1.10 v0=0.45
+
+* estimated wire: each rail 100 um of met2 to the DAC at 0.13 fF/um
+cwha vhi 0 15f
+cwla vlo 0 15f
+
+* code 16
+vb0a  pb0a 0 0
+vb1a  pb1a 0 0
+vb2a  pb2a 0 0
+vb3a  pb3a 0 0
+vb4a  pb4a 0 {vdd}
+rb0a  pb0a b0a 50
+rb1a  pb1a b1a 50
+rb2a  pb2a b2a 50
+rb3a  pb3a b3a 50
+rb4a  pb4a b4a 50
+xdaca b0a b1a b2a b3a b4a vhi vlo vca vdd 0 dac_r2r
+
+* vc load: the starving PMOS gates of 16 cells and the dummy, two each
+* (w=3 l=0.15), merged as 34 fingers with the drains at vdd as in an idle cell
+xloada vdd vca vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.15 nf=34 ad=14.79 as=15.66 pd=111.86 ps=118.44
+
+* ------------------------------------------------------------------------------
+* Copy b, ramped supply
+* ------------------------------------------------------------------------------
+vrefb  vrefsb 0    0.9
+rrefb  vrefsb vrefb 1k
+iibb   0      ibiasb 10u
+
+xbiasb ibiasb vbnb vdds 0 bias_mirror
+xhib   vrefb  vhib vbnb vdds 0 rail_stage gain=1.10 v0=1.10
+xlob   vrefb  vlob vbnb vdds 0 rail_stage gain=1.10 v0=0.45
+cwhb   vhib 0 15f
+cwlb   vlob 0 15f
+
+vb0b  pb0b 0 0
+vb1b  pb1b 0 0
+vb2b  pb2b 0 0
+vb3b  pb3b 0 0
+vb4b  pb4b 0 {vdd}
+rb0b  pb0b b0b 50
+rb1b  pb1b b1b 50
+rb2b  pb2b b2b 50
+rb3b  pb3b b3b 50
+rb4b  pb4b b4b 50
+xdacb b0b b1b b2b b3b b4b vhib vlob vcb vdds 0 dac_r2r
+xloadb vdds vcb vdds vdds sky130_fd_pr__pfet_01v8 w=102 l=0.15 nf=34 ad=14.79 as=15.66 pd=111.86 ps=118.44
+
+.control
+set num_threads=1
+
+* ngspice falls back to a transient operating point when Newton, gmin and
+* source stepping all fail. A 1 ps fallback leaves that state unsettled, so
+* the regulation check below catches it.
+optran 0 1 1 1e-14 1e-12 0
+op
+
+* ------------------------------------------------------------------------------
+* Convergence
+* ------------------------------------------------------------------------------
+let offset_hi = abs(v(xhi.inp) - v(xhi.inm))
+let offset_lo = abs(v(xlo.inp) - v(xlo.inm))
+let offset_mv = 1e3 * (offset_hi + offset_lo + abs(offset_hi - offset_lo)) / 2
+if offset_mv > 5
+  echo "ERROR: rails out of regulation or operating point not converged, amplifier inputs $&offset_mv mV apart"
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* Headroom, Vds - Vdsat
+* ------------------------------------------------------------------------------
+let hr_p1_hi = abs(@m.xhi.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhi.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hr_p2_hi = abs(@m.xhi.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhi.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hr_p1_lo = abs(@m.xlo.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlo.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hr_p2_lo = abs(@m.xlo.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlo.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hr_pair_hi_mv = 1e3 * (hr_p1_hi + hr_p2_hi - abs(hr_p1_hi - hr_p2_hi)) / 2
+let hr_pair_lo_mv = 1e3 * (hr_p1_lo + hr_p2_lo - abs(hr_p1_lo - hr_p2_lo)) / 2
+let hr_tail_hi_mv = 1e3 * (abs(@m.xhi.xamp.xpt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xhi.xamp.xpt1.msky130_fd_pr__pfet_01v8[vdsat]))
+let hr_tail_lo_mv = 1e3 * (abs(@m.xlo.xamp.xpt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlo.xamp.xpt1.msky130_fd_pr__pfet_01v8[vdsat]))
+let hr_out_lo_mv  = 1e3 * (abs(@m.xlo.xamp.xno.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xlo.xamp.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let hr_pair_mv = (hr_pair_hi_mv + hr_pair_lo_mv - abs(hr_pair_hi_mv - hr_pair_lo_mv)) / 2
+let hr_tail_mv = (hr_tail_hi_mv + hr_tail_lo_mv - abs(hr_tail_hi_mv - hr_tail_lo_mv)) / 2
+let headroom_min_mv = (hr_pair_mv + hr_tail_mv - abs(hr_pair_mv - hr_tail_mv)) / 2
+
+* ------------------------------------------------------------------------------
+* Rails, common mode and vref current
+* ------------------------------------------------------------------------------
+let cm_hi = (v(xhi.inp) + v(xhi.inm) + abs(v(xhi.inp) - v(xhi.inm))) / 2
+let cm_lo = (v(xlo.inp) + v(xlo.inm) + abs(v(xlo.inp) - v(xlo.inm))) / 2
+let cm_max_v = (cm_hi + cm_lo + abs(cm_hi - cm_lo)) / 2
+let vhi_v = v(vhi)
+let vlo_v = v(vlo)
+let vc_v = v(vca)
+let iref_max_ua = 1e6 * (v(vrefsa) - v(vrefa)) / 1e3
+let supply_ua = -1e6 * i(vdd)
+
+echo "hr_pair_hi_mv = $&hr_pair_hi_mv"
+echo "hr_tail_hi_mv = $&hr_tail_hi_mv"
+echo "hr_pair_lo_mv = $&hr_pair_lo_mv"
+echo "hr_tail_lo_mv = $&hr_tail_lo_mv"
+echo "hr_out_lo_mv = $&hr_out_lo_mv"
+echo "headroom_min_mv = $&headroom_min_mv"
+echo "offset_mv = $&offset_mv"
+echo "cm_max_v = $&cm_max_v"
+echo "vhi_v = $&vhi_v"
+echo "vlo_v = $&vlo_v"
+echo "vc_v = $&vc_v"
+echo "iref_max_ua = $&iref_max_ua"
+echo "supply_ua = $&supply_ua"
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* Time from the end of the supply ramp until both rails of copy b stay
+* within 5 mV of copy a.
+set vhi_op = "$&vhi_v"
+set vlo_op = "$&vlo_v"
+tran 1n 3u
+let err_hi = abs(v(vhib) - $vhi_op)
+let err_lo = abs(v(vlob) - $vlo_op)
+let err_rail = (err_hi + err_lo + abs(err_hi - err_lo)) / 2
+let settled_at = -1
+let k = length(time) - 1
+while k > 0
+  if err_rail[k] > 5e-3
+    let settled_at = time[k]
+    break
+  end
+  let k = k - 1
+end
+if settled_at < 0
+  echo "ERROR: start-up check found no unsettled point"
+  quit 1
+end
+let final_err_mv = 1e3 * err_rail[length(time) - 1]
+if final_err_mv > 5
+  echo "ERROR: rails of the ramped copy did not come up, $&final_err_mv mV off"
+  quit 1
+end
+let startup_ns = (settled_at - 100e-9) * 1e9
+echo "startup_ns = $&startup_ns"
+
+rusage cputime
+rusage time
+.endc
+.end
