@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 
 include mk/logic.mk
 
-.PHONY: all sim test unit signoff sensitivity r9 clean
+.PHONY: all sim test unit signoff sensitivity supply-codes bin-edges clean
 
 all: logic-build logic-cells
 
@@ -40,6 +40,15 @@ sensitivity:
 	for run in build/sensitivity/spec/sensitivity/*/; do \
 	    echo "$$run"; $(PYTHON) scripts/measure.py sensitivity "$$run" || exit 1; \
 	done
+
+supply-codes:
+	$(SIGNOFF) sim benches/design_runs.toml supply_codes --corner tt --out build/supply_codes
+
+build/cases/bin_edges.inc: tests/cases/bin_edges.csv scripts/bin_edges_stimulus.py
+	$(PYTHON) scripts/bin_edges_stimulus.py $< $@
+
+bin-edges: build/cases/bin_edges.inc
+	$(SIGNOFF) sim benches/design_runs.toml bin_edges --corner tt --out build/bin_edges
 
 clean:
 	rm -rf build

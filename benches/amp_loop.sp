@@ -11,9 +11,9 @@ amp_loop: rail amplifier loop gain and phase margin, DAC codes 0 and 31
 *      loaded by the input gates, answers at the input: H = v(in) / v(drv)
 * T = A H. The unused capacitor is set to 1e-20 F in each run.
 
-.param gain = 1.10
-.param v0hi = 1.10
-.param v0lo = 0.45
+.param gain = 1.37
+.param v0hi = 1.06
+.param v0lo = 0.50
 .param code = 0
 
 vdd   vdd   0     {vdd}
@@ -163,7 +163,6 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "loop_gain_min_db = $&loop_gain_min_db"
 echo "supply_ua = $&supply_ua"
 
-rusage cputime
-rusage time
+rusage
 .endc
 .end

@@ -4,7 +4,8 @@ Kahlin DAC range: line delay at every trim code
 * ------------------------------------------------------------------------------
 
 .include kahlin_tb.inc
-.include trim_stimulus.inc
+.include calibration_stimulus.inc
+.include interval_stimulus.inc
 
 .control
 set num_threads=1
@@ -19,6 +20,7 @@ let shortest = 1
 let longest = 0
 let step_max = 0
 let code = 0
+let window = 5.5e-9
 alterparam mode = 1
 alterparam start_at = 0.2n
 reset
@@ -31,7 +33,7 @@ while code lt 32
     let source_level = level * supply
     alter vtrim$bit dc = $&source_level
   end
-  tran 10p 5.5n
+  tran 10p $&window
   meas tran line_delay trig v(xdut.xline.pd) val=half rise=1 targ v(xdut.p16) val=half rise=1
   let delay_ns = line_delay * 1e9
   echo "delay_code_$&code = $&delay_ns"
@@ -49,6 +51,12 @@ while code lt 32
     let longest = line_delay
   end
   let previous = line_delay
+
+  * the next window holds a line 60 % slower than this one
+  let window = 1e-9 + 1.6 * line_delay
+  if window lt 5.5e-9
+    let window = 5.5e-9
+  end
   let code = code + 1
 end
 let delay_min_ns = shortest * 1e9

@@ -181,7 +181,6 @@ echo "vc_tau_ns = $&vc_tau_ns"
 echo "vc_step_mv = $&vc_step_mv"
 echo "vc_overshoot_mv = $&vc_overshoot_mv"
 
-rusage cputime
-rusage time
+rusage
 .endc
 .end

@@ -78,7 +78,6 @@ echo "cal_match_ps = $&cal_match_ps"
 echo "meas_match_ps = $&meas_match_ps"
 echo "match_ps = $&match_ps"
 
-rusage cputime
-rusage time
+rusage
 .endc
 .end

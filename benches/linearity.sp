@@ -6,7 +6,8 @@ Kahlin linearity: DNL and INL from tap and sampling instants
 * post script. Flip-flop k sits on the leaf buffer k / 4 of the sampler.
 
 .include kahlin_tb.inc
-.include trim_stimulus.inc
+.include calibration_stimulus.inc
+.include interval_stimulus.inc
 
 .control
 set num_threads=1

@@ -12,7 +12,8 @@ Kahlin power: full-scale interval every reference period
 * the window, which bounds its share from above.
 
 .include kahlin_tb.inc
-.include trim_stimulus.inc
+.include calibration_stimulus.inc
+.include interval_stimulus.inc
 .include $ROOT/build/logic/kahlin_trim_cells.spice
 
 * trim logic
@@ -59,15 +60,25 @@ echo "bias_input_mw = $&bias_mw"
 let total_mw = macro_current * supply * 1e3 + logic_mw + bias_mw
 echo "total_mw = $&total_mw"
 
-* last tap, two toggles a period
+* last tap, two toggles in each period of the window
 let above = v(xdut.p16) gt half
-let inside = (time gt from) * (time lt to)
 let points = length(above)
 let later = above[1,points-1]
 let earlier = above[0,points-2]
-let window = inside[1,points-1]
-let toggles = mean(abs(later - earlier) * window) * (points - 1)
-let tap_toggle_errors = abs(toggles - 10)
+let stamp = time[1,points-1]
+let toggles = 0
+let tap_toggle_errors = 0
+let period = 0
+while period lt 5
+  let opens = from + period * 2e-9
+  let inside = (stamp gt opens) * (stamp lt (opens + 2e-9))
+  let count = mean(abs(later - earlier) * inside) * length(inside)
+  let toggles = toggles + count
+  if count ne 2
+    let tap_toggle_errors = tap_toggle_errors + 1
+  end
+  let period = period + 1
+end
 echo "last_tap_toggles = $&toggles"
 echo "tap_toggle_errors = $&tap_toggle_errors"
 rusage

@@ -17,8 +17,8 @@ rrefa  vrefsa vrefa 1k
 iiba   0      ibiasa 10u
 
 xbiasa ibiasa vbna vdd 0 bias_mirror
-xhi    vrefa  vhi  vbna vdd 0 rail_stage gain=1.10 v0=1.10
-xlo    vrefa  vlo  vbna vdd 0 rail_stage gain=1.10 v0=0.45
+xhi    vrefa  vhi  vbna vdd 0 rail_stage gain=1.37 v0=1.06
+xlo    vrefa  vlo  vbna vdd 0 rail_stage gain=1.37 v0=0.50
 
 * estimated wire: each rail 100 um of met2 to the DAC at 0.13 fF/um
 cwha vhi 0 15f
@@ -49,8 +49,8 @@ rrefb  vrefsb vrefb 1k
 iibb   0      ibiasb 10u
 
 xbiasb ibiasb vbnb vdds 0 bias_mirror
-xhib   vrefb  vhib vbnb vdds 0 rail_stage gain=1.10 v0=1.10
-xlob   vrefb  vlob vbnb vdds 0 rail_stage gain=1.10 v0=0.45
+xhib   vrefb  vhib vbnb vdds 0 rail_stage gain=1.37 v0=1.06
+xlob   vrefb  vlob vbnb vdds 0 rail_stage gain=1.37 v0=0.50
 cwhb   vhib 0 15f
 cwlb   vlob 0 15f
 
@@ -161,7 +161,6 @@ end
 let startup_ns = (settled_at - 100e-9) * 1e9
 echo "startup_ns = $&startup_ns"
 
-rusage cputime
-rusage time
+rusage
 .endc
 .end

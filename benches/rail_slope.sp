@@ -3,9 +3,9 @@ rail_slope: rail and vc slopes against VDD, DAC codes 0, 16 and 31
 * rail_slope.sp: rail and vc slope against VDD
 * ------------------------------------------------------------------------------
 
-.param gain = 1.10
-.param v0hi = 1.10
-.param v0lo = 0.45
+.param gain = 1.37
+.param v0hi = 1.06
+.param v0lo = 0.50
 .param code = 16
 
 vdd   vdd   0     {vdd}
@@ -56,7 +56,7 @@ optran 0 1 1 1e-14 1e-12 0
 * Sweep at each code
 * ------------------------------------------------------------------------------
 * Slopes are least-squares fits over 37 points from 1.62 to 1.98 V.
-let gain = 1.10
+let gain = 1.37
 let err_max = 0
 let vc_min = 1e3
 let vc_max = -1e3
@@ -123,7 +123,6 @@ echo "vhi_198_v = $&vhi_hi_end"
 echo "vlo_162_v = $&vlo_lo_end"
 echo "vlo_198_v = $&vlo_hi_end"
 
-rusage cputime
-rusage time
+rusage
 .endc
 .end

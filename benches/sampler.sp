@@ -72,7 +72,6 @@ end
 let capture_errors = errors
 echo "capture_errors = $&capture_errors"
 
-rusage cputime
-rusage time
+rusage
 .endc
 .end

@@ -4,7 +4,8 @@ Kahlin supply: trimmed line delay from 1.62 to 1.98 V
 * ------------------------------------------------------------------------------
 
 .include kahlin_tb.inc
-.include trim_stimulus.inc
+.include calibration_stimulus.inc
+.include interval_stimulus.inc
 
 .control
 set num_threads=1

@@ -4,7 +4,8 @@ Kahlin trim: line delay after a trim found at 1.8 V
 * ------------------------------------------------------------------------------
 
 .include kahlin_tb.inc
-.include trim_stimulus.inc
+.include calibration_stimulus.inc
+.include interval_stimulus.inc
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ MeasureError, and the command exits non-zero.
 """
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -213,7 +214,11 @@ def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in COMMANDS:
         print(f"usage: measure.py {{{','.join(COMMANDS)}}} [folder]", file=sys.stderr)
         return 2
-    folder = argv[2] if len(argv) == 3 else "."
+    # sign-off runs the post in the project root and names the run folder
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure: no run folder given and SIGNOFF_DIR unset", file=sys.stderr)
+        return 2
     try:
         figures = COMMANDS[argv[1]](folder)
     except MeasureError as error:

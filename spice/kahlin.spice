@@ -77,21 +77,14 @@ cwd13  d13 vss 4f
 cwd14  d14 vss 4f
 cwd15  d15 vss 4f
 
-* sclk delay match
-* The line path carries the driver (two inverters and a cell) and a tap buffer
-* ahead of each D pin. Two inverters and a tap buffer on sclk stand for all but
-* the cell, whose trimmed delay the trim absorbs.
-xsi1n  sni  sclk vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi1p  sni  sclk vdd_smp vdd_smp sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsi2n  spi  sni  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi2p  spi  sni  vdd_smp vdd_smp sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstap  spi sni sclk_tree vdd_smp vss tap_buffer
-
 * sclk wire, about 50 um of met1 to the sampler's root buffer
+* The sclk tree stands against the line's driver and tap buffer, so sclk
+* takes no delay of its own. Two more inverters and a tap buffer on sclk put
+* every tap 84 ps early at tt.
 cwsclk sclk vss 5f
 
 * sampler
-xsampler d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sclk_tree
+xsampler d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sclk
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd_smp vss sampler
 

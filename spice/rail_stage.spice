@@ -2,7 +2,7 @@
 * rail_stage.spice: difference stage for one DAC rail
 * ------------------------------------------------------------------------------
 * vout = v0 + gain (VDD - 1.8 V) with vref at 0.9 V
-.subckt rail_stage vref vout vbn vdd vss gain=1.10 v0=1.10
+.subckt rail_stage vref vout vbn vdd vss gain=1.37 v0=1.06
 
 * ------------------------------------------------------------------------------
 * Network

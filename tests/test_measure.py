@@ -220,3 +220,51 @@ def test_conversion_command_known_answer(tmp_path):
     assert figures["trim_code"] == 17
     assert figures["code_error_max_lsb"] == pytest.approx(0.5)
     assert figures["code_at_600ps"] == 4
+
+
+# ------------------------------------------------------------------------------
+# Bin edges
+# ------------------------------------------------------------------------------
+def bin_edges():
+    path = Path(__file__).resolve().parent / "cases" / "bin_edges.csv"
+    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    assert rows[0] == "interval_ps,ideal_code"
+    cases = [tuple(int(field) for field in row.split(",")) for row in rows[1:]]
+    assert len(cases) == 30
+    return cases
+
+
+def line_code(interval, taps):
+    return sum(1 for instant in taps if instant <= interval)
+
+
+def test_bin_edges_ideal_line():
+    taps = [125.0 * k for k in range(1, 17)]
+    records = []
+    for interval, ideal_code in bin_edges():
+        assert line_code(interval, taps) == ideal_code
+        records.append((interval, word(ideal_code)))
+    errors, worst = measure.conversion(records, 16, True)
+    assert errors == 0
+    assert worst == pytest.approx(0.5 - 3 / 125)
+
+
+def test_bin_edges_late_tap_within_one_lsb():
+    # tap 1 arriving 20 ps late reads code 0 at 128 ps; the bin centre puts
+    # that 0.524 LSB off, where a truncating comparison would give 1.02
+    taps = [125.0 * k for k in range(1, 17)]
+    taps[0] += 20.0
+    records = [(interval, word(line_code(interval, taps))) for interval, _ in bin_edges()]
+    assert dict(records)[128] == word(0)
+    errors, worst = measure.conversion(records, 16, True)
+    assert errors == 0
+    assert worst == pytest.approx(0.5 + 3 / 125)
+
+
+def test_bin_edges_tap_a_bin_late_fails():
+    taps = [125.0 * k for k in range(1, 17)]
+    taps[7] += 140.0
+    taps[8] += 140.0
+    records = [(interval, word(line_code(interval, taps))) for interval, _ in bin_edges()]
+    errors, worst = measure.conversion(records, 16, True)
+    assert worst > 1.0

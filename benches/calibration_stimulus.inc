@@ -1,21 +1,16 @@
 * ------------------------------------------------------------------------------
-* trim_stimulus.inc: calibration and measurement stimulus
+* calibration_stimulus.inc: clock, logic outputs and trim code
 * ------------------------------------------------------------------------------
 * With mode = 0 (calibration) the logic's registers move launch and sample
 * 150 ps after a rising clk edge: launch opens the start gate for the clk pulse
 * at 3 ns, sample the stop gate for the edge at 5 ns. With mode = 1
-* (measurement) both gates stay open, cal is low, and start rises at start_at
-* with stop interval later, pulses times every period.
+* (measurement) both gates stay open and cal is low.
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0
-.param mode=0 interval=2.4n width=3.95n period=8n pulses=1 start_at=3.3n
+.param mode=0
 
 vclk    clk_src   0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 rclk    clk_src   clk 50
-vstart  start_src 0 pulse(0 {mode*vdd} {start_at} 50p 50p {width} {period} {pulses})
-rstart  start_src start 50
-vstop   stop_src  0 pulse(0 {mode*vdd} {start_at+interval} 50p 50p 0.45n {period} {pulses})
-rstop   stop_src  stop 50
 vcal    cal       0 {(1-mode)*vdd}
 vlaunch launch    0 pwl(0 {mode*vdd} 1.15n {mode*vdd} 1.2n {vdd} 3.15n {vdd} 3.2n {mode*vdd})
 vsample sample    0 pwl(0 {mode*vdd} 3.15n {mode*vdd} 3.2n {vdd} 5.15n {vdd} 5.2n {mode*vdd})

@@ -1,0 +1,44 @@
+Kahlin bin edges: conversion 3 ps either side of every bin edge
+* ------------------------------------------------------------------------------
+* bin_edges.sp: trimmed conversion of the bin-edge case intervals
+* ------------------------------------------------------------------------------
+* The intervals come from tests/cases/bin_edges.csv through the generated
+* stimulus (make bin-edges). Each interval is measured at the ports, and q is
+* read one clk-to-Q after its stop edge.
+
+.include kahlin_tb.inc
+.include calibration_stimulus.inc
+.include $ROOT/build/cases/bin_edges.inc
+
+.control
+set num_threads=1
+let edges = 30
+let half = 0
+let start_at = 0
+let stop_at = 0
+let trim_code = 0
+.include trim_search.inc
+let trim_code = code
+echo "trim_code = $&trim_code"
+
+alterparam mode = 1
+reset
+tran 20p 170n 0 200p
+let half = v(vdd)[0] / 2
+let k = 1
+while k le edges
+  meas tran start_at when v(start)=half rise=$&k
+  meas tran stop_at when v(stop)=half rise=$&k
+  let interval = (stop_at - start_at) * 1e12
+  let instant = stop_at + 2e-9
+  foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran level find v(q$tap) at=$&instant
+    let bit = level gt half
+    echo "$&interval $tap $&bit" >> codes.txt
+  end
+  let k = k + 1
+end
+echo "$&trim_code 1" >> trim_state.txt
+rusage
+.endc
+.end

@@ -1,0 +1,135 @@
+# Kahlin
+
+Kahlin is the fine-time interpolator of a direct time-of-flight SPAD imager on
+SKY130. A start edge runs down a line of 16 Lee-Kim differential delay cells,
+and the stop edge samples every tap into a kit flip-flop, so the 16-bit
+thermometer code counts the cells that the start edge has passed. One 2.0 ns
+period of the 500 MHz reference spans the line, which gives bins of 125 ps.
+
+The cell delay is set by a control voltage `vc` from a 5-bit R-2R DAC, and a
+successive-approximation trim finds the DAC code at reset release and on every
+rising `cal_start`. The cells slow down as VDD falls. To cancel this, two rail
+amplifiers feed the DAC a virtual supply `vhi` and a lower rail `vlo` that both
+move with VDD at the slope G, so `vc` follows VDD at G at every code.
+
+This is a first cut. Every block exists as transistors and the whole circuit
+trims itself and converts at the typical corner. Several rows of the Kahlin
+specification are not met yet, and the real-number model, the drawn unit
+array, the logic flow and the planted faults are not built. Every open item is
+listed in `signoff/pending`.
+
+## 1 Block diagram
+
+The macro is built as shown below. The trim logic is the synthesisable
+`kahlin_trim`, which drives the macro's `cal`, `launch`, `sample` and `trim`
+inputs through kit buffers.
+
+```
+ start --+-> mux2 -> dlclkp ---------------------------> line_in
+ clk  --+|            ^ launch (cal)
+        ||
+ stop --++-> mux2 -> dlclkp -> sclk match -> sclk tree -> sclk
+                      ^ sample (cal)
+ line_in -> driver -> [LK 1]->[LK 2]-> ... ->[LK 16]-> [dummy]
+                        |vc     |             |
+                      tapbuf  tapbuf        tapbuf        (x16)
+                        |       |             |
+                       DFF     DFF           DFF  <-- sclk
+                      q[0]    q[1]  ...     q[15] ---> trim logic
+ vdd, vref --> rail stage (vhi) --+-> R-2R DAC --vc--> all cells
+ vdd, vref --> rail stage (vlo) --+      ^ trim[4:0]
+ ibias ----> bias mirror --> both rail amplifiers
+ clk, rst_n, cal_start, q[15] --> kahlin_trim --> trim[4:0], cal_done,
+                                                  cal, launch, sample
+```
+
+The blocks are listed in the following table, one subcircuit or module a file.
+
+| Block               | File                   | Contents                                                        |
+|---------------------|------------------------|-----------------------------------------------------------------|
+| Lee-Kim cell        | `spice/lk_cell.spice`     | lvt NMOS input pair, PMOS latch, two starving PMOS on `vc`, bleed devices |
+| Delay line          | `spice/delay_line.spice`  | driver, 16 cells, dummy cell as the last load                   |
+| Tap buffer          | `spice/tap_buffer.spice`  | small inverter on both phases, larger inverter on the used one  |
+| Sampler             | `spice/sampler.spice`     | 16 `dfxtp_1`, `clkbuf_8` root and four `clkbuf_2` leaves        |
+| Front end           | `spice/front_end.spice`   | `mux2_1` then `dlclkp_1` on both the start and the stop path    |
+| DAC                 | `spice/dac_r2r.spice`     | 5-bit R-2R of 20 kOhm `res_high_po`, lvt switches, 167 fF MIM on `vc` |
+| Rail amplifier      | `spice/rail_amp.spice`    | two-stage Miller op-amp, `pfet_01v8_lvt` input pair             |
+| Difference stage    | `spice/rail_stage.spice`  | `res_high_po` network, rail = V0 + G (VDD - 1.8 V)             |
+| Bias mirror         | `spice/bias_mirror.spice` | NMOS diode for the 10 uA `ibias`                                |
+| Top                 | `spice/kahlin.spice`      | all of the above, logic buffers and estimated wire loads        |
+| Trim logic          | `rtl/kahlin_trim.sv`      | SAR with one-hot counters and synchronisers                     |
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Ports
+
+The macro `kahlin` and the trim logic `kahlin_trim` together have the ports
+below. Digital levels are VDD CMOS.
+
+| Port        | Dir    | Block         | Description                                                    |
+|-------------|--------|---------------|----------------------------------------------------------------|
+| vdd, vss    | supply | both          | 1.62 to 1.98 V, -40 to 125 C                                   |
+| start       | in     | `kahlin`      | rising edge starts an interval; held high past stop, low at least 2.5 ns before the next start |
+| stop        | in     | `kahlin`      | rising edge samples the line                                   |
+| clk         | in     | both          | 500 MHz reference, 50 % duty                                   |
+| vref        | in     | `kahlin`      | 0.9 V reference, 3.1 uA drawn at typical                       |
+| ibias       | in     | `kahlin`      | 10 uA sunk into an NMOS diode                                  |
+| cal_start   | in     | `kahlin_trim` | rising edge starts a trim; high for at least 4 ns              |
+| rst_n       | in     | `kahlin_trim` | power-on reset, active low; its release starts a trim          |
+| q[15:0]     | out    | `kahlin`      | thermometer code, q[0] first cell, valid one clk-to-Q after stop |
+| cal_done    | out    | `kahlin_trim` | high once a trim has finished, low during a trim               |
+| trim[4:0]   | out    | `kahlin_trim` | DAC code found by the last trim                                |
+| cal, launch, sample | internal | both | calibration controls from the logic to the macro          |
+
+## 4 Trim procedure
+
+The trim runs on `clk` and takes 280 cycles (560 ns).
+
+1. Release `rst_n`, or raise `cal_start` for at least 4 ns. The logic lowers
+   `cal_done` and sets `cal`, which routes `clk` to both the line input and
+   the sampling clock.
+2. For each bit from trim[4] down to trim[0], the bit is set and the logic
+   waits 24 cycles for `vc` to settle.
+3. Eight samples of four cycles follow. In each, `launch` passes one clk
+   pulse into the line and `sample` passes only the next rising clk edge to
+   the flip-flops, 2.0 ns later.
+4. If q[15] was high in five or more samples, the line is faster than one
+   period and the bit is kept. Otherwise it is cleared.
+5. After trim[0], `cal` falls, both gates open for measurement, and
+   `cal_done` rises. The logic's clock stops except for the `cal_start`
+   synchroniser.
+
+q is not valid during a trim or in the first cycle after `cal_done` rises. A
+rising `cal_start` during a trim restarts it, and `rst_n` during a trim aborts
+it, with `cal_done` low until a later trim ends.
+
+## 5 Use
+
+Two commands do all the set-up on a machine with the tools below.
+
+| Command     | What it does                                                          |
+|-------------|-----------------------------------------------------------------------|
+| `make sim`  | builds the logic and runs the whole circuit at typical: reset, trim, 20 intervals; prints the trim code and every converted code |
+| `make test` | what CI runs: measurement unit tests, logic tests, then `signoff run` |
+
+Design runs that are too long for CI are separate targets: `make sensitivity`
+(cell supply and `vc` sensitivity at every corner and temperature end),
+`make supply-codes` (supply shift at forced codes 2 to 29) and
+`make bin-edges` (conversion of the intervals in `tests/cases/bin_edges.csv`).
+
+The project needs these tools, as installed on the build machine: ngspice 45
+with the XSPICE `ivlng` code model, Icarus Verilog, Yosys, the sky130A PDK
+under `PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command.
+`signoff run signoff/kahlin.toml` judges every row of the specification at the
+typical, slow and fast corners. Its last line is its verdict, and only
+SIGNOFF PASS is signed off. This first cut ends SIGNOFF OPEN, because the
+items of `signoff/pending` still fail.
+
+## 6 Documents
+
+- `doc/design_notes.rst`: supply sensitivity, choice of G, and each design
+  failure met with its cause and fix.
+- `doc/design_review.rst`: the findings of the design review, with the run
+  that covers each and its result.
