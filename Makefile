@@ -16,8 +16,8 @@ all: logic-build logic-cells
 # Whole circuit at typical
 # ------------------------------------------------------------------------------
 sim: logic-build
-	$(SIGNOFF) sim $(CONFIG) top --corner tt --out build/sim | tee build/sim.log
-	@grep -hE '^(trim_code|errors|code_error_max_lsb|code_at_[0-9]+ps) = ' build/sim/spec/top/tt/run.log
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) top --corner tt --out build/sim | tee build/sim.log
+	@grep -hE '^(trim_code|errors|code_error_max_lsb|code_at_[0-9]+ps) = ' build/sim/spec/top/tt/post.log
 
 # ------------------------------------------------------------------------------
 # What CI runs

@@ -40,13 +40,44 @@ ff, 125 C             1.177     1.523  2325           -3541
 
 s spreads from 1.20 to 1.93. With one G for every corner, the residual
 shift over the 0.36 V supply range is (s - G) x 0.36 V times the line's
-sensitivity to ``vc``. G = 1.37 balances the largest residuals at tt, -40 C
-and ss, 125 C, and is set in both rail stages. The residual is estimated
-at up to 245 ps at the points furthest from G, so the supply row of the
-specification is not met by this first cut (section 4).
+sensitivity to ``vc``. G = 1.37 balances the largest small-signal residuals
+at tt, -40 C and ss, 125 C, and is set in both rail stages.
 
 The rails are ``vhi`` = 1.06 V and ``vlo`` = 0.50 V at 1.8 V, a span of
 0.56 V or 17.5 mV a code. The typical trim then lands near code 16.
+
+1.1 Large-signal shift
+----------------------
+
+The ``supply`` testbench of signoff run trims the whole macro at 1.8 V and
+then steps VDD with the code held. The table below gives the total line
+delay at each trim point.
+
+==================  ====  ==========  ==========  ==========  ========
+Point               Code  1.62 V      1.80 V      1.98 V      Shift
+                          (ns)        (ns)        (ns)        (ps)
+==================  ====  ==========  ==========  ==========  ========
+tt, -40 C           8     2.038       1.950       1.926       111
+tt, 125 C           25    2.038       1.932       1.882       156
+ss, -40 C           1     2.256       1.996       1.959       297
+ss, 125 C           12    2.217       1.977       1.861       357
+ff, -40 C           15    1.960       1.897       1.831       129
+ff, 125 C           31    1.769       1.690       1.634       136
+==================  ====  ==========  ==========  ==========  ========
+
+Every point is under-compensated, and most of the shift lies between 1.62
+and 1.80 V. The line's delay is convex in VDD, so the small-signal s taken
+between 1.80 and 1.85 V understates what the line needs at the low end of
+the supply. At ss, -40 C the line slows by 260 ps from 1.80 to 1.62 V but
+speeds up by only 37 ps from 1.80 to 1.98 V.
+
+``make supply-codes`` holds the code instead of trimming, at tt. The shift
+is 117 ps at best (code 17) and grows to 329 ps at code 2 and 632 ps at
+code 29, because s itself depends on ``vc``. The ladder gives the same slope
+at every code (1.365 to 1.367 in ``rail_slope``), so this spread belongs to
+the cell. A cell whose delay depends on VDD - ``vc`` alone would have
+s = 1 at every code. The bleed devices (gate on ``vss``) and the input pair
+add a dependence on VDD alone, which is the next thing to remove.
 
 2 Blocks
 ========
@@ -89,12 +120,13 @@ Each failure met in the first cut is listed with its cause and fix.
    * - Failure
      - Cause
      - Fix
-   * - Trim landed 130 ps long at tt
-     - The stop path reached the flip-flops without the driver's two
-       inverters and the tap buffer that every D input sees.
-     - Two inverters and a tap buffer are placed on ``sclk`` before the
-       sampler. The remaining offset is the driver cell, which the trim
-       absorbs.
+   * - Every tap read 84 ps early in measurement mode at tt
+     - Two inverters and a tap buffer on ``sclk`` were meant to copy the
+       line's driver, but the ``sclk`` tree alone already matches the driver
+       and the tap buffer. The 20 intervals of ``top`` still passed
+       (0.96 LSB), because their 111 ps grid missed the worst point.
+     - The copy is removed. The ``linearity`` testbench then puts the taps
+       5 to 56 ps early at tt, which is the trim residual.
    * - NMOS switches to fixed rails had a dead band
      - With both rails near mid-supply, Vtn + abs(Vtp) exceeds VDD at ss,
        -40 C, so legs near mid-supply floated.
@@ -127,3 +159,24 @@ Each failure met in the first cut is listed with its cause and fix.
    * - No CPU time in the logs
      - ``rusage cputime`` prints nothing in this ngspice build.
      - Every bench ends with ``rusage``, which prints the analysis time.
+   * - Post scripts found no records
+     - signoff runs a bench's post script in the project root, not in the
+       run folder.
+     - ``scripts/measure.py`` reads the run folder from ``SIGNOFF_DIR``.
+   * - ``dac_range`` gave no value at slow
+     - Above code 19 the line takes longer than the 5.5 ns window.
+     - Each code's window is 1 ns plus 1.6 times the previous code's delay.
+   * - Supply shift of 111 to 357 ps at the trim points
+     - G was set from the small-signal s near 1.8 V, and the line's delay is
+       convex in VDD (section 1.1).
+     - Not fixed. It stays listed as unmet.
+   * - Trim ends at code 0 at slow and code 31 at fast
+     - The span was set from the trimmed ``vc`` at 1.8 V, but the slow and
+       fast corners run at 1.62 and 1.98 V, where the under-compensation
+       moves the line by 200 to 400 ps.
+     - Not fixed. It stays listed as unmet, with the DAC coverage and step
+       rows.
+   * - ``top`` over its CPU budget
+     - 702 ns of the whole macro at a 50 ps step limit took 25 CPU-minutes.
+     - The step limit is 200 ps. The run still takes about 23 CPU-minutes
+       against 15.

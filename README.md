@@ -61,7 +61,46 @@ The blocks are listed in the following table, one subcircuit or module a file.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives every row of the Kahlin specification with the worst
+result over the corners. Every figure comes from the schematic (transistors
+in ngspice with the kit's models and estimated wire loads) in
+`signoff run signoff/kahlin.toml` on this revision, except where another run
+is named. In that run the slow `dac_range` and the typical `power` runs
+were stopped by their time limits, which have since been raised, so their
+figures come from `signoff sim` runs of the same benches. Nothing is extracted yet, and the model does not exist. The
+corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V,
+125 C), and the trim rows add both temperature ends at 1.8 V.
+
+| Row                         | Limit        | Result                                          | Status |
+|-----------------------------|--------------|-------------------------------------------------|--------|
+| Trimmed line delay error    | 94 ps        | 4 to 68 ps at tt and slow; 103 ps (ff, -40 C) and 310 ps (ff, 125 C, code 31) | open |
+| Supply shift, 1.62 to 1.98 V | 62.5 ps     | 111 to 357 ps                                   | open |
+| Max DNL                     | 0.5 LSB      | 0.005 LSB at the corners; 0.294 LSB in 20 mismatch samples at tt | met |
+| End-point INL               | 1 LSB        | 0.006 LSB                                       | met |
+| DAC covers 2.0 ns, code 0   | at most 2.0 ns | 1.53 ns (tt), 1.15 ns (fast), 2.23 ns (slow)  | open |
+| DAC covers 2.0 ns, code 31  | at least 2.0 ns | 3.09 ns (tt), 6.07 ns (slow, `signoff sim`), 1.64 ns (fast) | open |
+| DAC step                    | 60 ps        | 87 ps (tt), 251 ps (slow, `signoff sim`), 31 ps (fast) | open |
+| Shortest line, code 0 (own row) | at least 1.2 ns | 1.15 ns at fast                            | open |
+| Rail amplifier phase margin | 55 deg       | 72.8 to 75.4 deg                                | met |
+| Power at tt                 | 2.7 mW       | 2.09 mW, trim code 15 (`signoff sim signoff/kahlin.toml power --corner tt`) | met |
+| Function (errors)           | 0            | 0 at tt; 1 at slow and fast (trim code 0 and 31) | open |
+| Conversion accuracy at tt   | 1 LSB        | 0.584 LSB, trim code 15                         | met |
+| Model against transistors   | 31 ps        | model not built                                 | open |
+| Logic bench and reset test  | 0 failures, 0 unknown | bench around the model not built; the RTL tests pass in `make test` | open |
+| Logic flow                  | no violation, no negative slack | flow not built            | open |
+
+The stretch rows are printed by signoff run and gate nothing: the supply
+shift misses 25 ps, and the DNL meets 0.25 LSB at the corners but reaches
+0.294 LSB in one mismatch sample.
+
+The project's own rows from the design review all hold at every corner:
+DAC switch resistance 577 Ohm at most (limit 625), `vc` time constant 6.1 ns
+at tt and 6.5 ns at most (limits 8 and 10), front-end match 3.4 ps (limit
+10), `sclk` skew 0 ps (limit 5), rail headroom 255 mV at least (limit 50),
+rail input common mode 0.30 V at 1.62 V (limit 0.35), `vref` current 3.2 uA
+(limit 5), rail start-up 196 ns (limit 500), rail slope within 0.37 % of G
+(limit 2 %), and the last tap toggles twice in every period of the power
+window.
 
 ## 3 Ports
 
@@ -74,7 +113,7 @@ below. Digital levels are VDD CMOS.
 | start       | in     | `kahlin`      | rising edge starts an interval; held high past stop, low at least 2.5 ns before the next start |
 | stop        | in     | `kahlin`      | rising edge samples the line                                   |
 | clk         | in     | both          | 500 MHz reference, 50 % duty                                   |
-| vref        | in     | `kahlin`      | 0.9 V reference, 3.1 uA drawn at typical                       |
+| vref        | in     | `kahlin`      | 0.9 V reference, input current under 5 uA                      |
 | ibias       | in     | `kahlin`      | 10 uA sunk into an NMOS diode                                  |
 | cal_start   | in     | `kahlin_trim` | rising edge starts a trim; high for at least 4 ns              |
 | rst_n       | in     | `kahlin_trim` | power-on reset, active low; its release starts a trim          |
