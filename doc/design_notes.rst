@@ -21,9 +21,10 @@ sensitivity to its ``vc`` sensitivity at the trimmed ``vc``.
 
 s was measured on the delay line alone (driver, 16 cells, dummy and tap
 buffers) by ``make sensitivity``, which runs ``benches/sensitivity.sp`` at the
-three process corners and both temperature ends. At each point the deck
-sweeps ``vc`` at 1.62, 1.80 and 1.98 V, finds the ``vc`` that gives a 2.0 ns
-line at 1.8 V, and takes both slopes there. The table below lists the result.
+three process corners and both temperature ends, and by one run of the same
+deck at tt, 27 C. At each point the deck sweeps ``vc`` at 1.80 and 1.85 V,
+finds the ``vc`` that gives a 2.0 ns line at 1.80 V, and takes both slopes
+there. The table below lists the result.
 
 ====================  ========  =====  =============  ==============
 Point                 vc (V)    s      line (ps/V)    supply (ps/V)
@@ -178,5 +179,5 @@ Each failure met in the first cut is listed with its cause and fix.
        rows.
    * - ``top`` over its CPU budget
      - 702 ns of the whole macro at a 50 ps step limit took 25 CPU-minutes.
-     - The step limit is 200 ps. The run still takes about 23 CPU-minutes
-       against 15.
+     - The step limit is 200 ps. The run still takes up to 26 CPU-minutes a
+       corner against 15 (design review, section 2).

@@ -11,7 +11,8 @@ the specification and the plan, and who worked concrete cases through it.
 Their findings, the fix taken for each and the test or run that covers it are
 kept here. Results are from the schematic in ngspice. "signoff run" is
 ``signoff run signoff/kahlin.toml`` on this revision, and the other runs are
-named by their make target. No layout or model exists yet, so no result is
+named by their make target. signoff run is the one that ``.ci/run`` made in a
+clean clone. No layout or model exists yet, so no result is
 extracted or from the model.
 
 1 Findings
@@ -60,8 +61,7 @@ The findings are listed in the table below. Severity is that of the review.
      - ``dac_range`` at every corner; ``dac_switch`` at every corner.
      - Switches met: 577 Ohm at slow against 625 Ohm, with a ``vc``
        error of 1.7 mV. Steps and coverage open:
-       steps up to 87 ps at tt and 251 ps at slow
-       (``signoff sim``), code 0 at 2.23 ns at slow, code 31 at 1.64 ns at
+       steps up to 87 ps at tt and 251 ps at slow, code 0 at 2.23 ns at slow, code 31 at 1.64 ns at
        fast.
    * - R4
      - An ``a21o`` gate in the start path only, with enables changing while
@@ -97,7 +97,7 @@ The findings are listed in the table below. Severity is that of the review.
      - Budget re-split; the power testbench prints each block's share.
      - ``power``.
      - Met. signoff run: 2.09 mW at tt with the trim logic's clock
-       running (``signoff sim`` of ``power`` at tt): line 0.654, sampler
+       running (signoff run, tt): line 0.654, sampler
        0.474, logic 0.368, tap buffers 0.282, rail amplifiers 0.209, front
        end 0.096 mW. The logic share is an upper bound, because its clock
        runs through the whole window.
@@ -143,26 +143,25 @@ signoff run.
 Bench             Runs  Longest        Analysis       Budget
                         elapsed (s)    time (s)       (s)
 ================  ====  =============  =============  ==========
-top               3     1594 (fast)    1590           900
-dac_range         3     768 (slow)     755            180
-power             3     705 (tt)       222            180
-supply            6     325 (fast)     24             180
-trim              6     241 (fast)     39             180
-linearity         23    215            26             180
-front_end         3     57             55             180
-sampler           3     16             15             180
-rail_op           3     6              4              180
-rail_slope        3     6              1              180
-dac_switch        3     5              2              180
-amp_loop          3     3              0.3            180
+top               3     1549 (fast)    1546           900
+dac_range         3     851 (slow)     839            180
+power             3     809 (tt)       269            180
+supply            6     299            30             180
+trim              6     264            43             180
+linearity         23    194            31             180
+front_end         3     72             70             180
+sampler           3     19             18             180
+rail_op           3     7              5              180
+rail_slope        3     5              1              180
+dac_switch        3     5              3              180
+amp_loop          3     2              0.4            180
 ================  ====  =============  =============  ==========
 
 The elapsed time of the decks that trim by ``alterparam`` and ``reset``
 (``power``, ``supply``, ``trim``, ``linearity``) is mostly the reload of the
 models after each reset, and it grows under the parallel load of signoff
-run. The slow ``dac_range`` and the typical ``power`` figures come from
-``signoff sim`` runs of their own. The whole of signoff run took 42 minutes
-on eight cores, against an aim of 30.
+run. The whole of ``.ci/run`` took 41 minutes on eight cores, against an aim
+of 30 for signoff run.
 
 3 Minor findings
 ================

@@ -64,12 +64,10 @@ The blocks are listed in the following table, one subcircuit or module a file.
 The table below gives every row of the Kahlin specification with the worst
 result over the corners. Every figure comes from the schematic (transistors
 in ngspice with the kit's models and estimated wire loads) in
-`signoff run signoff/kahlin.toml` on this revision, except where another run
-is named. In that run the slow `dac_range` and the typical `power` runs
-were stopped by their time limits, which have since been raised, so their
-figures come from `signoff sim` runs of the same benches. Nothing is extracted yet, and the model does not exist. The
-corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V,
-125 C), and the trim rows add both temperature ends at 1.8 V.
+`signoff run signoff/kahlin.toml` on this revision, run by `.ci/run` in a
+clean clone. Nothing is extracted yet, and the model does not exist. The
+corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff,
+1.98 V, 125 C), and the trim rows add both temperature ends at 1.8 V.
 
 | Row                         | Limit        | Result                                          | Status |
 |-----------------------------|--------------|-------------------------------------------------|--------|
@@ -78,11 +76,11 @@ corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V,
 | Max DNL                     | 0.5 LSB      | 0.005 LSB at the corners; 0.294 LSB in 20 mismatch samples at tt | met |
 | End-point INL               | 1 LSB        | 0.006 LSB                                       | met |
 | DAC covers 2.0 ns, code 0   | at most 2.0 ns | 1.53 ns (tt), 1.15 ns (fast), 2.23 ns (slow)  | open |
-| DAC covers 2.0 ns, code 31  | at least 2.0 ns | 3.09 ns (tt), 6.07 ns (slow, `signoff sim`), 1.64 ns (fast) | open |
-| DAC step                    | 60 ps        | 87 ps (tt), 251 ps (slow, `signoff sim`), 31 ps (fast) | open |
+| DAC covers 2.0 ns, code 31  | at least 2.0 ns | 3.09 ns (tt), 6.07 ns (slow), 1.64 ns (fast) | open |
+| DAC step                    | 60 ps        | 87 ps (tt), 251 ps (slow), 31 ps (fast) | open |
 | Shortest line, code 0 (own row) | at least 1.2 ns | 1.15 ns at fast                            | open |
 | Rail amplifier phase margin | 55 deg       | 72.8 to 75.4 deg                                | met |
-| Power at tt                 | 2.7 mW       | 2.09 mW, trim code 15 (`signoff sim signoff/kahlin.toml power --corner tt`) | met |
+| Power at tt                 | 2.7 mW       | 2.09 mW, trim code 15 | met |
 | Function (errors)           | 0            | 0 at tt; 1 at slow and fast (trim code 0 and 31) | open |
 | Conversion accuracy at tt   | 1 LSB        | 0.584 LSB, trim code 15                         | met |
 | Model against transistors   | 31 ps        | model not built                                 | open |
@@ -93,7 +91,7 @@ The stretch rows are printed by signoff run and gate nothing: the supply
 shift misses 25 ps, and the DNL meets 0.25 LSB at the corners but reaches
 0.294 LSB in one mismatch sample.
 
-The project's own rows from the design review all hold at every corner:
+The project's other own rows, from the design review, hold at every corner:
 DAC switch resistance 577 Ohm at most (limit 625), `vc` time constant 6.1 ns
 at tt and 6.5 ns at most (limits 8 and 10), front-end match 3.4 ps (limit
 10), `sclk` skew 0 ps (limit 5), rail headroom 255 mV at least (limit 50),
