@@ -23,7 +23,9 @@ echo "trim_code = $&trim_code"
 
 alterparam mode = 1
 reset
-tran 20p 170n 0 200p
+* A 20 ps step limit holds the tap and sclk instants within about 5 ps from
+* one conversion to the next, under the 6 ps between the intervals of a pair.
+tran 20p 170n 0 20p
 let half = v(vdd)[0] / 2
 let k = 1
 while k le edges

@@ -34,7 +34,9 @@ aout [dsample dlaunch dcal_out ddone dt4 dt3 dt2 dt1 dt0] [sample launch cal cal
 .control
 set num_threads=1
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cal_done trim0 trim1 trim2 trim3 trim4 vdd
-tran 20p 702n 0 200p
+* A 50 ps step limit holds the tap and sclk instants within about 13 ps
+* from one conversion to the next. At 200 ps they wandered by 40 ps.
+tran 20p 702n 0 50p
 let half = v(vdd)[0] / 2
 
 * trim state before the first interval

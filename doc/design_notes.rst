@@ -178,6 +178,14 @@ Each failure met in the first cut is listed with its cause and fix.
      - Not fixed. It stays listed as unmet, with the DAC coverage and step
        rows.
    * - ``top`` over its CPU budget
-     - 702 ns of the whole macro at a 50 ps step limit took 25 CPU-minutes.
-     - The step limit is 200 ps. The run still takes up to 26 CPU-minutes a
-       corner against 15 (design review, section 2).
+     - 702 ns of the whole macro at a 50 ps step limit takes about 25
+       CPU-minutes a corner against 15.
+     - Not fixed (design review, section 2). A 200 ps step limit saved only
+       a fifth of the time and cost accuracy (next row).
+   * - Codes fell between intervals 6 ps apart in ``make bin-edges``
+     - At a 200 ps step limit, tap 8 arrived between 1616 and 1695 ps after
+       start over 30 identical conversions, and ``sclk`` wandered by 37 ps.
+       The spread is numerical: it falls to 27 ps at a 50 ps limit and to
+       8 ps at 20 ps, around 1636 ps.
+     - ``top`` runs at a 50 ps limit and ``bin_edges`` at 20 ps. The bin-edge
+       case then gives no error.
