@@ -178,7 +178,7 @@ Each failure met in the first cut is listed with its cause and fix.
      - Not fixed. It stays listed as unmet, with the DAC coverage and step
        rows.
    * - ``top`` over its CPU budget
-     - 702 ns of the whole macro at a 50 ps step limit takes about 25
+     - 702 ns of the whole macro at a 50 ps step limit takes up to 30
        CPU-minutes a corner against 15.
      - Not fixed (design review, section 2). A 200 ps step limit saved only
        a fifth of the time and cost accuracy (next row).

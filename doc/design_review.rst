@@ -141,24 +141,24 @@ signoff run.
 Bench             Runs  Longest        Analysis       Budget
                         elapsed (s)    time (s)       (s)
 ================  ====  =============  =============  ==========
-top               3     1549 (fast)    1546           900
-dac_range         3     851 (slow)     839            180
-power             3     809 (tt)       269            180
-supply            6     299            30             180
-trim              6     264            43             180
-linearity         23    194            31             180
-front_end         3     72             70             180
-sampler           3     19             18             180
-rail_op           3     7              5              180
-rail_slope        3     5              1              180
-dac_switch        3     5              3              180
-amp_loop          3     2              0.4            180
+top               3     1799 (fast)    1794           900
+dac_range         3     909 (slow)     896            180
+power             3     892 (tt)       307            180
+supply            6     311            31             180
+trim              6     262            39             180
+linearity         23    181            26             180
+front_end         3     94             89             180
+sampler           3     24             21             180
+rail_op           3     13             9              180
+rail_slope        3     8              2              180
+dac_switch        3     7              4              180
+amp_loop          3     2              0.2            180
 ================  ====  =============  =============  ==========
 
 The elapsed time of the decks that trim by ``alterparam`` and ``reset``
 (``power``, ``supply``, ``trim``, ``linearity``) is mostly the reload of the
 models after each reset, and it grows under the parallel load of signoff
-run. The whole of ``.ci/run`` took 41 minutes on eight cores, against an aim
+run. The whole of ``.ci/run`` took 45 minutes on eight cores, against an aim
 of 30 for signoff run.
 
 3 Minor findings
