@@ -74,7 +74,8 @@ while period lt 5
   let inside = (stamp gt opens) * (stamp lt (opens + 2e-9))
   let count = mean(abs(later - earlier) * inside) * length(inside)
   let toggles = toggles + count
-  if count ne 2
+  * count comes from a mean, so it is compared with a margin
+  if abs(count - 2) gt 0.5
     let tap_toggle_errors = tap_toggle_errors + 1
   end
   let period = period + 1

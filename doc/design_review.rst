@@ -37,8 +37,10 @@ The findings are listed in the table below. Severity is that of the review.
      - The ladder hangs between ``vhi`` and ``vlo``, both at slope G.
      - ``supply`` at the six trim points; ``make supply-codes`` at tt for
        forced codes 2 to 29 (within 40 ps).
-     - Open. signoff run: 111 to 357 ps at the six trim points. make supply-codes: 117 ps
-       (code 17) to 632 ps (code 29). The slope is the same at every code
+     - Open. signoff run: 111 to 357 ps at the six trim points.
+       make supply-codes: 117 ps (code 17) to 632 ps (code 29), run
+       before the ``sclk`` delay copy was removed, which this measurement
+       of the line alone does not include. The slope is the same at every code
        (``rail_slope``), but the line needs a larger and code-dependent
        slope (design notes, section 1).
    * - R2
