@@ -4,18 +4,25 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/kahlin.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DESIGN  := benches/design_runs.toml
 SIGNOFF ?= signoff
 
-include mk/logic.mk
+# crossings of the specification's process, supply, temperature and passives
+CROSSINGS := cross_slow_high,cross_fast_low,cross_fast_rc_high,cross_slow_rc_low
 
-.PHONY: all sim test unit signoff sensitivity supply-codes bin-edges clean
+include mk/logic.mk
+include mk/layout.mk
+
+.PHONY: all sim test unit signoff line-points supply-codes bin-edges crossings
+.PHONY: supply-mismatch trim-mismatch clean
 
 all: logic-build logic-cells
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
 # ------------------------------------------------------------------------------
-sim: logic-build
+sim: logic-build layout
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) top --corner tt --out build/sim | tee build/sim.log
 	@grep -hE '^(trim_code|errors|code_error_max_lsb|code_at_[0-9]+ps) = ' build/sim/spec/top/tt/post.log
 
@@ -27,28 +34,43 @@ test: unit logic-test signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic-build logic-cells
+signoff: logic-build logic-cells layout
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Design runs outside CI
 # ------------------------------------------------------------------------------
-sensitivity:
-	$(SIGNOFF) sim benches/design_runs.toml sensitivity --corner tt,slow,fast --at temp=-40,125 --out build/sensitivity
-	for run in build/sensitivity/spec/sensitivity/*/; do \
-	    echo "$$run"; $(PYTHON) scripts/measure.py sensitivity "$$run" || exit 1; \
-	done
+# line delay against the replica-referred offset at the nine points
+line-points: layout
+	$(SIGNOFF) sim $(DESIGN) line_points --corner tt,slow,fast --out build/line_points/own
+	$(SIGNOFF) sim $(DESIGN) line_points --corner tt,slow,fast --at temp=-40,125 --at vdd=1.8 \
+	    --out build/line_points/trim
 
 supply-codes:
-	$(SIGNOFF) sim benches/design_runs.toml supply_codes --corner tt --out build/supply_codes
+	$(SIGNOFF) sim $(DESIGN) supply_codes --corner tt --out build/supply_codes
 
 build/cases/bin_edges.inc: tests/cases/bin_edges.csv scripts/bin_edges_stimulus.py
-	$(PYTHON) scripts/bin_edges_stimulus.py $< $@
+	$(PYTHON) scripts/bin_edges_stimulus.py $< $@ build/cases/bin_edges_count.inc
 
 bin-edges: build/cases/bin_edges.inc
-	$(SIGNOFF) sim benches/design_runs.toml bin_edges --corner tt --out build/bin_edges
+	$(SIGNOFF) sim $(DESIGN) bin_edges --corner tt --out build/bin_edges
+
+# each block's shortest bench once at every crossing
+crossings: logic-build logic-cells layout
+	$(SIGNOFF) sim $(DESIGN) front_end sampler dac_switch rail_op rail_slope amp_loop array \
+	    --corner $(CROSSINGS) --out build/crossings
+
+# the rail slopes are resistor ratios, so the supply shift is run over mismatch
+supply-mismatch: logic-build logic-cells layout
+	$(SIGNOFF) sim $(DESIGN) supply --corner tt --samples 5 --out build/supply_mismatch
+
+# the replica's offset against the coverage margin at both ends of the codes
+trim-mismatch: logic-build logic-cells layout
+	$(SIGNOFF) sim $(DESIGN) trim --corner slow,fast --samples 10 --out build/trim_mismatch
 
 clean:
 	rm -rf build

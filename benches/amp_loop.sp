@@ -11,9 +11,6 @@ amp_loop: rail amplifier loop gain and phase margin, DAC codes 0 and 31
 *      loaded by the input gates, answers at the input: H = v(in) / v(drv)
 * T = A H. The unused capacitor is set to 1e-20 F in each run.
 
-.param gain = 1.37
-.param v0hi = 1.06
-.param v0lo = 0.50
 .param code = 0
 
 vdd   vdd   0     {vdd}
@@ -21,9 +18,7 @@ vrefs vrefs 0     0.9
 rref  vrefs vref  1k
 iib   0     ibias 10u
 
-xbias ibias vbn vdd 0 bias_mirror
-xhi   vref  vhi vbn vdd 0 rail_stage gain={gain} v0={v0hi}
-xlo   vref  vlo vbn vdd 0 rail_stage gain={gain} v0={v0lo}
+x1 vref ibias vhi vlo vdd 0 rails
 
 * estimated wire: each rail 100 um of met2 to the DAC at 0.13 fF/um
 cwh vhi 0 15f
@@ -50,18 +45,18 @@ rdn4 b4  0  {50 + 1e12 * bit4}
 
 xdac b0 b1 b2 b3 b4 vhi vlo vc vdd 0 dac_r2r
 
-* vc load: the starving PMOS gates of 16 cells and the dummy, two each
-* (w=3 l=0.15), merged as 34 fingers with the drains at vdd as in an idle cell
-xload vdd vc vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.15 nf=34 ad=14.79 as=15.66 pd=111.86 ps=118.44
+* vc load: the starving gates of 16 cells, the driver cell and the dummy, two
+* each (pfet_01v8_lvt 6/0.35), merged with the drains at vdd as when idle
+xload vdd vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
 
 * ------------------------------------------------------------------------------
 * Loop probes
 * ------------------------------------------------------------------------------
-cinhi  xhi.inm injhi 1e-20
+cinhi  x1.xhi.inm injhi 1e-20
 vinjhi injhi 0 dc 0 ac 0
 couthi vhi     drvhi 1e-20
 vdrvhi drvhi 0 dc 0 ac 0
-cinlo  xlo.inm injlo 1e-20
+cinlo  x1.xlo.inm injlo 1e-20
 vinjlo injlo 0 dc 0 ac 0
 coutlo vlo     drvlo 1e-20
 vdrvlo drvlo 0 dc 0 ac 0
@@ -78,7 +73,7 @@ foreach code 0 31
   alterparam code = $code
   reset
   op
-  let offset = abs(v(xhi.inp) - v(xhi.inm)) + abs(v(xlo.inp) - v(xlo.inm))
+  let offset = abs(v(x1.xhi.inp) - v(x1.xhi.inm)) + abs(v(x1.xlo.inp) - v(x1.xlo.inm))
   if offset > 10e-3
     echo "ERROR: rails out of regulation or operating point not converged at code $code"
     quit 1
@@ -105,7 +100,7 @@ foreach code 0 31
     alter cout$rail c=1e-20
     alter vdrv$rail ac=0
 
-    let t = {$forward}.a * v(x{$rail}.inm)
+    let t = {$forward}.a * v(x1.x{$rail}.inm)
     let tdb = db(t)
     let tph = 180 / pi * cph(t)
     let f = frequency

@@ -12,7 +12,7 @@ Kahlin bin edges: conversion 3 ps either side of every bin edge
 
 .control
 set num_threads=1
-let edges = 30
+.include $ROOT/build/cases/bin_edges_count.inc
 let half = 0
 let start_at = 0
 let stop_at = 0

@@ -11,8 +11,6 @@ Kahlin DAC range: line delay at every trim code
 set num_threads=1
 let supply = 0
 let half = 0
-let level = 0
-let source_level = 0
 let delay_ns = 0
 let step_ps = 0
 let previous = 0
@@ -28,13 +26,9 @@ op
 let supply = v(vdd)
 let half = supply / 2
 while code lt 32
-  foreach bit 0 1 2 3 4
-    let level = floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1))
-    let source_level = level * supply
-    alter vtrim$bit dc = $&source_level
-  end
+.include code_bits.inc
   tran 10p $&window
-  meas tran line_delay trig v(xdut.xline.pd) val=half rise=1 targ v(xdut.p16) val=half rise=1
+  meas tran line_delay trig v(xdut.xarray.pd) val=half rise=1 targ v(xdut.xarray.p16) val=half rise=1
   let delay_ns = line_delay * 1e9
   echo "delay_code_$&code = $&delay_ns"
   if code gt 0

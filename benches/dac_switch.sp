@@ -1,32 +1,31 @@
-dac_switch: R-2R DAC switches, ladder error and vc settling
+dac_switch: R-2R DAC switches, ladder error and vc settling on the real rails
 * ------------------------------------------------------------------------------
 * dac_switch.sp: DAC switch resistance, vc error and settling
 * ------------------------------------------------------------------------------
-* The rails track VDD at slope 1 about their 1.8 V values, as the rail
-* amplifiers hold them, and reach the DAC through 100 Ohm.
+* Each DAC has its own rails block, so that the switches see the rails of the
+* corner and supply being run.
 
-.param vh=1.2 vl=0.6
 vdd vdd 0 {vdd}
-
 * ------------------------------------------------------------------------------
 * Static codes 1, 11, 16 and 31
 * ------------------------------------------------------------------------------
-vh1   sh1   0 {vh+vdd-1.8}
-rh1   sh1   h1   100
-vl1   sl1   0 {vl+vdd-1.8}
-rl1   sl1   l1   100
-vh11  sh11  0 {vh+vdd-1.8}
-rh11  sh11  h11  100
-vl11  sl11  0 {vl+vdd-1.8}
-rl11  sl11  l11  100
-vh16  sh16  0 {vh+vdd-1.8}
-rh16  sh16  h16  100
-vl16  sl16  0 {vl+vdd-1.8}
-rl16  sl16  l16  100
-vh31  sh31  0 {vh+vdd-1.8}
-rh31  sh31  h31  100
-vl31  sl31  0 {vl+vdd-1.8}
-rl31  sl31  l31  100
+* each rails block with its own vref source and ibias
+vref1  sref1  0 0.9
+rref1  sref1  ref1  1k
+vref11 sref11 0 0.9
+rref11 sref11 ref11 1k
+vref16 sref16 0 0.9
+rref16 sref16 ref16 1k
+vref31 sref31 0 0.9
+rref31 sref31 ref31 1k
+iib1   0 bias1  10u
+iib11  0 bias11 10u
+iib16  0 bias16 10u
+iib31  0 bias31 10u
+xr1    ref1  bias1  h1  l1  vdd 0 rails
+xr11   ref11 bias11 h11 l11 vdd 0 rails
+xr16   ref16 bias16 h16 l16 vdd 0 rails
+xr31   ref31 bias31 h31 l31 vdd 0 rails
 
 x1    vdd 0   0   0   0   h1   l1   vc1   vdd 0 dac_r2r
 x11   vdd vdd 0   vdd 0   h11  l11  vc11  vdd 0 dac_r2r
@@ -36,10 +35,12 @@ x31   vdd vdd vdd vdd vdd h31  l31  vc31  vdd 0 dac_r2r
 * ------------------------------------------------------------------------------
 * Code step 15 to 16
 * ------------------------------------------------------------------------------
-vhs   shs   0 {1.2+vdd-1.8}
-rhs   shs   hs   100
-vls   sls   0 {0.6+vdd-1.8}
-rls   sls   ls   100
+vrefs  srefs  0 0.9
+rrefs  srefs  refs  1k
+iibs   0 biass 10u
+xrs    refs biass hs ls vdd 0 rails
+cwhs  hs 0 15f
+cwls  ls 0 15f
 
 * bits from the logic through kit buffers
 vb0   pb0   0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
@@ -60,17 +61,27 @@ xbuf4 ib4 0 0 vdd vdd bs4 sky130_fd_sc_hd__buf_2
 
 xs    bs0 bs1 bs2 bs3 bs4 hs ls vcs vdd 0 dac_r2r
 
-* vc load: the starving PMOS gates of 16 cells and the dummy, two each
-* (w=1.26 l=0.5), merged as 34 fingers. Drain on vdd as in an idle cell,
-* which gives the full channel capacitance.
-xload vdd vcs vdd vdd sky130_fd_pr__pfet_01v8 w=42.84 l=0.5 nf=34 ad=6.21 as=6.58 pd=52.7 ps=55.8
+* vc load: the starving gates of 16 cells, the driver cell and the dummy, two
+* each (pfet_01v8_lvt 6/0.35), merged with the drains at vdd as when idle
+xload vdd vcs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
+
+* The same step on stiff rails at this corner's rail values, set from the
+* operating point of xrs, through 100 Ohm. It gives the ladder's own time
+* constant, apart from the rail amplifiers' recovery.
+.param vh = 0
+.param vl = 0
+vhr   shr   0 {vh}
+rhr   shr   hr   100
+vlr   slr   0 {vl}
+rlr   slr   lr   100
+xsr   bs0 bs1 bs2 bs3 bs4 hr lr vcr vdd 0 dac_r2r
+xloadr vdd vcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
 
 .control
 set num_threads=1
-option reltol=1e-6 vntol=1e-9 abstol=1e-14
+optran 0 1 1 1e-14 1e-12 0
+op
 
-compose rail_hi values 1.2 1.4 0.9  1.45
-compose rail_lo values 0.6 0.4 0.35 0.9
 compose bits1   values 1 0 0 0 0
 compose bits11  values 1 1 0 1 0
 compose bits16  values 0 0 0 0 1
@@ -80,106 +91,120 @@ let r_max = 0
 let err_max = 0
 let power_max = 0
 let current_max = 0
-let r2_nominal = 0
+let vhi_min = 10
+let vhi_max = 0
+
+* unit resistor of this corner, from the MSB leg's first half
+let unit_r = @r.x16.xr4a.x0.rhead[r] + @r.x16.xr4a.x0.rbody[r]
 
 * ------------------------------------------------------------------------------
-* Operating points, four rail pairs
+* Switches, error and ladder power
 * ------------------------------------------------------------------------------
-foreach pair 0 1 2 3
-  let hnow = rail_hi[$pair]
-  let lnow = rail_lo[$pair]
-  alterparam vh = $&hnow
-  alterparam vl = $&lnow
-  reset
-  op
-
-  * 2R from the MSB leg at code 16, which alone carries the vhi current
-  let ihi16 = (v(sh16) - v(h16)) / 100
-  let r2 = (v(x16.s4) - v(vc16)) / ihi16
-  if $pair = 0
-    let r2_nominal = r2
+* A switch's resistance is its drop over the current of its devices. A vhi
+* switch counts both halves of its transmission gate.
+foreach code 1 11 16 31
+  let vhi = v(h{$code})
+  let vlo = v(l{$code})
+  if vhi < vhi_min
+    let vhi_min = vhi
+  end
+  if vhi > vhi_max
+    let vhi_max = vhi
   end
 
-  foreach code 1 11 16 31
-    let vhi = v(h{$code})
-    let vlo = v(l{$code})
+  let err = abs(v(vc{$code}) - vlo - $code / 32 * (vhi - vlo))
+  if err > err_max
+    let err_max = err
+  end
 
-    * vc against the ideal ladder at the DAC's own rail pins
-    let err = abs(v(vc{$code}) - vlo - $code / 32 * (vhi - vlo))
-    if err > err_max
-      let err_max = err
+  let ihi = 0
+  foreach k 0 1 2 3 4
+    let bit = bits{$code}[$k]
+    let side = v(x{$code}.s{$k})
+    if bit > 0.5
+      let i = abs(@m.x{$code}.xp{$k}.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x{$code}.xh{$k}.msky130_fd_pr__nfet_01v8_lvt[id])
+      let r = abs(vhi - side) / i
+      let ihi = ihi + i
+    else
+      let i = abs(@m.x{$code}.xn{$k}.msky130_fd_pr__nfet_01v8_lvt[id])
+      let r = abs(side - vlo) / i
     end
-
-    * each switch from its share of the leg drop
-    foreach k 0 1 2 3 4
-      let bit = bits{$code}[$k]
-      if $k = 4
-        let node = v(vc{$code})
-      else
-        let node = v(x{$code}.n{$k})
-      end
-      let side = v(x{$code}.s{$k})
-      if bit > 0.5
-        let r = r2 * abs(vhi - side) / abs(side - node)
-      else
-        let r = r2 * abs(side - vlo) / abs(node - side)
-      end
-      if r > r_max
-        let r_max = r
-      end
-    end
-    let side = v(x{$code}.st)
-    let r = r2 * abs(side - vlo) / abs(v(x{$code}.n0) - side)
     if r > r_max
       let r_max = r
     end
+  end
+  let i = abs(@m.x{$code}.xnt.msky130_fd_pr__nfet_01v8_lvt[id])
+  let r = abs(v(x{$code}.st) - vlo) / i
+  if r > r_max
+    let r_max = r
+  end
 
-    * ladder power counted from both rails, typical pair only
-    if $pair = 0
-      let ihi = (v(sh{$code}) - v(h{$code})) / 100
-      let ilo = (v(l{$code}) - v(sl{$code})) / 100
-      let p = ihi * vhi + ilo * vlo
-      if p > power_max
-        let power_max = p
-      end
-      if ihi > current_max
-        let current_max = ihi
-      end
-    end
+  let p = ihi * (vhi - vlo)
+  if p > power_max
+    let power_max = p
+  end
+  if ihi > current_max
+    let current_max = ihi
   end
 end
 
 let switch_r_max_ohm = r_max
-let switch_r_limit_ohm = r2_nominal / 64
-let unit_r_kohm = r2_nominal / 2 / 1e3
+let switch_r_limit_ohm = 2 * unit_r / 64
+let unit_r_kohm = unit_r / 1e3
 let vc_error_mv = err_max * 1e3
 let ladder_current_ua = current_max * 1e6
 let ladder_power_uw = power_max * 1e6
+let vhi_min_v = vhi_min
+let vhi_max_v = vhi_max
+let vlo_v = v(l1)
 echo "switch_r_max_ohm = $&switch_r_max_ohm"
 echo "switch_r_limit_ohm = $&switch_r_limit_ohm"
 echo "unit_r_kohm = $&unit_r_kohm"
 echo "vc_error_mv = $&vc_error_mv"
 echo "ladder_current_ua = $&ladder_current_ua"
 echo "ladder_power_uw = $&ladder_power_uw"
+echo "vhi_v = $&vhi_max_v"
+echo "vlo_v = $&vlo_v"
 
 * ------------------------------------------------------------------------------
 * Settling after the code step
 * ------------------------------------------------------------------------------
-* The major carry overshoots while the MSB and the lower legs cross, so the
-* time constant is taken from the tail, 8 and 16 ns after the step.
+* The ladder's time constant is taken from the tail of the stiff copy, 8 and
+* 16 ns after the step, past the major carry. The copy on the real rails gives
+* vc at the first sample of a trim decision, 24 clk cycles (48 ns) after the
+* code change, against vc 200 ns later, in LSB of this corner's span.
+let vh_now = v(hs)
+let vl_now = v(ls)
+let lsb = (vh_now - vl_now) / 32
+set lsb = "$&lsb"
+alterparam vh = $&vh_now
+alterparam vl = $&vl_now
+reset
 option reltol=1e-5
-tran 10p 100n 0 100p
-meas tran v_before find v(vcs) at=4.9n
-meas tran v_after find v(vcs) at=100n
-meas tran v_tail1 find v(vcs) at=13n
-meas tran v_tail2 find v(vcs) at=21n
-meas tran v_peak max v(vcs) from=5n to=100n
-let vc_tau_ns = 8 / ln((v_tail1 - v_after) / (v_tail2 - v_after))
+tran 10p 250n 0 100p
+meas tran v_before find v(vcr) at=4.9n
+meas tran v_after find v(vcr) at=250n
+meas tran v_tail1 find v(vcr) at=13n
+meas tran v_tail2 find v(vcr) at=21n
+meas tran v_peak max v(vcr) from=5n to=250n
+meas tran s_first find v(vcs) at=53n
+meas tran s_final find v(vcs) at=250n
+meas tran s_peak max v(vcs) from=5n to=250n
+let tail_ratio = (v_tail1 - v_after) / (v_tail2 - v_after)
+if tail_ratio <= 1
+  echo "ERROR: vc tail does not decay, ratio $&tail_ratio"
+  quit 1
+end
+let vc_tau_ns = 8 / ln(tail_ratio)
 let vc_step_mv = (v_after - v_before) * 1e3
 let vc_overshoot_mv = (v_peak - v_after) * 1e3
+let vc_first_sample_lsb = abs(s_first - s_final) / $lsb
+let vc_rail_overshoot_mv = (s_peak - s_final) * 1e3
 echo "vc_tau_ns = $&vc_tau_ns"
 echo "vc_step_mv = $&vc_step_mv"
 echo "vc_overshoot_mv = $&vc_overshoot_mv"
+echo "vc_first_sample_lsb = $&vc_first_sample_lsb"
+echo "vc_rail_overshoot_mv = $&vc_rail_overshoot_mv"
 
 rusage
 .endc

@@ -30,23 +30,21 @@ xbsample sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xfe start stop clk cal launch sample line_in sclk vdd 0 front_end
 
 * ------------------------------------------------------------------------------
-* Loads
+* Load
 * ------------------------------------------------------------------------------
-* line input driver: first inverter, loaded by a like inverter
-xdrv_n  drv1 line_in 0   0   sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv_p  drv1 line_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnext_n drv2 drv1    0   0   sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnext_p drv2 drv1    vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* estimated wire: line_in from the front end to the driver, 35 um of met2
-cline line_in 0 5f
+* the unit array, whose driver and sclk root are the two paths' next stages
+vvc   vc_src 0 0
+rvc   vc_src vc 10k
+xarray line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0
++ unit_array
 
-* sampler with its D inputs low
-xsamp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sclk
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sampler
+* estimated wires from the front end to the array's pins, 50 um of met1 each
+cline line_in 0 5f
+csclk sclk    0 5f
 
 .control
 set num_threads=1
-tran 2p 10n
+tran 5p 10n
 meas tran supply find v(vdd) at=0.5n
 let half = supply / 2
 

@@ -2,6 +2,10 @@
 * kahlin_tb.inc: macro under test, supply, references and loads
 * ------------------------------------------------------------------------------
 
+* the macro is included here, because a listed parent would hide the drawn
+* array's extraction
+.include $ROOT/spice/kahlin.spice
+
 * supply and references
 vdd     vdd     0 {vdd}
 vvref   vref_src 0 0.9

@@ -22,8 +22,8 @@ tran 10p 9n
 let half = v(vdd)[0] / 2
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let leaf = floor($tap / 4)
-  meas tran tap_arrival when v(xdut.d$tap)=half rise=1
-  meas tran clock_arrival when v(xdut.xsampler.clk_leaf$&leaf)=half rise=1
+  meas tran tap_arrival when v(xdut.xarray.d$tap)=half rise=1
+  meas tran clock_arrival when v(xdut.xarray.clk_leaf$&leaf)=half rise=1
   echo "$&tap_arrival $&clock_arrival" >> instants.txt
 end
 rusage

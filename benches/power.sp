@@ -7,9 +7,12 @@ Kahlin power: full-scale interval every reference period
 * purpose, so that every node of the line toggles twice a period. The power is
 * averaged over five periods from 7.3 ns.
 *
-* The trim logic is the synthesised kit-cell netlist on its own supply. Its
-* rst_n is released at 5 ns, so it runs a trim with its clock on throughout
-* the window, which bounds its share from above.
+* The trim logic is the synthesised kit-cell netlist on its own supply, held
+* in reset through the window. Its free-running flip-flops then see every clk
+* edge with still data and its gated clock is stopped, as after cal_done
+* rises. The netlist has no clock tree, so released from reset in a transistor
+* run its gated clock reaches the trim registers after start has fallen and
+* the trim never begins.
 
 .include kahlin_tb.inc
 .include calibration_stimulus.inc
@@ -18,8 +21,7 @@ Kahlin power: full-scale interval every reference period
 
 * trim logic
 vlogic  vdd_logic 0 {vdd}
-vrstl   rst_logic 0 pwl(0 0 5n 0 5.05n {vdd})
-xlogic clk rst_logic 0 q15 lt0 lt1 lt2 lt3 lt4 ldone lcal llaunch lsample
+xlogic clk 0 0 q15 lt0 lt1 lt2 lt3 lt4 ldone lcal llaunch lsample
 + vdd_logic 0 kahlin_trim_cells
 
 .control
@@ -41,13 +43,13 @@ let from = 7.3e-9
 let to = 17.3e-9
 
 * block shares from the supply straps
-foreach block buf front line tap smp dac amp
+foreach block buf front array dac amp
   let strap = (v(vdd) - v(xdut.vdd_$block)) / 0.5
   meas tran current avg strap from=$&from to=$&to
   let share_mw = current * supply * 1e3
   echo "{$block}_mw = $&share_mw"
 end
-let macro = ((v(vdd) - v(xdut.vdd_buf)) + (v(vdd) - v(xdut.vdd_front)) + (v(vdd) - v(xdut.vdd_line)) + (v(vdd) - v(xdut.vdd_tap)) + (v(vdd) - v(xdut.vdd_smp)) + (v(vdd) - v(xdut.vdd_dac)) + (v(vdd) - v(xdut.vdd_amp))) / 0.5
+let macro = ((v(vdd) - v(xdut.vdd_buf)) + (v(vdd) - v(xdut.vdd_front)) + (v(vdd) - v(xdut.vdd_array)) + (v(vdd) - v(xdut.vdd_dac)) + (v(vdd) - v(xdut.vdd_amp))) / 0.5
 meas tran macro_current avg macro from=$&from to=$&to
 let bias_power = v(ibias) * 10e-6
 meas tran bias_input avg bias_power from=$&from to=$&to
@@ -61,7 +63,7 @@ let total_mw = macro_current * supply * 1e3 + logic_mw + bias_mw
 echo "total_mw = $&total_mw"
 
 * last tap, two toggles in each period of the window
-let above = v(xdut.p16) gt half
+let above = v(xdut.xarray.p16) gt half
 let points = length(above)
 let later = above[1,points-1]
 let earlier = above[0,points-2]

@@ -1,10 +1,10 @@
-rail_op: rail stage operating point and start-up with the DAC at code 16
+rail_op: rails operating point, replica current and start-up with the DAC at code 16
 * ------------------------------------------------------------------------------
-* rail_op.sp: rail stage headroom, input common mode and start-up
+* rail_op.sp: rail headroom, input common mode, replica current and start-up
 * ------------------------------------------------------------------------------
 * Copy a sets the operating point on the corner supply. Copy b is the same
-* circuit on a supply that ramps from 0 V, so that the bias and the rails are
-* seen to come up from ibias alone.
+* circuit on a supply that ramps from 0 V in 100 ns, so that the bias and the
+* rails are seen to come up from ibias alone.
 
 vdd  vdd  0 {vdd}
 vdds vdds 0 pwl(0 0 100n {vdd})
@@ -16,9 +16,7 @@ vrefa  vrefsa 0    0.9
 rrefa  vrefsa vrefa 1k
 iiba   0      ibiasa 10u
 
-xbiasa ibiasa vbna vdd 0 bias_mirror
-xhi    vrefa  vhi  vbna vdd 0 rail_stage gain=1.37 v0=1.06
-xlo    vrefa  vlo  vbna vdd 0 rail_stage gain=1.37 v0=0.50
+x1 vrefa ibiasa vhi vlo vdd 0 rails
 
 * estimated wire: each rail 100 um of met2 to the DAC at 0.13 fF/um
 cwha vhi 0 15f
@@ -37,9 +35,9 @@ rb3a  pb3a b3a 50
 rb4a  pb4a b4a 50
 xdaca b0a b1a b2a b3a b4a vhi vlo vca vdd 0 dac_r2r
 
-* vc load: the starving PMOS gates of 16 cells and the dummy, two each
-* (w=3 l=0.15), merged as 34 fingers with the drains at vdd as in an idle cell
-xloada vdd vca vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.15 nf=34 ad=14.79 as=15.66 pd=111.86 ps=118.44
+* vc load: the starving gates of 16 cells, the driver cell and the dummy, two
+* each (pfet_01v8_lvt 6/0.35), merged with the drains at vdd as when idle
+xloada vdd vca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
 
 * ------------------------------------------------------------------------------
 * Copy b, ramped supply
@@ -48,9 +46,7 @@ vrefb  vrefsb 0    0.9
 rrefb  vrefsb vrefb 1k
 iibb   0      ibiasb 10u
 
-xbiasb ibiasb vbnb vdds 0 bias_mirror
-xhib   vrefb  vhib vbnb vdds 0 rail_stage gain=1.37 v0=1.06
-xlob   vrefb  vlob vbnb vdds 0 rail_stage gain=1.37 v0=0.50
+x2 vrefb ibiasb vhib vlob vdds 0 rails
 cwhb   vhib 0 15f
 cwlb   vlob 0 15f
 
@@ -58,14 +54,14 @@ vb0b  pb0b 0 0
 vb1b  pb1b 0 0
 vb2b  pb2b 0 0
 vb3b  pb3b 0 0
-vb4b  pb4b 0 {vdd}
+vb4b  pb4b 0 pwl(0 0 100n {vdd})
 rb0b  pb0b b0b 50
 rb1b  pb1b b1b 50
 rb2b  pb2b b2b 50
 rb3b  pb3b b3b 50
 rb4b  pb4b b4b 50
 xdacb b0b b1b b2b b3b b4b vhib vlob vcb vdds 0 dac_r2r
-xloadb vdds vcb vdds vdds sky130_fd_pr__pfet_01v8 w=102 l=0.15 nf=34 ad=14.79 as=15.66 pd=111.86 ps=118.44
+xloadb vdds vcb vdds vdds sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
 
 .control
 set num_threads=1
@@ -79,8 +75,8 @@ op
 * ------------------------------------------------------------------------------
 * Convergence
 * ------------------------------------------------------------------------------
-let offset_hi = abs(v(xhi.inp) - v(xhi.inm))
-let offset_lo = abs(v(xlo.inp) - v(xlo.inm))
+let offset_hi = abs(v(x1.xhi.inp) - v(x1.xhi.inm))
+let offset_lo = abs(v(x1.xlo.inp) - v(x1.xlo.inm))
 let offset_mv = 1e3 * (offset_hi + offset_lo + abs(offset_hi - offset_lo)) / 2
 if offset_mv > 5
   echo "ERROR: rails out of regulation or operating point not converged, amplifier inputs $&offset_mv mV apart"
@@ -90,53 +86,92 @@ end
 * ------------------------------------------------------------------------------
 * Headroom, Vds - Vdsat
 * ------------------------------------------------------------------------------
-let hr_p1_hi = abs(@m.xhi.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhi.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let hr_p2_hi = abs(@m.xhi.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhi.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let hr_p1_lo = abs(@m.xlo.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlo.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let hr_p2_lo = abs(@m.xlo.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlo.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hr_p1_hi = abs(@m.x1.xhi.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhi.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hr_p2_hi = abs(@m.x1.xhi.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhi.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hr_p1_lo = abs(@m.x1.xlo.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xlo.xamp.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let hr_p2_lo = abs(@m.x1.xlo.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xlo.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let hr_pair_hi_mv = 1e3 * (hr_p1_hi + hr_p2_hi - abs(hr_p1_hi - hr_p2_hi)) / 2
 let hr_pair_lo_mv = 1e3 * (hr_p1_lo + hr_p2_lo - abs(hr_p1_lo - hr_p2_lo)) / 2
-let hr_tail_hi_mv = 1e3 * (abs(@m.xhi.xamp.xpt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xhi.xamp.xpt1.msky130_fd_pr__pfet_01v8[vdsat]))
-let hr_tail_lo_mv = 1e3 * (abs(@m.xlo.xamp.xpt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlo.xamp.xpt1.msky130_fd_pr__pfet_01v8[vdsat]))
-let hr_out_lo_mv  = 1e3 * (abs(@m.xlo.xamp.xno.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xlo.xamp.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let hr_tail_hi_mv = 1e3 * (abs(@m.x1.xhi.xamp.xpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xhi.xamp.xpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let hr_tail_lo_mv = 1e3 * (abs(@m.x1.xlo.xamp.xpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xlo.xamp.xpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let hr_out_lo_mv  = 1e3 * (abs(@m.x1.xlo.xamp.xno.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xlo.xamp.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let hr_pair_mv = (hr_pair_hi_mv + hr_pair_lo_mv - abs(hr_pair_hi_mv - hr_pair_lo_mv)) / 2
 let hr_tail_mv = (hr_tail_hi_mv + hr_tail_lo_mv - abs(hr_tail_hi_mv - hr_tail_lo_mv)) / 2
 let headroom_min_mv = (hr_pair_mv + hr_tail_mv - abs(hr_pair_mv - hr_tail_mv)) / 2
 
+* weak inversion of the vlo output device: Vgs - Vth
+let vov_out_lo_mv = 1e3 * (@m.x1.xlo.xamp.xno.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.x1.xlo.xamp.xno.msky130_fd_pr__nfet_01v8_lvt[vth])
+
 * ------------------------------------------------------------------------------
 * Rails, common mode and vref current
 * ------------------------------------------------------------------------------
-let cm_hi = (v(xhi.inp) + v(xhi.inm) + abs(v(xhi.inp) - v(xhi.inm))) / 2
-let cm_lo = (v(xlo.inp) + v(xlo.inm) + abs(v(xlo.inp) - v(xlo.inm))) / 2
+let cm_hi = (v(x1.xhi.inp) + v(x1.xhi.inm) + abs(v(x1.xhi.inp) - v(x1.xhi.inm))) / 2
+let cm_lo = (v(x1.xlo.inp) + v(x1.xlo.inm) + abs(v(x1.xlo.inp) - v(x1.xlo.inm))) / 2
 let cm_max_v = (cm_hi + cm_lo + abs(cm_hi - cm_lo)) / 2
 let vhi_v = v(vhi)
 let vlo_v = v(vlo)
 let vc_v = v(vca)
+let vsg_v = v(vdd) - v(x1.vrep)
 let iref_max_ua = 1e6 * (v(vrefsa) - v(vrefa)) / 1e3
 let supply_ua = -1e6 * i(vdd)
+let power_mw = supply_ua * v(vdd) / 1e3
+let ibias_pin_v = v(ibiasa)
 
 echo "hr_pair_hi_mv = $&hr_pair_hi_mv"
 echo "hr_tail_hi_mv = $&hr_tail_hi_mv"
 echo "hr_pair_lo_mv = $&hr_pair_lo_mv"
 echo "hr_tail_lo_mv = $&hr_tail_lo_mv"
 echo "hr_out_lo_mv = $&hr_out_lo_mv"
+echo "vov_out_lo_mv = $&vov_out_lo_mv"
 echo "headroom_min_mv = $&headroom_min_mv"
 echo "offset_mv = $&offset_mv"
 echo "cm_max_v = $&cm_max_v"
 echo "vhi_v = $&vhi_v"
 echo "vlo_v = $&vlo_v"
 echo "vc_v = $&vc_v"
+echo "vsg_v = $&vsg_v"
 echo "iref_max_ua = $&iref_max_ua"
 echo "supply_ua = $&supply_ua"
+echo "power_mw = $&power_mw"
+echo "ibias_pin_v = $&ibias_pin_v"
+set vhi_op = "$&vhi_v"
+set vlo_op = "$&vlo_v"
+let vnom = v(vdd)
+set vnom = "$&vnom"
+
+* ------------------------------------------------------------------------------
+* Replica current and divider pull
+* ------------------------------------------------------------------------------
+* Summed over the 24 devices, at both ends of the supply range. The pull is
+* the current both dividers take from vrep. Each op opens a new plot, so the
+* figures are carried in variables.
+foreach supply 162 198
+  alter vdd dc = $supply / 100
+  op
+  let irep = 0
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+    let irep = irep + @m.x1.xrep{$k}.msky130_fd_pr__pfet_01v8_lvt[id]
+  end
+  let pull = (v(x1.vrep) - v(x1.xhi.inp)) / @r.x1.xhi.xrr.x0.rbody[r] + (v(x1.vrep) - v(x1.xlo.inp)) / @r.x1.xlo.xrr.x0.rbody[r]
+  let pull_pct = 100 * pull / irep
+  let irep_ua = 1e6 * irep
+  echo "irep_{$supply}_ua = $&irep_ua"
+  echo "vrep_pull_{$supply}_pct = $&pull_pct"
+  set irep_$supply = "$&irep"
+  set pull_$supply = "$&pull_pct"
+end
+alter vdd dc = $vnom
+let replica_move_pct = 100 * abs($irep_198 / $irep_162 - 1)
+let vrep_pull_pct = ($pull_162 + $pull_198 + abs($pull_162 - $pull_198)) / 2
+echo "replica_move_pct = $&replica_move_pct"
+echo "vrep_pull_pct = $&vrep_pull_pct"
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
 * Time from the end of the supply ramp until both rails of copy b stay
 * within 5 mV of copy a.
-set vhi_op = "$&vhi_v"
-set vlo_op = "$&vlo_v"
-tran 1n 3u
+tran 2n 10u 0 10n
 let err_hi = abs(v(vhib) - $vhi_op)
 let err_lo = abs(v(vlob) - $vlo_op)
 let err_rail = (err_hi + err_lo + abs(err_hi - err_lo)) / 2

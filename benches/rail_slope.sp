@@ -1,11 +1,11 @@
-rail_slope: rail and vc slopes against VDD, DAC codes 0, 16 and 31
+rail_slope: rail and vc slopes against VDD, DAC codes 0, 2, 16, 29 and 31
 * ------------------------------------------------------------------------------
 * rail_slope.sp: rail and vc slope against VDD
 * ------------------------------------------------------------------------------
+* The slope targets come from each stage's own resistor network, which sets
+* vout = vrep + (G - 1) VDD + constant, so that the rail values stay written in
+* the rails block alone.
 
-.param gain = 1.37
-.param v0hi = 1.06
-.param v0lo = 0.50
 .param code = 16
 
 vdd   vdd   0     {vdd}
@@ -13,9 +13,7 @@ vrefs vrefs 0     0.9
 rref  vrefs vref  1k
 iib   0     ibias 10u
 
-xbias ibias vbn vdd 0 bias_mirror
-xhi   vref  vhi vbn vdd 0 rail_stage gain={gain} v0={v0hi}
-xlo   vref  vlo vbn vdd 0 rail_stage gain={gain} v0={v0lo}
+x1 vref ibias vhi vlo vdd 0 rails
 
 * estimated wire: each rail 100 um of met2 to the DAC at 0.13 fF/um
 cwh vhi 0 15f
@@ -44,35 +42,45 @@ rdn4 b4  0  {50 + 1e12 * bit4}
 
 xdac b0 b1 b2 b3 b4 vhi vlo vc vdd 0 dac_r2r
 
-* vc load: the starving PMOS gates of 16 cells and the dummy, two each
-* (w=3 l=0.15), merged as 34 fingers with the drains at vdd as in an idle cell
-xload vdd vc vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.15 nf=34 ad=14.79 as=15.66 pd=111.86 ps=118.44
+* vc load: the starving gates of 16 cells, the driver cell and the dummy, two
+* each (pfet_01v8_lvt 6/0.35), merged with the drains at vdd as when idle
+xload vdd vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
 
 .control
 set num_threads=1
 optran 0 1 1 1e-14 1e-12 0
 
 * ------------------------------------------------------------------------------
+* Slope targets from the networks
+* ------------------------------------------------------------------------------
+* G = 1 + tap rrep / (rtap + Thevenin resistance of the tap)
+op
+foreach rail hi lo
+  let rr = @r.x1.x{$rail}.xrr.x0.rhead[r] + @r.x1.x{$rail}.xrr.x0.rbody[r]
+  let rt = @r.x1.x{$rail}.xrt.x0.rhead[r] + @r.x1.x{$rail}.xrt.x0.rbody[r]
+  let rd = @r.x1.x{$rail}.xrd.x0.rhead[r] + @r.x1.x{$rail}.xrd.x0.rbody[r]
+  let rs = @r.x1.x{$rail}.xrs.x0.rhead[r] + @r.x1.x{$rail}.xrs.x0.rbody[r]
+  let tap = rs / (rs + rd)
+  let g = 1 + tap * rr / (rt + rs * rd / (rs + rd))
+  echo "gain_{$rail} = $&g"
+  set gain_$rail = "$&g"
+end
+
+* ------------------------------------------------------------------------------
 * Sweep at each code
 * ------------------------------------------------------------------------------
-* Slopes are least-squares fits over 37 points from 1.62 to 1.98 V.
-let gain = 1.37
-let err_max = 0
-let vc_min = 1e3
-let vc_max = -1e3
-let slope_hi = 0
-let slope_lo = 0
-let vhi_lo_end = 0
-let vhi_hi_end = 0
-let vlo_lo_end = 0
-let vlo_hi_end = 0
-foreach code 0 16 31
+* Slopes are least-squares fits over 37 points from 1.62 to 1.98 V, and the
+* rail slopes also over the lowest 7. Each dc opens a new plot, so the worst
+* figures are carried in variables.
+set err_rail = 0
+set err_vc = 0
+foreach code 0 2 16 29 31
   alterparam code = $code
   reset
   dc vdd 1.62 1.98 0.01
 
-  * regulation at both ends, which a failed sweep point would break
-  let offset = vecmax(abs(v(xhi.inp) - v(xhi.inm))) + vecmax(abs(v(xlo.inp) - v(xlo.inm)))
+  * regulation over the sweep, which a failed point would break
+  let offset = vecmax(abs(v(x1.xhi.inp) - v(x1.xhi.inm))) + vecmax(abs(v(x1.xlo.inp) - v(x1.xlo.inm)))
   if offset > 10e-3
     echo "ERROR: a rail lost regulation at code $code"
     quit 1
@@ -83,45 +91,52 @@ foreach code 0 16 31
   let s_hi = (mean(x * v(vhi)) - mean(x) * mean(v(vhi))) / xvar
   let s_lo = (mean(x * v(vlo)) - mean(x) * mean(v(vlo))) / xvar
   let s_vc = (mean(x * v(vc)) - mean(x) * mean(v(vc))) / xvar
-  let e_hi = 100 * abs(s_hi / gain - 1)
-  let e_lo = 100 * abs(s_lo / gain - 1)
-  if e_hi > err_max
-    let err_max = e_hi
-  end
-  if e_lo > err_max
-    let err_max = e_lo
-  end
-  if s_vc < vc_min
-    let vc_min = s_vc
-  end
-  if s_vc > vc_max
-    let vc_max = s_vc
-  end
+  let e_hi = 100 * abs(s_hi / $gain_hi - 1)
+  let e_lo = 100 * abs(s_lo / $gain_lo - 1)
+  let e_rail = (e_hi + e_lo + abs(e_hi - e_lo)) / 2
+
+  * local slopes over 1.62 to 1.68 V, where vlo is lowest
+  let xl = x[0,6]
+  let yh = v(vhi)[0,6]
+  let yl = v(vlo)[0,6]
+  let xlvar = mean(xl * xl) - mean(xl) * mean(xl)
+  let s_hi_low = (mean(xl * yh) - mean(xl) * mean(yh)) / xlvar
+  let s_lo_low = (mean(xl * yl) - mean(xl) * mean(yl)) / xlvar
+  let e_hi_low = 100 * abs(s_hi_low / $gain_hi - 1)
+  let e_lo_low = 100 * abs(s_lo_low / $gain_lo - 1)
+  let e_low = (e_hi_low + e_lo_low + abs(e_hi_low - e_lo_low)) / 2
+  echo "slope_low_end_error_code{$code}_pct = $&e_low"
+  let e_rail = (e_rail + e_low + abs(e_rail - e_low)) / 2
+  let e_rail = (e_rail + $err_rail + abs(e_rail - $err_rail)) / 2
+  set err_rail = "$&e_rail"
   echo "slope_hi_code$code = $&s_hi"
   echo "slope_lo_code$code = $&s_lo"
   echo "vc_slope_code$code = $&s_vc"
+
+  * vc against Glo + (code / 32) (Ghi - Glo), at the ends of the trimmed range
+  if $code = 2 | $code = 29
+    let target = $gain_lo + $code / 32 * ($gain_hi - $gain_lo)
+    let e_vc = 100 * abs(s_vc / target - 1)
+    echo "vc_slope_error_code{$code}_pct = $&e_vc"
+    let e_vc = (e_vc + $err_vc + abs(e_vc - $err_vc)) / 2
+    set err_vc = "$&e_vc"
+  end
   if $code = 16
-    let slope_hi = s_hi
-    let slope_lo = s_lo
     let vhi_lo_end = v(vhi)[0]
     let vhi_hi_end = v(vhi)[length(x) - 1]
     let vlo_lo_end = v(vlo)[0]
     let vlo_hi_end = v(vlo)[length(x) - 1]
+    echo "vhi_162_v = $&vhi_lo_end"
+    echo "vhi_198_v = $&vhi_hi_end"
+    echo "vlo_162_v = $&vlo_lo_end"
+    echo "vlo_198_v = $&vlo_hi_end"
   end
 end
 
-let slope_error_pct = err_max
-let vc_slope_min = vc_min
-let vc_slope_max = vc_max
-echo "slope_hi = $&slope_hi"
-echo "slope_lo = $&slope_lo"
+let slope_error_pct = $err_rail
+let vc_slope_error_pct = $err_vc
 echo "slope_error_pct = $&slope_error_pct"
-echo "vc_slope_min = $&vc_slope_min"
-echo "vc_slope_max = $&vc_slope_max"
-echo "vhi_162_v = $&vhi_lo_end"
-echo "vhi_198_v = $&vhi_hi_end"
-echo "vlo_162_v = $&vlo_lo_end"
-echo "vlo_198_v = $&vlo_hi_end"
+echo "vc_slope_error_pct = $&vc_slope_error_pct"
 
 rusage
 .endc

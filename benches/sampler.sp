@@ -1,22 +1,20 @@
-sampler: sclk tree skew and capture
+sampler: sclk tree skew and capture in the unit array
 * ------------------------------------------------------------------------------
-* sampler.sp: sclk tree skew, insertion delay and capture
+* sampler.sp: sclk skew at the CLK pins and capture of both levels
 * ------------------------------------------------------------------------------
-vdd vdd 0 {vdd}
+* vc at 0 V gives the array its fastest line, so every tap has settled before
+* each sclk edge: all ones at 6 ns, all zeros at 14 ns.
 
-* sclk edges at 2 and 4 ns
-vsclk sclk_src 0 pulse(0 {vdd} 2n 50p 50p 0.95n 2n)
-rsclk sclk_src sclk 50
+vdd     vdd      0 {vdd}
+vvc     vc_src   0 0
+rvc     vc_src   vc 10k
+vline   line_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 8n {vdd} 8.05n 0)
+rline   line_src line_in 50
+vsclk   sclk_src 0 pulse(0 {vdd} 6n 50p 50p 0.95n 8n)
+rsclk   sclk_src sclk 50
 
-* pattern A5C3 on the first edge, its complement on the second
-vda   da_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
-vdb   db_src 0 pwl(0 0 3n 0 3.05n {vdd})
-rda   da_src da 50
-rdb   db_src db 50
-
-xs da da db db db db da da da db da db db da db da
-+ sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vdd 0 sampler
+xdut line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0
++ unit_array
 
 * Q loads: one kit buffer input each
 xload0  q0  0 0 vdd vdd qb0  sky130_fd_sc_hd__buf_2
@@ -38,7 +36,7 @@ xload15 q15 0 0 vdd vdd qb15 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-tran 5p 6n
+tran 5p 16n
 
 * ------------------------------------------------------------------------------
 * Clock arrival at the CLK pins
@@ -47,10 +45,10 @@ tran 5p 6n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran t_sclk when v(sclk)=$&half rise=1
-meas tran t_leaf0 when v(xs.clk_leaf0)=$&half rise=1
-meas tran t_leaf1 when v(xs.clk_leaf1)=$&half rise=1
-meas tran t_leaf2 when v(xs.clk_leaf2)=$&half rise=1
-meas tran t_leaf3 when v(xs.clk_leaf3)=$&half rise=1
+meas tran t_leaf0 when v(xdut.clk_leaf0)=$&half rise=1
+meas tran t_leaf1 when v(xdut.clk_leaf1)=$&half rise=1
+meas tran t_leaf2 when v(xdut.clk_leaf2)=$&half rise=1
+meas tran t_leaf3 when v(xdut.clk_leaf3)=$&half rise=1
 compose arrival values t_leaf0 t_leaf1 t_leaf2 t_leaf3
 let skew_ps = (vecmax(arrival) - vecmin(arrival)) * 1e12
 let tree_delay_ps = (mean(arrival) - t_sclk) * 1e12
@@ -60,14 +58,12 @@ echo "tree_delay_ps = $&tree_delay_ps"
 * ------------------------------------------------------------------------------
 * Capture
 * ------------------------------------------------------------------------------
-compose expected values 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1
 let errors = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran q_first find v(q$bit) at=3n
-  meas tran q_second find v(q$bit) at=5n
-  let want = expected[$bit]
-  let errors = errors + abs((q_first gt half) - want)
-  let errors = errors + abs((q_second gt half) - (1 - want))
+  meas tran q_first find v(q$bit) at=7n
+  meas tran q_second find v(q$bit) at=15n
+  let errors = errors + abs((q_first gt half) - 1)
+  let errors = errors + abs((q_second gt half) - 0)
 end
 let capture_errors = errors
 echo "capture_errors = $&capture_errors"

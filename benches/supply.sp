@@ -23,7 +23,7 @@ foreach supply 1.62 1.80 1.98
   reset
   tran 10p 8n
   let half = $supply / 2
-  meas tran line_delay trig v(xdut.xline.pd) val=half rise=1 targ v(xdut.p16) val=half rise=1
+  meas tran line_delay trig v(xdut.xarray.pd) val=half rise=1 targ v(xdut.xarray.p16) val=half rise=1
   let delay_ns = line_delay * 1e9
   echo "delay_$supply = $&delay_ns"
   if line_delay lt shortest

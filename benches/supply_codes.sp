@@ -12,6 +12,7 @@ Kahlin supply sweep at forced trim codes
 .control
 set num_threads=1
 let half = 0
+let supply = 0
 let line_delay = 0
 let shortest = 1
 let longest = 0
@@ -22,18 +23,16 @@ alterparam mode = 1
 alterparam start_at = 0.2n
 
 while code lt 30
-  foreach bit 0 1 2 3 4
-    let level = floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1))
-    alterparam b$bit = $&level
-  end
   let shortest = 1
   let longest = 0
-  foreach supply 1.62 1.80 1.98
-    alterparam vdd = $supply
+  foreach point 1.62 1.80 1.98
+    alterparam vdd = $point
     reset
+    let supply = $point
+.include code_bits.inc
     tran 10p 5.5n
-    let half = $supply / 2
-    meas tran line_delay trig v(xdut.xline.pd) val=half rise=1 targ v(xdut.p16) val=half rise=1
+    let half = supply / 2
+    meas tran line_delay trig v(xdut.xarray.pd) val=half rise=1 targ v(xdut.xarray.p16) val=half rise=1
     if line_delay lt shortest
       let shortest = line_delay
     end

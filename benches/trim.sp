@@ -12,7 +12,7 @@ set num_threads=1
 .include trim_search.inc
 tran 10p 8n
 let half = v(vdd)[0] / 2
-meas tran line_delay trig v(xdut.xline.pd) val=half rise=1 targ v(xdut.p16) val=half rise=1
+meas tran line_delay trig v(xdut.xarray.pd) val=half rise=1 targ v(xdut.xarray.p16) val=half rise=1
 let trim_code = code
 let line_delay_ns = line_delay * 1e9
 let delay_error_ps = abs(line_delay * 1e12 - 2000)

@@ -64,53 +64,6 @@ def crossing(times, values, level, rising=True, after=0.0):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
 
 
-def interpolate(xs, ys, x):
-    """Linear interpolation inside a monotonic table."""
-    for i in range(1, len(xs)):
-        lo, hi = sorted((xs[i - 1], xs[i]))
-        if lo <= x <= hi and xs[i] != xs[i - 1]:
-            return ys[i - 1] + (x - xs[i - 1]) * (ys[i] - ys[i - 1]) / (xs[i] - xs[i - 1])
-    raise MeasureError(f"{x} outside the table")
-
-
-# ------------------------------------------------------------------------------
-# Line sensitivity
-# ------------------------------------------------------------------------------
-def sensitivity(rows, target_s=LINE_PS * 1e-12, nominal=1.80):
-    """vc of the target delay at the nominal supply, and the slopes there.
-
-    rows are (vc, vdd, delay_s). Returns vc_trim, dD/dvc and dD/dVDD (ps/V)
-    and s = -(dD/dVDD)/(dD/dvc), the vc slope against VDD that holds the delay.
-    """
-    curves = {}
-    for vc, vdd, delay in rows:
-        curves.setdefault(round(vdd, 4), []).append((vc, delay))
-    supplies = sorted(curves)
-    if len(supplies) < 2 or round(nominal, 4) not in curves:
-        raise MeasureError("need the nominal supply and at least one other")
-    for vdd in supplies:
-        curves[vdd].sort()
-        delays = [d for _, d in curves[vdd]]
-        if any(b <= a for a, b in zip(delays, delays[1:])):
-            raise MeasureError(f"delay not rising with vc at {vdd} V")
-    nominal_curve = curves[round(nominal, 4)]
-    vcs = [vc for vc, _ in nominal_curve]
-    delays = [d for _, d in nominal_curve]
-    vc_trim = interpolate(delays, vcs, target_s)
-    step = 0.02
-    per_vc = (interpolate(vcs, delays, vc_trim + step)
-              - interpolate(vcs, delays, vc_trim - step)) / (2 * step)
-    low, high = supplies[0], supplies[-1]
-    per_vdd = (interpolate([v for v, _ in curves[high]], [d for _, d in curves[high]], vc_trim)
-               - interpolate([v for v, _ in curves[low]], [d for _, d in curves[low]], vc_trim)) / (high - low)
-    return {
-        "vc_trim_v": vc_trim,
-        "line_ps_per_v_vc": per_vc * 1e12,
-        "line_ps_per_v_vdd": per_vdd * 1e12,
-        "s": -per_vdd / per_vc,
-    }
-
-
 # ------------------------------------------------------------------------------
 # Linearity
 # ------------------------------------------------------------------------------
@@ -166,11 +119,6 @@ def conversion(records, trim, cal_done):
 # ------------------------------------------------------------------------------
 # Commands
 # ------------------------------------------------------------------------------
-def command_sensitivity(folder):
-    figures = sensitivity(read_rows(Path(folder) / "sensitivity.txt", 3))
-    return figures
-
-
 def command_linearity(folder):
     rows = read_rows(Path(folder) / "instants.txt", 2)
     instants = [tap - clock for tap, clock in rows]
@@ -204,7 +152,6 @@ def command_conversion(folder):
 
 
 COMMANDS = {
-    "sensitivity": command_sensitivity,
     "linearity": command_linearity,
     "conversion": command_conversion,
 }

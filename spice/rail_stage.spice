@@ -1,36 +1,52 @@
 * ------------------------------------------------------------------------------
-* rail_stage.spice: difference stage for one DAC rail
+* rail_stage.spice: replica-referred difference stage for one DAC rail
 * ------------------------------------------------------------------------------
-* vout = v0 + gain (VDD - 1.8 V) with vref at 0.9 V
-.subckt rail_stage vref vout vbn vdd vss gain=1.37 v0=1.06
+* vout = v0 + gain (VDD - 1.8 V) - (Vsg - vsg0), where vrep = VDD - Vsg
+.subckt rail_stage vref vrep vout vbn vdd vss
++ gain=1.05 v0=0.55 vsg0=0.36 rrep=7.5e6 share=0.25 wout=5
 
 * ------------------------------------------------------------------------------
 * Network
 * ------------------------------------------------------------------------------
-* inp = share VDD, and inm balances vref, vout and vss on rin, rfb and rgnd:
-*   gain = share rfb (1/rin + 1/rfb + 1/rgnd)
-*   v0   = 1.8 gain - 0.9 rfb / rin
-* The share puts both inputs at 0.30 V at VDD = 1.62 V. rin keeps the vref
-* current of both stages under 5 uA. The loop's feedback factor is share / gain.
-.param share = 0.185
+* inp = share vrep + (1 - share) vtap with vtap = tap VDD, and
+* inm = share vout + (share rfb / rin) vref. Equal inputs give
+*   vout = vrep + (gain - 1) VDD - (rfb / rin) vref
+* The share keeps both inputs under 0.30 V at 1.62 V, and rrep keeps the pull
+* on vrep near 0.4 uA a stage. The loop's feedback factor is the share.
+.param tap   = {(gain - 1) * share / (1 - share)}
+.param rdiv  = 600e3
+.param rth   = {rdiv * tap * (1 - tap)}
+.param rtap  = {rrep * share / (1 - share) - rth}
 .param rin   = 360e3
-.param rdiv  = 500e3
-.param rfb   = {rin * (1.8 * gain - v0) / 0.9}
-.param rgnd  = {rfb / (gain / share - 1 - rfb / rin)}
+.param rfb   = {rin * (1.8 * gain - vsg0 - v0) / 0.9}
+.param rgnd  = {1 / (1 / (share * rfb) - 1 / rfb - 1 / rin)}
 
-* res_high_po 0.35 um at tt: R = 995 Ohm/um (l + 0.97 um), head included
+* res_high_po at tt, head included: R = 995 Ohm/um (l + 0.97 um) at 0.35 um
+* and 471 Ohm/um (l + 1.12 um) at 0.69 um. The feedback side is 0.69 um wide
+* because its mismatch goes to the rail at 1 / share.
 .param rlen  = 995
 .param lend  = 0.97
+.param rlenw = 471
+.param lendw = 1.12
 
-xrt vdd  inp  vss sky130_fd_pr__res_high_po_0p35 l={rdiv * (1 - share) / rlen - lend}
-xrb inp  vss  vss sky130_fd_pr__res_high_po_0p35 l={rdiv * share / rlen - lend}
-xri vref inm  vss sky130_fd_pr__res_high_po_0p35 l={rin / rlen - lend}
-xrf vout inm  vss sky130_fd_pr__res_high_po_0p35 l={rfb / rlen - lend}
-xrg inm  vss  vss sky130_fd_pr__res_high_po_0p35 l={rgnd / rlen - lend}
+xrr vrep inp  vss sky130_fd_pr__res_high_po_0p35 l={rrep / rlen - lend}
+xrt inp  vtap vss sky130_fd_pr__res_high_po_0p35 l={rtap / rlen - lend}
+xrd vdd  vtap vss sky130_fd_pr__res_high_po_0p35 l={rdiv * (1 - tap) / rlen - lend}
+xrs vtap vss  vss sky130_fd_pr__res_high_po_0p35 l={rdiv * tap / rlen - lend}
+xri vref inm  vss sky130_fd_pr__res_high_po_0p69 l={rin / rlenw - lendw}
+xrf vout inm  vss sky130_fd_pr__res_high_po_0p69 l={rfb / rlenw - lendw}
+xrg inm  vss  vss sky130_fd_pr__res_high_po_0p69 l={rgnd / rlenw - lendw}
+
+* xcf makes the feedback divider flat with the input pair's gate capacitance
+* (0.45 pF effective), so that the divider adds no pole inside the loop.
+.param cin   = 0.45e-12
+.param cfb   = {cin * share / (1 - share)}
+.param cside = {sqrt(cfb / 2e-15) * 1e-6}
+xcf vout inm sky130_fd_pr__cap_mim_m3_1 w={cside * 1e6} l={cside * 1e6}
 
 * ------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------
-xamp inp inm vout vbn vdd vss rail_amp
+xamp inp inm vout vbn vdd vss rail_amp wout={wout}
 
 .ends rail_stage

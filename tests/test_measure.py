@@ -58,42 +58,6 @@ def test_read_rows_rejects_garbled(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Line sensitivity
-# ------------------------------------------------------------------------------
-def line_rows(per_vc_ps, per_vdd_ps):
-    """A plane D = 2.0 ns + a (vc - 0.8) + b (vdd - 1.8), in seconds."""
-    rows = []
-    for vdd in (1.80, 1.85):
-        for step in range(11):
-            vc = 0.5 + 0.06 * step
-            delay_ps = 2000 + per_vc_ps * (vc - 0.8) + per_vdd_ps * (vdd - 1.8)
-            rows.append((vc, vdd, delay_ps * 1e-12))
-    return rows
-
-
-def test_sensitivity_known_plane():
-    figures = measure.sensitivity(line_rows(3000.0, -4500.0))
-    assert figures["vc_trim_v"] == pytest.approx(0.8)
-    assert figures["line_ps_per_v_vc"] == pytest.approx(3000.0)
-    assert figures["line_ps_per_v_vdd"] == pytest.approx(-4500.0)
-    assert figures["s"] == pytest.approx(1.5)
-
-
-def test_sensitivity_sign_follows_supply_slope():
-    # a line that slows with VDD needs vc to fall with VDD
-    assert measure.sensitivity(line_rows(3000.0, 1500.0))["s"] == pytest.approx(-0.5)
-
-
-def test_sensitivity_needs_two_supplies_and_a_rising_curve():
-    rows = [row for row in line_rows(3000.0, -4500.0) if row[1] == 1.80]
-    with pytest.raises(measure.MeasureError):
-        measure.sensitivity(rows)
-    falling = [(vc, vdd, 4e-9 - delay) for vc, vdd, delay in line_rows(3000.0, -4500.0)]
-    with pytest.raises(measure.MeasureError):
-        measure.sensitivity(falling)
-
-
-# ------------------------------------------------------------------------------
 # Linearity
 # ------------------------------------------------------------------------------
 def test_linearity_ideal_line():
@@ -268,3 +232,20 @@ def test_bin_edges_tap_a_bin_late_fails():
     records = [(interval, word(line_code(interval, taps))) for interval, _ in bin_edges()]
     errors, worst = measure.conversion(records, 16, True)
     assert worst > 1.0
+
+
+def test_bin_edges_stimulus_count_follows_cases(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import bin_edges_stimulus
+
+    cases = tmp_path / "cases.csv"
+    cases.write_text("# three intervals\ninterval_ps,ideal_code\n122,0\n128,1\n253,2\n")
+    stimulus, count = tmp_path / "out.inc", tmp_path / "count.inc"
+    assert bin_edges_stimulus.main(["x", str(cases), str(stimulus), str(count)]) == 0
+    assert "let edges = 3" in count.read_text().splitlines()
+    assert stimulus.read_text().count("n {mode*vdd}") == 2 * 3 * 2
+
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("interval_ps,ideal_code\n122\n")
+    assert bin_edges_stimulus.main(["x", str(garbled), str(stimulus), str(count)]) == 1
+    assert bin_edges_stimulus.main(["x", str(cases), str(stimulus)]) == 2
