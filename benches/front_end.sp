@@ -30,21 +30,23 @@ xbsample sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xfe start stop clk cal launch sample line_in sclk vdd 0 front_end
 
 * ------------------------------------------------------------------------------
-* Load
+* Loads
 * ------------------------------------------------------------------------------
-* the unit array, whose driver and sclk root are the two paths' next stages
-vvc   vc_src 0 0
-rvc   vc_src vc 10k
-xarray line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0
+* as in the macro: line_in to the unit array's driver, sclk through the sclk
+* match to its tree
+vvc    vc_src 0 0
+rvc    vc_src vc 10k
+xmatch sclk sclk_array vdd 0 sclk_match
+xarray line_in vc sclk_array q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0
 + unit_array
 
-* estimated wires from the front end to the array's pins, 50 um of met1 each
+* estimated wires from the front end to the array, 50 um of met1 each
 cline line_in 0 5f
 csclk sclk    0 5f
 
 .control
 set num_threads=1
-tran 5p 10n
+tran 2p 10n
 meas tran supply find v(vdd) at=0.5n
 let half = supply / 2
 

@@ -3,7 +3,8 @@ sampler: sclk tree skew and capture in the unit array
 * sampler.sp: sclk skew at the CLK pins and capture of both levels
 * ------------------------------------------------------------------------------
 * vc at 0 V gives the array its fastest line, so every tap has settled before
-* each sclk edge: all ones at 6 ns, all zeros at 14 ns.
+* each sclk edge: all ones at 6 ns, all zeros at 14 ns. q is read 2 ns after
+* each edge, because the tree and clk-to-Q take 1 ns at slow.
 
 vdd     vdd      0 {vdd}
 vvc     vc_src   0 0
@@ -36,7 +37,7 @@ xload15 q15 0 0 vdd vdd qb15 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-tran 5p 16n
+tran 5p 17n
 
 * ------------------------------------------------------------------------------
 * Clock arrival at the CLK pins
@@ -60,8 +61,8 @@ echo "tree_delay_ps = $&tree_delay_ps"
 * ------------------------------------------------------------------------------
 let errors = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran q_first find v(q$bit) at=7n
-  meas tran q_second find v(q$bit) at=15n
+  meas tran q_first find v(q$bit) at=8n
+  meas tran q_second find v(q$bit) at=16n
   let errors = errors + abs((q_first gt half) - 1)
   let errors = errors + abs((q_second gt half) - 0)
 end

@@ -6,113 +6,261 @@
 Kahlin design notes
 =====================
 
-Every figure here comes from the schematic in ngspice, with the kit's device
-models, junction areas on every transistor and the estimated wire loads of
-the netlists. No layout has been drawn, so no figure is extracted, and the
-real-number model does not exist yet.
+Kahlin's line is 16 Lee-Kim cells whose ``pfet_01v8_lvt`` starving devices
+take their gate from ``vc``, and ``vc`` comes from a 5-bit R-2R DAC between two
+rails that are referred to a replica of the starving device. These notes
+record how the revised cell, the rails, the DAC and the drawn array were
+sized, what each run gave and which rows stay open after three attempts.
 
-1 Supply compensation
-=====================
+Figures come from ngspice with the kit's models and junction areas on every
+transistor. Each names its run and says whether the unit array was the
+schematic or the extracted layout (capacitance only). "signoff run" means
+``signoff run signoff/kahlin.toml`` as ``.ci/run`` made it in a clean clone of
+this revision, "array run" the same for ``signoff/kahlin_array.toml``, and
+the other runs are named by their make target or their run folder.
 
-The cells' delay falls as VDD rises and rises with ``vc``. Both DAC rails
-follow VDD at the slope G, so ``vc`` follows VDD at G at every code and the
-trimmed delay is unchanged when G equals s, the ratio of the line's supply
-sensitivity to its ``vc`` sensitivity at the trimmed ``vc``.
+1 Lee-Kim cell
+==============
 
-s was measured on the delay line alone (driver, 16 cells, dummy and tap
-buffers) by ``make sensitivity``, which runs ``benches/sensitivity.sp`` at the
-three process corners and both temperature ends, and by one run of the same
-deck at tt, 27 C. At each point the deck sweeps ``vc`` at 1.80 and 1.85 V,
-finds the ``vc`` that gives a 2.0 ns line at 1.80 V, and takes both slopes
-there. The table below lists the result.
+1.1 Cell
+--------
 
-====================  ========  =====  =============  ==============
-Point                 vc (V)    s      line (ps/V)    supply (ps/V)
-                                       against vc     at fixed vc
-====================  ========  =====  =============  ==============
-tt, -40 C             0.654     1.198  4129           -4945
-tt, 27 C              0.778     1.476  3274           -4832
-tt, 125 C             0.957     1.359  2499           -3396
-ss, -40 C             0.519     1.319  2854           -3764
-ss, 125 C             0.725     1.933  1237           -2391
-ff, -40 C             0.788     1.309  4118           -5391
-ff, 125 C             1.177     1.523  2325           -3541
-====================  ========  =====  =============  ==============
+A rising ``inp`` pulls ``outm`` down through the input pair, the
+cross-coupled latch lets ``outp`` rise with the current of its starving
+device, and a higher ``vc`` gives a slower cell. No device is gated from
+``vss`` or from VDD alone, and there is no bleed device. The sizes are listed
+below.
 
-s spreads from 1.20 to 1.93. With one G for every corner, the residual
-shift over the 0.36 V supply range is (s - G) x 0.36 V times the line's
-sensitivity to ``vc``. G = 1.37 balances the largest small-signal residuals
-at tt, -40 C and ss, 125 C, and is set in both rail stages.
+=================  ======================  ==============  =======================================
+Devices            Model                   W/L (um)        Reason
+=================  ======================  ==============  =======================================
+Input pair         ``nfet_01v8_lvt``       2.5/0.15        sets the line's floor with the latch
+Latch              ``pfet_01v8``           2.0/0.15        a 0.35 um lvt gate loads the outputs
+                                                           2.3 times as much
+Starving devices   ``pfet_01v8_lvt``       6.0/0.35        replica unit; load on ``vc`` limits it
+=================  ======================  ==============  =======================================
 
-The rails are ``vhi`` = 1.06 V and ``vlo`` = 0.50 V at 1.8 V, a span of
-0.56 V or 17.5 mV a code. The typical trim then lands near code 16.
+The delay line keeps the first cut's structure (single-ended to differential
+driver, driver cell, 16 cells, end dummy, a tap buffer on every cell), so
+every cell drives one cell and one tap buffer. It is written out inside
+``unit_array``, the drawn block, together with the 16 tap buffers and the
+sampler.
 
-1.1 Large-signal shift
-----------------------
+1.2 Nine points on the schematic, lvt latch
+-------------------------------------------
 
-The ``supply`` testbench of signoff run trims the whole macro at 1.8 V and
-then steps VDD with the code held. The table below gives the total line
-delay at each trim point.
+The first sizing of the revision kept every PMOS of the cell lvt: pair
+``nfet_01v8_lvt`` 1.26/0.15, latch ``pfet_01v8_lvt`` 1.0/0.35, starving
+devices 6.0/0.35. It was run on the schematic line with a tap buffer and a
+``dfxtp_1`` D pin on every tap (``benches/line_points.sp`` in its first
+form, runs ``build/helper_cell/run1_own``, ``run1_trim`` and
+``run2_supply``). ``vc`` was set to the replica's ``vrep`` less an offset, the
+replica being 24 copies of the starving device at 20 uA, so that the starving
+gate drive is the replica's Vsg plus the offset at every point. The table
+below gives the line delay (``pd`` to ``p16``) in ns.
 
-==================  ====  ==========  ==========  ==========  ========
-Point               Code  1.62 V      1.80 V      1.98 V      Shift
-                          (ns)        (ns)        (ns)        (ps)
-==================  ====  ==========  ==========  ==========  ========
-tt, -40 C           8     2.038       1.950       1.926       111
-tt, 125 C           25    2.038       1.932       1.882       156
-ss, -40 C           1     2.256       1.996       1.959       297
-ss, 125 C           12    2.217       1.977       1.861       357
-ff, -40 C           15    1.960       1.897       1.831       129
-ff, 125 C           31    1.769       1.690       1.634       136
-==================  ====  ==========  ==========  ==========  ========
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Offset (V)  tt 27   slow    fast    tt -40  tt 125  ss -40  ss 125  ff -40  ff 125  r
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+0.20        5.622   5.981   4.299   4.880   5.926   5.468   7.013   4.317   4.536   1.63
+0.40        2.640   2.744   2.392   2.215   3.040   2.472   3.474   1.995   2.524   1.74
+0.60        1.984   2.335   1.783   1.732   2.287   2.029   2.652   1.502   1.935   1.77
+0.80        1.826   2.228   1.590   1.624   2.076   1.931   2.438   1.386   1.753   1.76
+1.00        1.759   2.182   1.511   1.579   1.985   1.889   2.343   1.338   1.672   1.75
+1.50        1.696   2.146   1.427   1.542   1.888   1.858   2.248   1.295   1.582   1.74
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-Every point is under-compensated, and most of the shift lies between 1.62
-and 1.80 V. The line's delay is convex in VDD, so the small-signal s taken
-between 1.80 and 1.85 V understates what the line needs at the low end of
-the supply. At ss, -40 C the line slows by 260 ps from 1.80 to 1.62 V but
-speeds up by only 37 ps from 1.80 to 1.98 V.
+The spread r at one offset is 1.63 to 1.77 against a budget of 1.5, ss,
+125 C being the slowest point at every offset. A replica unit carries
+0.83 uA while a starving device carries 150 to 250 uA in an edge, so the
+replica cancels the threshold but not the mobility, and at one offset the
+starving current alone falls by 1.4 to 1.6 from -40 to 125 C. Slow and
+ss, 125 C stay above 2.0 ns at every offset. No 32-code span covers the nine
+points, and the best span over seven of them steps by 152 ps.
 
-``make supply-codes`` holds the code instead of trimming, at tt. The shift
-is 117 ps at best (code 17) and grows to 329 ps at code 2 and 632 ps at
-code 29, because s itself depends on ``vc``. The ladder gives the same slope
-at every code (1.365 to 1.367 in ``rail_slope``), so this spread belongs to
-the cell. A cell whose delay depends on VDD - ``vc`` alone would have
-s = 1 at every code. The bleed devices (gate on ``vss``) and the input pair
-add a dependence on VDD alone, which is the next thing to remove.
+With VDD - ``vc`` held, the delay still moves by 15.2 % (ff, -40 C) to
+25.4 % (ss, -40 C) from 1.62 to 1.98 V at the 2.0 ns offsets, against 1.6 to
+4.2 % in the probe lines of the Kahlin Architecture, section 9. The latch and
+the pair see VDD through their gate drive, and their share of the delay grows
+with the offset. The slope s that holds the 1.8 V delay is 1.18 to 1.33 at
+the high-code end (offset 0.40 V) and 2.6 to 3.3 at the low-code end
+(0.96 V, from 1.80 to 1.98 V only, because no offset at 1.62 V reaches the
+1.8 V delay there). A stage with the rails' input share of 0.25 and the
+0.35 V common-mode bound forms G up to about 1.18, so these slopes cannot be
+built (section 2.2).
 
-2 Blocks
-========
+1.3 The line on the drawn array
+-------------------------------
 
-2.1 Lee-Kim cell
-----------------
+Drawn and extracted, the lvt-latch cell was slower than on the schematic by
+35 to 55 % of node capacitance: the wires put 2.95 fF on each ``p`` output,
+4.75 fF on each ``m`` output and 1.91 fF on each tap wire, against about 9 fF
+of the cell's own. The table below gives the extracted line at ``vc`` = 0 V
+(the fastest it can be) and at 0.6 V for several cell sizes, each drawn by
+``layout/unit_array.py`` and simulated by a ``vc`` sweep of the extracted
+array (design runs in a copy of the tree, ``signoff sim`` with the array's
+layout key).
 
-The input pair is ``nfet_01v8_lvt`` 1.0/0.15 so that it overcomes the latch
-quickly, which sets a floor of 88 ps a cell at tt and 102 ps at ss, -40 C.
-The starving devices are 3.0/0.15 ``pfet_01v8``. An always-on bleed device
-(0.42/0.30, gate on ``vss``) in parallel with each starving device bounds the
-delay as ``vc`` approaches cut-off, which limits the largest DAC step at the
-cold corners.
+===============================================  ============  ============  ============
+Pair / latch / starving (W in um)                tt 0 / 0.6 V  slow 0 V      fast 0 V
+===============================================  ============  ============  ============
+1.26 / 1.0 lvt / 6.0 (first sizing)              2.56 / 2.70   3.39          2.07
+3.0 / 3.0 lvt / 8.0                              2.00 / 2.23   2.47          1.73
+4.0 / 4.0 lvt / 10.0                             1.88 / 2.11   2.30          1.65
+6.0 / 3.0 lvt / 10.0                             1.94 / 2.14   2.50          1.64
+3.0 / 2.0 ``pfet_01v8`` / 6.0                    1.76 / 1.98   2.71          1.34
+4.0 / 2.0 ``pfet_01v8`` / 6.0                    1.82 / 2.07   2.86          1.38
+2.0 / 1.5 ``pfet_01v8`` / 6.0                    1.85 / 2.02   2.82          1.41
+===============================================  ============  ============  ============
+
+Every lvt latch leaves the tt line near 2.0 ns with ``vc`` at 0 V, where the
+rails cannot reach (section 2), because its 0.35 um minimum length loads both
+outputs. A ``pfet_01v8`` latch at 0.15 um gives the tt line a floor of about
+1.8 ns, and it is taken with a 2.5/0.15 pair. In whole-macro design runs at
+tt, 27 C (``trim`` and ``power``, extracted array, V0hi = 0.90 V), a 3.0 um
+pair trimmed at code 6 and drew 3.20 mW in all, 2.5 um at code 14 and
+3.12 mW, and 2.5 um with a 1.5 um latch at code 5 and 2.99 mW. The smaller
+pair loads the previous cell less, so the starved edge is faster at one
+``vc``. The
+first sizing gave r = 1.49 to 1.58 with a ``pfet_01v8`` latch on the
+schematic, but raised the supply dependence with VDD - ``vc`` held to 25 %
+(tt) and 37 % (ss, -40 C). No size reaches 2.0 ns at slow: the floor there
+is 2.3 ns with four times the devices, and the line power grows faster than
+the floor falls.
+
+1.4 Nine points on the drawn array
+----------------------------------
+
+``make line-points`` runs ``benches/line_points.sp`` on the extracted array
+with the rails block's own replica, at the nine points. The table below gives
+the offsets that make a 2.0 ns line and the spread at one offset.
+
+NINE_POINTS
+
+2 Rails and DAC
+===============
+
+2.1 Rails
+---------
+
+``rails`` holds the ``ibias`` input, the replica and two difference stages.
+Each rail is V0 + G (VDD - 1.8 V) - (Vsg - Vsg0), where Vsg is the replica's
+source-gate voltage and Vsg0 its value at tt, 27 C and 1.8 V (0.284 V). The
+replica's gate sits at ``vrep`` = VDD - Vsg, so each stage forms
+``vrep`` + (G - 1) VDD less a multiple of ``vref``, with the multiple set by
+resistor ratios. V0hi, V0lo, Ghi, Glo and Vsg0 are written only in
+``spice/rails.spice``. The values in force are listed below.
+
+=========  =======  ================================================
+Value      Setting  Reason
+=========  =======  ================================================
+V0lo       0.55 V   the lowest that keeps ``vlo`` regulating at slow
+                    (0.134 V there)
+V0hi       0.90 V   puts the tt trim at code 6 with the 67 ps sclk
+                    match (section 4)
+Glo, Ghi   1.05     the cell's slopes are out of reach (section 1.2)
+=========  =======  ================================================
+
+The replica is 24 diode-connected copies of the starving device fed 1:2 from
+``ibias`` by a self-biased wide-swing cascode. A resistor from VDD injects
+the dividers' rising pull on ``vrep`` into the cascode's source, so the
+replica's own current moves by 0.03 to 0.06 % from 1.62 to 1.98 V. Each
+stage divides ``vrep`` and a small VDD tap into the non-inverting input and
+the rail and ``vref`` into the inverting one, which keeps the inputs under
+0.30 V at 1.62 V. The amplifier is a two-stage Miller op-amp with an lvt
+40/4 input pair, 40 uA on the ``vhi`` output and 20 uA on ``vlo``.
+
+In a 30-sample mismatch run of the rails with the DAC at code 16 (run
+``build/helper_rails/mc10``, schematic, R = 20 kOhm ladder), one sigma of
+``vlo`` is 7.3 mV, of ``vc`` 5.4 mV and of the replica's Vsg 1.6 mV. Three
+sigma of ``vlo`` is 22 mV, against two codes of 22 mV on the 0.35 V span.
 
 2.2 DAC
 -------
 
-The unit resistor is 20 kOhm of ``res_high_po_0p69``. PMOS switches to
-``vhi`` are ``pfet_01v8_lvt`` 80/0.35 with the well on ``vhi``, NMOS switches
-to ``vlo`` are ``nfet_01v8_lvt`` 10/0.15, and a 167 fF MIM capacitor holds
-``vc``.
+The ladder is 5-bit R-2R of ``res_high_po`` with R = 10 kOhm. Every switch to
+``vhi`` is a transmission gate (``pfet_01v8_lvt`` 32/0.35 with its well on
+``vhi``, ``nfet_01v8_lvt`` 16/0.15), because ``vhi`` runs from about 0.5 V at
+slow to 1.3 V at fast. The ``vlo`` switches are ``nfet_01v8_lvt`` 16/0.15. A
+half-width dummy on ``vhi`` in antiphase takes up the channel charge of each
+PMOS half, and each rail pin carries 2.1 pF of MIM. ``vc`` has no MIM of its
+own: the 36 starving gates (0.64 pF) hold it, and with a 20 kOhm ladder they
+set a time constant of 14 to 18 ns against 8 ns. R was halved and the
+switches widened 1.6 times to hold 2R/64.
 
-2.3 Rail amplifier and difference stage
----------------------------------------
+2.3 Start-up
+------------
 
-The amplifier has a 40/2 ``pfet_01v8_lvt`` input pair with its bulk on VDD,
-a 10 uA tail, a 40 uA output stage and a 0.5 pF Miller capacitor with a
-20 kOhm zero resistor. Each difference stage divides its inputs towards
-``vss`` so that the common mode stays near 0.3 V at 1.62 V.
+``benches/startup.sp`` ramps VDD and ``ibias`` from zero in 100 ns with the
+DAC at code 16 and finds when ``vc`` stays within half a code of its final
+value. The trim logic sets trim[4] at the fifth ``clk`` edge after ``rst_n``
+is released and takes its first sample 56 ns after the release, so the least
+release delay is the settling time less 56 ns.
 
-3 Design failures
+STARTUP
+
+3 Drawn unit array
+==================
+
+``layout/unit_array.py`` draws one row of exactly the schematic's 18 cells
+(driver cell, 16 line cells, end dummy) at a pitch of 8.28 um, with every
+cell and every tap buffer one instance of the same drawn cell. The three
+driver inverters sit at the input end. The kit's ``dfxtp_1`` flip-flops sit
+under the 16 line cells' buffers, with a kit tap cell in every column, and
+the ``sclk`` tree (``clkbuf_8`` root, four ``clkbuf_2`` leaves) is two
+H-trees of met3 bars and met2 drops, so each leaf reaches its four CLK pins
+over equal branches. Every tap wire leaves its buffer on met2, jogs once and
+drops onto its D pin, with the same shape in every column. The lvt devices
+are drawn under LVTN (GDS 125/44), which covers the pair and the starving
+devices and leaves 0.50 um to the ``pfet_01v8`` latch. The array measures
+157.64 by 23.14 um (``make layout``).
+
+The probed nets (``pd``, ``p16``, ``d0`` to ``d15``, ``clk_leaf0`` to
+``clk_leaf3``) are nets of ``unit_array`` itself and are labelled in the top
+cell, so the extracted netlist keeps their names.
+
+ARRAY
+
+4 Rows open after three attempts
+================================
+
+The attempts on the rows that stay open are listed below. Attempt 1 is the
+first cut (``pfet_01v8`` 3.0/0.15 starving devices with bleed devices, rails
+at one slope from ``vss``), attempt 2 the all-lvt revision on the schematic
+(section 1.2), and attempt 3 the revision with the ``pfet_01v8`` latch on the
+drawn array (section 1.3), as run by signoff run.
+
+ATTEMPTS
+
+5 Crossings, mismatch and start-up runs
+=======================================
+
+CROSSINGS
+
+6 CPU time
+==========
+
+A whole-macro transient costs about 4 ms an iteration at every timepoint,
+whatever part of the macro is active. In ``top`` at tt (first cut, run on an
+idle machine) the d_cosim run took 624 s with 29463 accepted and 7393
+rejected timepoints, and the same run with the logic's nine outputs replayed
+as PWL sources took 391 s with 23048 accepted and 390 rejected timepoints, at
+the same 3.8 to 4.0 ms an iteration and with the same trim code and codes.
+The digital events of the bridges therefore cost about a third of ``top``,
+mostly through rejected timepoints, and the analog macro the rest.
+
+The decks that trim by ``alterparam`` and ``reset`` spend their time in the
+transients, not in reloading the models: a deck with the kit's cells parses
+in 1.6 s, while each 8 ns transient of the macro at a 10 ps step limit takes
+13 to 17 s. Driving the trim inputs by ``alter`` without ``reset`` gives the
+same transient times. The synthesised trim logic costs about three times the
+macro's time an iteration (13 ms against 4 ms), which is why a power bench
+that lets it run a whole trim took 15 CPU-minutes.
+
+7 Design failures
 =================
 
-Each failure met in the first cut is listed with its cause and fix.
+Each failure met is listed with its cause and fix.
 
 .. list-table::
    :header-rows: 1
@@ -121,71 +269,99 @@ Each failure met in the first cut is listed with its cause and fix.
    * - Failure
      - Cause
      - Fix
-   * - Every tap read 84 ps early in measurement mode at tt
+   * - Every tap read 84 ps early in measurement mode at tt (first cut)
      - Two inverters and a tap buffer on ``sclk`` were meant to copy the
-       line's driver, but the ``sclk`` tree alone already matches the driver
-       and the tap buffer. The 20 intervals of ``top`` still passed
-       (0.96 LSB), because their 111 ps grid missed the worst point.
-     - The copy is removed. The ``linearity`` testbench then puts the taps
-       5 to 56 ps early at tt, which is the trim residual.
-   * - NMOS switches to fixed rails had a dead band
+       line's driver, but the ``sclk`` tree alone already matched the driver
+       and the tap buffer at the first cut's estimated loads.
+     - The copy was removed.
+   * - The trim ended at code 0 at tt on the drawn array
+     - The drawn tree is faster than the line's driver inverters, driver
+       cell and tap buffer together, so the trim centred the 16 cells 67 ps
+       short of 2.0 ns, where the rails' lowest ``vc`` already sits.
+     - One kit ``buf_1`` on ``sclk`` ahead of the array. The tt trim moves to
+       code 6 with 19 ps of error (design run at tt, 27 C).
+   * - NMOS switches to fixed rails had a dead band (first cut)
      - With both rails near mid-supply, Vtn + abs(Vtp) exceeds VDD at ss,
-       -40 C, so legs near mid-supply floated.
-     - NMOS switches go to ``vlo`` and PMOS switches to ``vhi`` only.
-   * - PMOS switch resistance too high at a low ``vhi``
-     - Body effect with the well on VDD.
-     - The PMOS well is tied to ``vhi``, and the device is ``lvt``.
-   * - ``vc`` time constant misread
-     - A switching glitch on the code step distorted the start of the
-       settling curve.
-     - The time constant is fitted from the tail of the step.
-   * - Rail amplifier loop gain too low
-     - The first sizing gave the input pair too little gm for its output
-       current.
-     - The pair and the output stage were resized (40/2 pair, 40 uA out).
-   * - Rail amplifier dead at ff, 125 C
-     - With the pair's bulk on its tail, abs(Vt) fell to 0.15 V, the tail
-       sank to 0.66 V and the pair's drains entered triode.
-     - The pair's bulk is on VDD.
-   * - Rail slope 2.1 % off G at ff, 125 C
-     - The second-stage NMOS was too small, so ``o1`` moved away from ``d1``
-       and the pair's systematic offset followed VDD.
-     - The second-stage NMOS is 12 times the load device, matching its
-       current density.
+       -40 C.
+     - NMOS switches to ``vlo``, transmission gates to ``vhi``.
    * - A failed operating point passed silently
      - ngspice falls back to a transient operating point when every other
        method fails.
-     - Benches check the amplifiers' input offset after the operating
-       point and stop with an error when the rails are out of regulation.
-   * - No CPU time in the logs
-     - ``rusage cputime`` prints nothing in this ngspice build.
-     - Every bench ends with ``rusage``, which prints the analysis time.
+     - The rail benches check the amplifiers' input offset after the
+       operating point and stop with an error when a rail is out of
+       regulation.
    * - Post scripts found no records
      - signoff runs a bench's post script in the project root, not in the
        run folder.
      - ``scripts/measure.py`` reads the run folder from ``SIGNOFF_DIR``.
-   * - ``dac_range`` gave no value at slow
-     - Above code 19 the line takes longer than the 5.5 ns window.
-     - Each code's window is 1 ns plus 1.6 times the previous code's delay.
-   * - Supply shift of 111 to 357 ps at the trim points
-     - G was set from the small-signal s near 1.8 V, and the line's delay is
-       convex in VDD (section 1.1).
-     - Not fixed. It stays listed as unmet.
-   * - Trim ends at code 0 at slow and code 31 at fast
-     - The span was set from the trimmed ``vc`` at 1.8 V, but the slow and
-       fast corners run at 1.62 and 1.98 V, where the under-compensation
-       moves the line by 200 to 400 ps.
-     - Not fixed. It stays listed as unmet, with the DAC coverage and step
-       rows.
-   * - ``top`` over its CPU budget
-     - 702 ns of the whole macro at a 50 ps step limit takes up to 30
-       CPU-minutes a corner against 15.
-     - Not fixed (design review, section 2). A 200 ps step limit saved only
-       a fifth of the time and cost accuracy (next row).
    * - Codes fell between intervals 6 ps apart in ``make bin-edges``
-     - At a 200 ps step limit, tap 8 arrived between 1616 and 1695 ps after
-       start over 30 identical conversions, and ``sclk`` wandered by 37 ps.
-       The spread is numerical: it falls to 27 ps at a 50 ps limit and to
-       8 ps at 20 ps, around 1636 ps.
-     - ``top`` runs at a 50 ps limit and ``bin_edges`` at 20 ps. The bin-edge
-       case then gives no error.
+       (first cut)
+     - At a 200 ps step limit the tap and ``sclk`` instants wandered by up to
+       40 ps between identical conversions.
+     - ``top`` runs at a 50 ps limit and ``bin_edges`` at 20 ps.
+   * - With the probe lines' sizes the line took 4.29 ns at tt at an offset
+       of 1.0 V (run ``build/helper_cell/p1``, schematic)
+     - The real tap buffer and the lvt latch's 0.35 um gates load each output
+       several times more than the probe lines' 3 fF.
+     - Starving devices widened to 6.0 um.
+   * - The spread r was 1.63 to 1.77 against 1.5 with every lvt sizing
+       (section 1.2)
+     - The replica runs in weak inversion and cancels the threshold, not the
+       mobility.
+     - None in the cell. A reference whose offset rises with temperature
+       (about 3 mV/K at tt) would cancel it: shifting each point's offset by
+       1 mV/K in the run 1 delays gives r = 1.37 (an analysis of the data,
+       not a simulated circuit). Open.
+   * - No ``vc`` gave a 2.0 ns line on the drawn array with the lvt latch
+       (array run of the first sizing: 2.56 ns at tt)
+     - The drawn wires add 35 to 55 % to the outputs' capacitance, and the
+       latch and pair, not the starving devices, set the floor.
+     - Pair 3.0/0.15 and a ``pfet_01v8`` 2.0/0.15 latch (section 1.3).
+   * - The rails' proposed slopes (Glo = 2.77) could not be built (run
+       ``build/helper_rails/run6_proposed``)
+     - Glo = 2.77 puts the non-inverting input at 0.99 to 1.36 V, outside the
+       PMOS pair's range, and ``vlo`` at -0.21 V at slow.
+     - Glo = Ghi = 1.05. The supply row stays open.
+   * - The replica's current moved by 0.67 to 0.78 % from 1.62 to 1.98 V
+     - The dividers' pull on ``vrep`` rises with VDD.
+     - Wide-swing cascode feed with a VDD resistor into its source (0.03 to
+       0.06 %).
+   * - A 15 to 16 step kicked ``vhi`` by 0.7 V and ``vc`` took 40 ns to settle
+     - The channel charge of the 80 um PMOS switches that turn off lands on
+       the rails.
+     - 20 um PMOS halves, half-width dummies in antiphase, 2.1 pF on each
+       rail pin.
+   * - The ``vc`` slope missed 0.3 % at code 2 with L = 1 and 2 in the first
+       stage
+     - About 45 dB of loop gain let the rail follow VDD short of G.
+     - L = 4 pair and loads (0.20 % worst).
+   * - ``vc`` settled with a 14 to 18 ns time constant (R = 20 kOhm)
+     - The 6.0 um starving gates put 0.64 pF on ``vc``.
+     - R = 10 kOhm, no MIM on ``vc``, switches 1.6 times wider (5.8 to
+       7.0 ns in a design run of ``dac_switch``).
+   * - The rails missed the start-up row, 1.9 to 2.5 us against 500 ns
+     - ``vrep`` may lend each stage only about 0.5 uA, so each non-inverting
+       input sits behind about 1 MOhm, and the pair's gate pulls it far above
+       its final value during the ramp. A buffered ``vrep`` has no headroom
+       at fast, where it lies 0.06 V below VDD.
+     - None. The port table states a 3 us ``rst_n`` release delay, which
+       ``rail_release`` holds. Open.
+   * - The synthesised trim logic never began a trim at transistor level
+     - Without a clock tree the gated clock of its 38 registers arrives after
+       ``start`` has fallen, so ``initialise`` misses it (design run of the
+       logic netlist alone, 612 ns at tt). A gate-level run in Icarus with
+       the kit's models trims normally.
+     - The power bench holds the netlist in reset (section 6 and the power
+       row). The flow's netlist with its clock tree is to replace it.
+   * - The array's line was too slow after the first drawing (2.77 ns at tt,
+       ``vc`` = 0)
+     - Long output strips and a 7 um poly run on ``inm``.
+     - Bottom-aligned latch, output strips stopped at the latch, ``inm`` on
+       met1 (2.56 ns with the same sizes).
+   * - Poly and li spacing errors with the 0.15 um latch
+     - The cross-coupled contact pads sat where a 0.35 um gate ends, now
+       0.1 um from the output strips.
+     - The pads keep the 0.35 um positions on a poly bridge.
+   * - One transient of the array took 3.5 minutes with ``parasitics = "rc"``
+     - Resistance extraction multiplies the nodes.
+     - The array is extracted with capacitance only.

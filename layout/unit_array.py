@@ -13,7 +13,7 @@ import klayout.db as db
 # Device sizes (W, L in um)
 # ------------------------------------------------------------------------------
 SIZES = {
-    "cell_pair":    (3.00, 0.15),   # nfet_01v8_lvt input pair
+    "cell_pair":    (2.50, 0.15),   # nfet_01v8_lvt input pair
     "cell_latch":   (2.00, 0.15),   # pfet_01v8 cross-coupled latch
     "cell_starve":  (6.00, 0.35),   # pfet_01v8_lvt starving devices on vc
     "tap_in_n":     (0.42, 0.15),   # tap buffer, both phases

@@ -31,15 +31,14 @@ xbtrim4  trim4  vss vss vdd_buf vdd_buf code4   sky130_fd_sc_hd__buf_2
 * front end
 xfront start stop clk calb launchb sampleb line_in sclk vdd_front vss front_end
 
-* estimated wires from the front end to the array's pins, 50 um of met1 each
-cwline line_in    vss 5f
-cwsclk sclk_array vss 5f
+* estimated wires from the front end to the array, 50 um of met1 each
+* The sclk match sits at the array's pin, so both front-end outputs see the
+* same wire.
+cwline line_in vss 5f
+cwsclk sclk    vss 5f
 
-* sclk delay
-* One kit buffer ahead of the array's sclk pin stands against the line's
-* driver inverters and tap buffer, which the sampler's tree alone does not
-* match. Without it the trim centres the line 67 ps short at tt.
-xsdly sclk vss vss vdd_front vdd_front sclk_array sky130_fd_sc_hd__buf_1
+* sclk delay and load match
+xmatch sclk sclk_array vdd_front vss sclk_match
 
 * drawn array: line, tap buffers and sampler
 xarray line_in vc sclk_array

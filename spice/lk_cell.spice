@@ -7,10 +7,10 @@
 .subckt lk_cell inp inm outp outm vc vdd vss
 
 * input pair
-* 3.0/0.15 lvt: with the drawn wire loads a 1.26 um pair set a 2.56 ns
-* floor on the line at tt, above the 2.0 ns target
-xn1 outm inp vss vss sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn2 outp inm vss vss sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 2.5/0.15 lvt: with the drawn wire loads a 1.26 um pair set a 2.56 ns
+* floor on the line at tt, and 3.0 um cost power and loaded the previous cell
+xn1 outm inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xn2 outp inm vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * starving devices
 * The rails' replica repeats this exact device.

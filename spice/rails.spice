@@ -8,7 +8,10 @@
 * ------------------------------------------------------------------------------
 * Each rail is V0 + G (VDD - 1.8 V) - (Vsg - vsg0), with Vsg the replica's.
 * vsg0 is the replica's Vsg at tt, 27 C and 1.8 V (rail_op prints it).
-.param v0hi = 0.90
+* v0lo is the lowest that keeps vlo regulating at slow (0.13 V there). Both
+* slopes stay at 1.05, because the cell asks for 1.2 to 3.3, beyond the
+* 1.18 that a stage with a 0.25 share can form.
+.param v0hi = 1.10
 .param v0lo = 0.55
 .param ghi  = 1.05
 .param glo  = 1.05

@@ -8,15 +8,18 @@ period of the 500 MHz reference spans the line, which gives bins of 125 ps.
 
 The cell delay is set by a control voltage `vc` from a 5-bit R-2R DAC, and a
 successive-approximation trim finds the DAC code at reset release and on every
-rising `cal_start`. The cells slow down as VDD falls. To cancel this, two rail
-amplifiers feed the DAC a virtual supply `vhi` and a lower rail `vlo` that both
-move with VDD at the slope G, so `vc` follows VDD at G at every code.
+rising `cal_start`. The cells' starving devices are `pfet_01v8_lvt`, and both
+DAC rails are referred to a replica of them, so that the code sets the
+starving gate drive above the replica's Vsg. Each rail also moves with VDD at
+its own slope, which is meant to cancel the cells' supply dependence.
 
-This is a first cut. Every block exists as transistors and the whole circuit
-trims itself and converts at the typical corner. Several rows of the Kahlin
-specification are not met yet, and the real-number model, the drawn unit
-array, the logic flow and the planted faults are not built. Every open item is
-listed in `signoff/pending`.
+This revision has every block as transistors, with the line, tap buffers and
+sampler drawn as `unit_array` and every row of the macro simulated on its
+extracted layout. It trims and converts at typical and fast, but the slow
+corner and the supply rows do not close, and the real-number model, the logic
+bench and the logic flow are not built. Every open item is listed in
+`signoff/pending`, and section 4 of `doc/design_notes.rst` records the three
+attempts on each open row.
 
 ## 1 Block diagram
 
@@ -25,10 +28,10 @@ The macro is built as shown below. The trim logic is the synthesisable
 inputs through kit buffers.
 
 ```
- start --+-> mux2 -> dlclkp ---------------------------> line_in
+ start --+-> mux2 -> dlclkp ----------------------------> line_in
  clk  --+|            ^ launch (cal)
         ||
- stop --++-> mux2 -> dlclkp -> sclk match -> sclk tree -> sclk
+ stop --++-> mux2 -> dlclkp -> buf_1 -> sclk tree -------> sclk
                       ^ sample (cal)
  line_in -> driver -> [LK 1]->[LK 2]-> ... ->[LK 16]-> [dummy]
                         |vc     |             |
@@ -36,28 +39,28 @@ inputs through kit buffers.
                         |       |             |
                        DFF     DFF           DFF  <-- sclk
                       q[0]    q[1]  ...     q[15] ---> trim logic
- vdd, vref --> rail stage (vhi) --+-> R-2R DAC --vc--> all cells
- vdd, vref --> rail stage (vlo) --+      ^ trim[4:0]
- ibias ----> bias mirror --> both rail amplifiers
+ vdd, vref, vrep --> rail stage (vhi) --+-> R-2R DAC --vc--> all cells
+ vdd, vref, vrep --> rail stage (vlo) --+      ^ trim[4:0]
+ ibias ----> bias and replica (vrep) --> both rail stages
  clk, rst_n, cal_start, q[15] --> kahlin_trim --> trim[4:0], cal_done,
                                                   cal, launch, sample
 ```
 
 The blocks are listed in the following table, one subcircuit or module a file.
 
-| Block               | File                   | Contents                                                        |
-|---------------------|------------------------|-----------------------------------------------------------------|
-| Lee-Kim cell        | `spice/lk_cell.spice`     | lvt NMOS input pair, PMOS latch, two starving PMOS on `vc`, bleed devices |
-| Delay line          | `spice/delay_line.spice`  | driver, 16 cells, dummy cell as the last load                   |
-| Tap buffer          | `spice/tap_buffer.spice`  | small inverter on both phases, larger inverter on the used one  |
-| Sampler             | `spice/sampler.spice`     | 16 `dfxtp_1`, `clkbuf_8` root and four `clkbuf_2` leaves        |
-| Front end           | `spice/front_end.spice`   | `mux2_1` then `dlclkp_1` on both the start and the stop path    |
-| DAC                 | `spice/dac_r2r.spice`     | 5-bit R-2R of 20 kOhm `res_high_po`, lvt switches, 167 fF MIM on `vc` |
-| Rail amplifier      | `spice/rail_amp.spice`    | two-stage Miller op-amp, `pfet_01v8_lvt` input pair             |
-| Difference stage    | `spice/rail_stage.spice`  | `res_high_po` network, rail = V0 + G (VDD - 1.8 V)             |
-| Bias mirror         | `spice/bias_mirror.spice` | NMOS diode for the 10 uA `ibias`                                |
-| Top                 | `spice/kahlin.spice`      | all of the above, logic buffers and estimated wire loads        |
-| Trim logic          | `rtl/kahlin_trim.sv`      | SAR with one-hot counters and synchronisers                     |
+| Block               | File                       | Contents                                                        |
+|---------------------|----------------------------|-----------------------------------------------------------------|
+| Lee-Kim cell        | `spice/lk_cell.spice`      | lvt NMOS pair 2.5/0.15, `pfet_01v8` latch 2.0/0.15, lvt starving devices 6.0/0.35 on `vc` |
+| Tap buffer          | `spice/tap_buffer.spice`   | small inverter on both phases, larger inverter on the used one  |
+| Unit array (drawn)  | `spice/unit_array.spice`, `layout/unit_array.py` | driver, 16 cells and end dummy, 18 tap buffers, 16 `dfxtp_1`, `clkbuf_8` root and four `clkbuf_2` leaves |
+| Front end           | `spice/front_end.spice`    | `mux2_1` then `dlclkp_1` on both the start and the stop path    |
+| DAC                 | `spice/dac_r2r.spice`      | 5-bit R-2R of 10 kOhm `res_high_po`, transmission gates to `vhi`, NMOS switches to `vlo` |
+| Rails               | `spice/rails.spice`        | bias, replica of 24 starving devices, two difference stages; the rail values |
+| Difference stage    | `spice/rail_stage.spice`   | `res_high_po` network summing VDD, `vrep` and `vref` around one amplifier |
+| Rail amplifier      | `spice/rail_amp.spice`     | two-stage Miller op-amp, `pfet_01v8_lvt` input pair             |
+| Bias mirror         | `spice/bias_mirror.spice`  | wide-swing cascode on `ibias`, amplifier bias and replica feed  |
+| Top                 | `spice/kahlin.spice`       | all of the above, logic buffers, `sclk` match and estimated wire loads outside the array |
+| Trim logic          | `rtl/kahlin_trim.sv`       | SAR with one-hot counters and synchronisers                     |
 
 ## 2 Results
 
@@ -112,9 +115,9 @@ below. Digital levels are VDD CMOS.
 | stop        | in     | `kahlin`      | rising edge samples the line                                   |
 | clk         | in     | both          | 500 MHz reference, 50 % duty                                   |
 | vref        | in     | `kahlin`      | 0.9 V reference, input current under 5 uA                      |
-| ibias       | in     | `kahlin`      | 10 uA sunk into an NMOS diode                                  |
+| ibias       | in     | `kahlin`      | 10 uA sunk into a cascode input, which sits at 0.93 to 1.09 V  |
 | cal_start   | in     | `kahlin_trim` | rising edge starts a trim; high for at least 4 ns              |
-| rst_n       | in     | `kahlin_trim` | power-on reset, active low; its release starts a trim          |
+| rst_n       | in     | `kahlin_trim` | power-on reset, active low; its release starts a trim; released no earlier than 3 us after VDD and `ibias` reach their ranges |
 | q[15:0]     | out    | `kahlin`      | thermometer code, q[0] first cell, valid one clk-to-Q after stop |
 | cal_done    | out    | `kahlin_trim` | high once a trim has finished, low during a trim               |
 | trim[4:0]   | out    | `kahlin_trim` | DAC code found by the last trim                                |
@@ -148,25 +151,38 @@ Two commands do all the set-up on a machine with the tools below.
 
 | Command     | What it does                                                          |
 |-------------|-----------------------------------------------------------------------|
-| `make sim`  | builds the logic and runs the whole circuit at typical: reset, trim, 20 intervals; prints the trim code and every converted code |
-| `make test` | what CI runs: measurement unit tests, logic tests, then `signoff run` |
+| `make sim`  | builds the logic and the layout and runs the whole circuit at typical: reset, trim, 20 intervals; prints the trim code and every converted code |
+| `make test` | what CI runs: measurement unit tests, logic tests, the layout, then `signoff run` on every configuration in `signoff/` |
 
-Design runs that are too long for CI are separate targets: `make sensitivity`
-(cell supply and `vc` sensitivity at every corner and temperature end),
-`make supply-codes` (supply shift at forced codes 2 to 29) and
-`make bin-edges` (conversion of the intervals in `tests/cases/bin_edges.csv`).
+Design runs that are too long for CI are separate targets, and their results
+are recorded in `doc/design_notes.rst`.
+
+| Target                 | Run                                                                 |
+|------------------------|---------------------------------------------------------------------|
+| `make layout`          | draws `build/gds/unit_array.gds`; `make layout-png` redraws `doc/unit_array.png` |
+| `make line-points`     | line delay against the replica-referred offset at the nine points   |
+| `make crossings`       | each block's shortest bench at the four crossings of the ranges     |
+| `make supply-mismatch` | `supply` at typical over five fixed-seed mismatch samples           |
+| `make trim-mismatch`   | `trim` at slow and fast over ten fixed-seed mismatch samples each   |
+| `make supply-codes`    | supply shift at forced codes 2 to 29                                |
+| `make bin-edges`       | conversion of the intervals in `tests/cases/bin_edges.csv`          |
 
 The project needs these tools, as installed on the build machine: ngspice 45
-with the XSPICE `ivlng` code model, Icarus Verilog, Yosys, the sky130A PDK
-under `PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command.
+with the XSPICE `ivlng` code model, Icarus Verilog, Yosys, Magic, Netgen,
+KLayout with its Python module (`PYTHON_EXE`), the sky130A PDK under
+`PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command.
 `signoff run signoff/kahlin.toml` judges every row of the specification at the
-typical, slow and fast corners. Its last line is its verdict, and only
-SIGNOFF PASS is signed off. This first cut ends SIGNOFF OPEN, because the
-items of `signoff/pending` still fail.
+typical, slow and fast corners on the extracted array, and
+`signoff run signoff/kahlin_array.toml` judges the drawn array alone (DRC,
+LVS and its DNL). The last line of a run is its verdict, and only SIGNOFF PASS
+is signed off. This revision ends SIGNOFF OPEN on both, because the items of
+`signoff/pending` still fail.
 
 ## 6 Documents
 
-- `doc/design_notes.rst`: supply sensitivity, choice of G, and each design
-  failure met with its cause and fix.
+- `doc/design_notes.rst`: the cell, rails, DAC and array, the line at the
+  nine points, the attempts on each open row, the design runs outside CI,
+  CPU time, and each design failure met with its cause and fix.
 - `doc/design_review.rst`: the findings of the design review, with the run
   that covers each and its result.
+- `doc/unit_array.png`: the drawn array, made by `make layout-png`.
