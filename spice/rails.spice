@@ -11,7 +11,7 @@
 * v0lo is the lowest that keeps vlo regulating at slow (0.13 V there). Both
 * slopes stay at 1.05, because the cell asks for 1.2 to 3.3, beyond the
 * 1.18 that a stage with a 0.25 share can form.
-.param v0hi = 1.10
+.param v0hi = 0.95
 .param v0lo = 0.55
 .param ghi  = 1.05
 .param glo  = 1.05
