@@ -116,10 +116,12 @@ Pair / latch / starving (W in um)                tt 0 / 0.6 V  slow 0 V      fas
 Every lvt latch leaves the tt line near 2.0 ns with ``vc`` at 0 V, where the
 rails cannot reach (section 2), because its 0.35 um minimum length loads both
 outputs. A ``pfet_01v8`` latch at 0.15 um gives the tt line a floor of about
-1.8 ns, and it is taken with a 2.5/0.15 pair. In whole-macro design runs at
-tt, 27 C (``trim`` and ``power``, extracted array, V0hi = 0.90 V), a 3.0 um
-pair trimmed at code 6 and drew 3.20 mW in all, 2.5 um at code 14 and
-3.12 mW, and 2.5 um with a 1.5 um latch at code 5 and 2.99 mW. The smaller
+1.8 ns, and it is taken with a 2.5/0.15 pair. With V0hi = 0.90 V and the
+extracted array, a 3.0 um pair trimmed tt, 27 C at code 6 (design run of
+``trim``) and drew 3.20 mW in all (clean-clone signoff run of the first
+integration), 2.5 um trimmed at code 14 and drew 3.12 mW, and 2.5 um with a
+1.5 um latch trimmed at code 5 and drew 2.99 mW (design runs of ``trim`` and
+``power`` at tt). The smaller
 pair loads the previous cell less, so the starved edge is faster at one
 ``vc``. The
 first sizing gave r = 1.49 to 1.58 with a ``pfet_01v8`` latch on the
@@ -132,10 +134,28 @@ the floor falls.
 ----------------------------------
 
 ``make line-points`` runs ``benches/line_points.sp`` on the extracted array
-with the rails block's own replica, at the nine points. The table below gives
-the offsets that make a 2.0 ns line and the spread at one offset.
+with the final cell and the rails block's own replica (24 starving devices at
+20 uA), with ``vc`` set to ``vrep`` less an offset. It was run once on this
+revision. The three runs at -40 C and 1.8 V reached the 10-minute limit the
+bench then had, under the load of a parallel sign-off run, after the offsets
+up to 0.90 V, which the table holds. The table below gives the line delay in
+ns.
 
-NINE_POINTS
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Offset (V)  tt 27   slow    fast    tt -40  tt 125  ss -40  ss 125  ff -40  ff 125  r
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+0.60        2.490   3.147   2.128   2.251   2.743   2.571   3.138   1.973   2.291   1.60
+0.70        2.221   2.948   1.886   2.055   2.426   2.375   2.782   1.785   2.049   1.65
+0.80        2.063   2.825   1.725   1.941   2.227   2.262   2.565   1.676   1.892   1.69
+0.90        1.964   2.743   1.618   1.868   2.099   2.189   2.427   1.607   1.789   1.71
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+The spread r is 1.60 to 1.71 against the budget of 1.5, with slow the
+slowest and ff, -40 C the fastest point. The 2.0 ns offsets are 0.86 V at
+tt, 27 C and 0.65 V at fast. At slow the line stays at 2.58 ns even at an
+offset of 1.5 V, and ss, 125 C at 2.12 ns. The replica's Vsg is 509 mV at
+ss, -40 C, 411 mV at tt, -40 C, 284 mV at tt, 27 C, 123 mV at tt, 125 C and
+56 mV at ff, 125 C.
 
 2 Rails and DAC
 ===============
@@ -156,8 +176,8 @@ Value      Setting  Reason
 =========  =======  ================================================
 V0lo       0.55 V   the lowest that keeps ``vlo`` regulating at slow
                     (0.134 V there)
-V0hi       0.90 V   puts the tt trim at code 6 with the 67 ps sclk
-                    match (section 4)
+V0hi       0.95 V   a 0.40 V span: 0.55 V stepped by 144 ps at tt,
+                    0.35 V left ff, -40 C short of 2.0 ns at code 31
 Glo, Ghi   1.05     the cell's slopes are out of reach (section 1.2)
 =========  =======  ================================================
 
@@ -173,7 +193,7 @@ the rail and ``vref`` into the inverting one, which keeps the inputs under
 In a 30-sample mismatch run of the rails with the DAC at code 16 (run
 ``build/helper_rails/mc10``, schematic, R = 20 kOhm ladder), one sigma of
 ``vlo`` is 7.3 mV, of ``vc`` 5.4 mV and of the replica's Vsg 1.6 mV. Three
-sigma of ``vlo`` is 22 mV, against two codes of 22 mV on the 0.35 V span.
+sigma of ``vlo`` is 22 mV, against two codes of 25 mV on the 0.40 V span.
 
 2.2 DAC
 -------
@@ -197,7 +217,22 @@ value. The trim logic sets trim[4] at the fifth ``clk`` edge after ``rst_n``
 is released and takes its first sample 56 ns after the release, so the least
 release delay is the settling time less 56 ns.
 
-STARTUP
+The table below gives the result of signoff run (``startup`` at every
+corner, schematic rails and DAC).
+
+=======  ===================  ===========================
+Corner   ``vc`` settled (ns)  Least ``rst_n`` delay (ns)
+=======  ===================  ===========================
+tt       2051                 1995
+slow     2411                 2355
+fast     1768                 1712
+=======  ===================  ===========================
+
+The port table therefore states that ``rst_n`` is released no earlier than
+3 us after VDD and ``ibias`` reach their ranges. The first cut's rail
+start-up row (within 5 mV 500 ns after a 100 ns supply ramp) misses with the
+replica-referred dividers, because ``vrep`` may lend each stage only about
+0.5 uA and each non-inverting input sits behind about 1 MOhm.
 
 3 Drawn unit array
 ==================
@@ -219,7 +254,25 @@ The probed nets (``pd``, ``p16``, ``d0`` to ``d15``, ``clk_leaf0`` to
 ``clk_leaf3``) are nets of ``unit_array`` itself and are labelled in the top
 cell, so the extracted netlist keeps their names.
 
-ARRAY
+The array run (``signoff run signoff/kahlin_array.toml`` in the clean clone)
+finds no DRC error in KLayout's deck on one thread or in Magic's full rules,
+an LVS match, and 3568 um2 of layout. Its planted fault, the end dummy left
+out of the layout script, is caught by LVS. The ``array`` testbench bisects
+``vc`` (through 10 kOhm) for a 2.0 ns line on the extracted array and takes
+the DNL from each tap's arrival at its D pin less ``sclk``'s arrival at the
+same flip-flop's CLK pin. The table below gives the result.
+
+=======  ========  ==========  ===========  ===========
+Corner   vc (V)    Line (ns)   DNL (LSB)    CPU (s)
+=======  ========  ==========  ===========  ===========
+tt       0.665     1.999       0.0059       139
+slow     0.001     2.641       0.0080       137
+fast     1.289     1.999       0.0062       134
+=======  ========  ==========  ===========  ===========
+
+``array_dnl`` is met at every corner, but at slow only on the fastest line the
+array can make, so the own row ``array_line`` (1.95 to 2.05 ns) misses there
+and is listed in ``signoff/pending``.
 
 4 Rows open after three attempts
 ================================
@@ -230,12 +283,98 @@ at one slope from ``vss``), attempt 2 the all-lvt revision on the schematic
 (section 1.2), and attempt 3 the revision with the ``pfet_01v8`` latch on the
 drawn array (section 1.3), as run by signoff run.
 
-ATTEMPTS
+The table below lists each attempt's change and figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Row
+     - Attempt 1 (first cut, signoff run of its last revision)
+     - Attempt 2 (all-lvt cell, schematic design runs)
+     - Attempt 3 (``pfet_01v8`` latch, drawn array, signoff run)
+   * - ``trim_error``
+     - 103 ps at ff, -40 C and 310 ps at ff, 125 C (code 31)
+     - slow and ss, 125 C cannot reach 2.0 ns at any offset (2.146 and
+       2.248 ns); no 32-code span covers the nine points
+     - 153 ps (ss, -40 C) and 352 ps (ss, 125 C), code 0; the other four
+       trim points within 39 ps
+   * - ``supply_shift``
+     - 111 to 357 ps at the six trim points, one slope G = 1.37
+     - 15.2 to 25.4 % of the line (305 to 594 ps) with VDD - ``vc`` held;
+       the slopes it asks for (Glo = 2.77) cannot be built
+     - 379 to 877 ps at the six trim points, slopes 1.05
+   * - ``dac_cover_low``
+     - code 0 at 2.23 ns at slow
+     - slow floor 2.146 ns at the largest offset
+     - code 0 at 2.70 ns at slow; no size of section 1.3 falls below
+       2.3 ns there
+   * - ``function``
+     - one error at slow and at fast (trim at code 0 and 31)
+     - not run (no rails could be built for it)
+     - one error at slow (trim at code 0); tt and fast convert with no
+       error
+   * - ``power``
+     - 2.09 mW, met, with a cell that missed every corner row
+     - line 0.875 mW (schematic), but no ``vc`` gave a 2.0 ns line once
+       drawn (2.56 ns at tt)
+     - 3.12 mW (2.66 mW in the drawn array); 3.20 mW with a 3.0 um pair
+       (clean-clone signoff run of the first integration) and 2.99 mW with
+       a 1.5 um latch (design run at tt)
+
+The three attempts show where the revision is held. The slow corner at
+1.62 V needs the 16 cells under 2.0 ns at the rails' lowest ``vc``, which
+asks for a strong latch and pair. The drawn wires then put about three times
+the first cut's capacitance on the line, and its power exceeds the total's
+budget. The spread r stays near 1.6 because the replica, at 0.8 uA a unit,
+cancels the starving devices' threshold but not their mobility. The supply
+dependence sits in the latch and the pair, which see VDD itself, and no
+slope that a rail stage can form cancels it. A reference whose offset rises
+with temperature, and a cell whose latch and pair are not in the delay path
+at the trimmed code, are the directions these runs point to.
 
 5 Crossings, mismatch and start-up runs
 =======================================
 
-CROSSINGS
+``make crossings`` runs each block's shortest bench (``front_end``,
+``sampler``, ``dac_switch``, ``rail_op``, ``rail_slope``, ``amp_loop`` and the
+drawn array's ``array``) once at the four crossings of the specification's
+ranges, with the unit array extracted. It was run on this revision with two
+processes beside the clean-clone sign-off run. The table below lists the
+figures; rows that carry their own supply or temperature points (``vc_slope``
+at the trim points, ``dac_switch_r`` at both supply ends) were run at those
+points within each crossing.
+
+==============================  ===========  ===========  ===========  ===========  ===========
+Figure                          ss, -40 C,   ff, 125 C,   ff, 125 C,   ss, -40 C,   Limit
+                                1.98 V       1.62 V       1.98 V, RC   1.62 V, RC
+                                                          high         low
+==============================  ===========  ===========  ===========  ===========  ===========
+Front-end match (ps)            1.84         2.44         3.53         2.71         10
+``sclk`` skew (ps)              0.38         0.43         0.37         0.62         5
+Capture errors                  0            0            0            0            0
+Switch resistance (Ohm)         94           238          238          94           312
+``vc`` time constant (ns)       7.01         5.83         7.74         5.27         10
+Phase margin (deg)              63.6         59.7         67.9         60.9         55
+Rail headroom (mV)              469          224          361          247          50
+Input common mode (V)           0.393        0.411        0.505        0.298        0.35 at 1.62 V
+Rail start-up (ns)              2450         1838         2703         1673         500
+Rails power (mW)                0.247        0.205        0.253        0.200        0.25 at tt
+Array line (ns) at the found    1.999        1.999        1.999        2.641        2.0
+``vc``
+Array DNL (LSB)                 0.0065       0.0061       0.0062       0.0080       0.5
+==============================  ===========  ===========  ===========  ===========  ===========
+
+Every block keeps working at the crossings. The rail slope holds within
+0.31 % of its G and the ``vc`` slope within 0.25 % at every crossing, and at
+ff, 125 C, 1.62 V (R13) the rail slope is 0.23 % and the phase margin
+59.7 deg. Two figures miss where the specification's ranges cross. The rail
+amplifiers' input common mode is 0.411 V at ff, 125 C and 1.62 V, above the
+0.35 V that the common-mode row holds at the slow corner's 1.62 V, although
+the pair keeps 224 mV of headroom there. The crossing ss, -40 C, 1.62 V with
+low resistors and capacitors cannot make a 2.0 ns line on the drawn array,
+as at slow. Both are listed in ``signoff/pending``. ``make supply-mismatch``
+and ``make trim-mismatch`` were not run on this revision.
 
 6 CPU time
 ==========
@@ -278,8 +417,9 @@ Each failure met is listed with its cause and fix.
      - The drawn tree is faster than the line's driver inverters, driver
        cell and tap buffer together, so the trim centred the 16 cells 67 ps
        short of 2.0 ns, where the rails' lowest ``vc`` already sits.
-     - One kit ``buf_1`` on ``sclk`` ahead of the array. The tt trim moves to
-       code 6 with 19 ps of error (design run at tt, 27 C).
+     - One kit ``buf_1`` on ``sclk`` ahead of the array, with two inverters
+       like the line's driver on the front end's ``sclk`` output to match
+       its load (``sclk_match``). The tt trim moves to code 12 (signoff run).
    * - NMOS switches to fixed rails had a dead band (first cut)
      - With both rails near mid-supply, Vtn + abs(Vtp) exceeds VDD at ss,
        -40 C.

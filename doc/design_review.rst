@@ -7,13 +7,15 @@ Kahlin design review
 =======================
 
 The architecture was reviewed before design work by reviewers who had only
-the specification and the plan, and who worked concrete cases through it.
-Their findings, the fix taken for each and the test or run that covers it are
-kept here. Results are from the schematic in ngspice. "signoff run" is
-``signoff run signoff/kahlin.toml`` on this revision, and the other runs are
-named by their make target. signoff run is the one that ``.ci/run`` made in a
-clean clone. No layout or model exists yet, so no result is
-extracted or from the model.
+the specification and the plan, and who worked concrete cases through it. A
+second and a third round reviewed the revision after the first cut. The
+findings, the fix taken for each and the test or run that covers it are kept
+here. "signoff run" is ``signoff run signoff/kahlin.toml`` on this revision as
+``.ci/run`` made it in a clean clone, with the unit array extracted from its
+drawn layout (capacitance only) and every other block from its schematic.
+"array run" is ``signoff run signoff/kahlin_array.toml`` in the same run.
+Other runs are named by their make target. No result is from the model,
+which does not exist yet.
 
 1 Findings
 ==========
@@ -34,47 +36,41 @@ The findings are listed in the table below. Severity is that of the review.
      - A ladder referred to ``vss`` gives dvc/dVDD = (code/32) G, so a
        corner trimmed at code 4 shifts by about 700 ps from 1.62 to 1.98 V.
      - fatal
-     - The ladder hangs between ``vhi`` and ``vlo``, both at slope G.
+     - The ladder hangs between ``vhi`` and ``vlo``, each with its own slope.
      - ``supply`` at the six trim points; ``make supply-codes`` at tt for
        forced codes 2 to 29 (within 40 ps).
-     - Open. signoff run: 111 to 357 ps at the six trim points.
-       make supply-codes: 117 ps (code 17) to 632 ps (code 29), run
-       before the ``sclk`` delay copy was removed, which this measurement
-       of the line alone does not include. The slope is the same at every code
-       (``rail_slope``), but the line needs a larger and code-dependent
-       slope (design notes, section 1).
+     - Open. signoff run: 379 to 877 ps at the six trim points. The cell's delay moves 15 to 25 %
+       with VDD - ``vc`` held, and the slopes it asks for are beyond what a
+       rail stage forms (design notes, section 1.2). make supply-codes was
+       not run on this revision.
    * - R2
      - A PMOS input pair near VDD runs out of headroom at ss, -40 C,
        1.62 V.
      - fatal
      - ``pfet_01v8_lvt`` pair and inputs divided towards ``vss``; ``vref``
-       resistor of 360 kOhm.
+       resistors of 360 kOhm a stage.
      - ``rail_op`` at every corner (headroom at least 50 mV, common mode
        under 0.35 V at 1.62 V); ``rail_slope`` within 2 % of G;
        ``amp_loop``.
-     - Met. signoff run: headroom 255 mV at least (fast), input common
-       mode 0.300 V at slow, rail slope within 0.37 % of G, phase margin
-       72.8 deg at least.
+     - Met. signoff run: headroom 249 mV at least (slow), input common mode 0.298 V at slow, rail slope within 0.28 % of its G, phase margin 59.0 deg at least.
    * - R3
      - Full-range ladder steps and switch dead band at slow.
      - serious
-     - Span set from the corner needs; NMOS switches to ``vlo``, lvt PMOS
-       switches to ``vhi`` with the well on ``vhi``.
-     - ``dac_range`` at every corner; ``dac_switch`` at every corner.
-     - Switches met: 577 Ohm at slow against 625 Ohm, with a ``vc``
-       error of 1.7 mV. Steps and coverage open:
-       steps up to 87 ps at tt and 251 ps at slow, code 0 at 2.23 ns at slow, code 31 at 1.64 ns at
-       fast.
+     - Span set from the corner needs; transmission gates to ``vhi``, NMOS
+       switches to ``vlo``.
+     - ``dac_range`` at every corner, printing every step; ``dac_switch`` at
+       every corner.
+     - Steps met: 46 ps (tt), 33 ps (slow), 38 ps (fast), every step printed. Switches met: 238 Ohm at most against 312 Ohm (2R/64), ``vc`` within 0.69 mV of the ideal ladder. Coverage open at slow (code 0 at 2.70 ns).
    * - R4
      - An ``a21o`` gate in the start path only, with enables changing while
        clk was low.
      - serious
      - ``mux2`` then ``dlclkp`` on both paths, enables from rising-edge
-       registers.
-     - ``front_end`` (clk to ``line_in`` against clk to ``sclk``, both
-       modes, within 10 ps); ``top`` at slow and fast.
-     - Met. signoff run: 3.4 ps at slow, 1.9 ps at tt and 1.7 ps at fast,
-       equal in both modes. ``top`` gives monotonic codes at every corner.
+       registers, and equal loads on both outputs (the ``sclk`` match
+       carries two inverters like the line's driver).
+     - ``front_end`` with the drawn array and the ``sclk`` match as its
+       loads, both modes, within 10 ps; ``top`` at slow and fast.
+     - Met. signoff run: 3.53 ps at most (fast), equal in both modes. ``top`` at slow and fast converts with monotonic codes.
    * - R5
      - With ``sclk`` equal to clk, a read latency fixed at typical takes the
        wrong edge at slow.
@@ -84,8 +80,7 @@ The findings are listed in the table below. Severity is that of the review.
      - ``tests/logic/tb_trim.sv`` with the q15 latency at 0.5, 1.5, 2.5 and
        3.5 ns; ``top`` at slow.
      - Logic: met in make test (same code at every latency). ``top`` at
-       slow: no bubble and monotonic codes, but
-       ``errors`` = 1 because the trim ends at code 0 (DAC coverage, open).
+       slow: no bubble and monotonic codes, but ``errors`` = 1 because the trim ends at code 0 (DAC coverage, open).
    * - R6
      - A binary settle counter and SAR logic do not close at 500 MHz at the
        slow corner.
@@ -98,70 +93,137 @@ The findings are listed in the table below. Severity is that of the review.
      - serious
      - Budget re-split; the power testbench prints each block's share.
      - ``power``.
-     - Met. signoff run: 2.09 mW at tt with the trim logic's clock
-       running (signoff run, tt): line 0.654, sampler
-       0.474, logic 0.368, tap buffers 0.282, rail amplifiers 0.209, front
-       end 0.096 mW. The logic share is an upper bound, because its clock
-       runs through the whole window.
+     - Open. signoff run: 3.12 mW at tt against 2.7 mW: drawn array 2.66, rails 0.22, front end 0.12, logic 0.11 (held in reset, see the pending list), ladder 0.01 mW.
    * - R8
      - A power stimulus that keeps the start rule swallows the start pulse.
      - serious
      - 1.0 ns start pulse every 2.0 ns, stop 1.9 ns later, outside the start
        rule; the last tap must toggle twice in every period.
      - ``power`` (``tap_toggle_errors``).
-     - Met. signoff run: 10 toggles in five periods, no period missed, at
-       every corner.
+     - Met. signoff run: 10 toggles in five periods at every corner.
    * - R9
      - A truncating code check reads 1.02 LSB for a tap 20 ps late.
      - serious
      - The error is taken from the bin centre (code + 0.5).
      - ``top`` at tt; ``tests/cases/bin_edges.csv`` (k x 125 ps plus and
        minus 3 ps) in the unit tests and in ``make bin-edges``.
-     - Met. signoff run: ``errors`` = 0 and 0.584 LSB, trim code 15.
-       Unit tests: ideal line 0.476 LSB, tap 1 20 ps late 0.524 LSB.
-       make bin-edges: no error, largest bin-centre error 0.524 LSB, trim
-       code 15.
+     - Met. signoff run: ``errors`` = 0 and 0.732 LSB at tt, trim code 12. Unit tests: ideal line 0.476 LSB, tap 1 20 ps late 0.524 LSB. make bin-edges was not run on this revision.
    * - R10
      - About 180 CPU-minutes of runs make a 30-minute CI doubtful.
      - serious
      - 20 intervals in ``top``, CPU time in every log, ``minutes`` on every
        bench.
      - CPU time of every bench in signoff run (section 2).
-     - Open for ``top``, ``dac_range``, ``power``, ``supply``, ``trim`` and
-       ``linearity`` (section 2).
+     - Open for ``top``, ``dac_range``, ``power`` and ``supply`` (section 2).
+   * - R11
+     - A delay that falls as a power of the gate drive steps by 62 to 71 ps
+       at the top codes of the slowest point unless the spread r at one code
+       is at most 1.5.
+     - fatal
+     - Both rails referred to a replica of the starving device, with the
+       starving device alone meant to set the delay.
+     - The line at one code over the nine points, r printed (``make
+       line-points``); ``dac_range`` at every corner, every step printed.
+     - Open. make line-points: r = 1.60 to 1.71 (design notes, section 1.4). signoff run: steps under 60 ps at every corner, but slow cannot reach 2.0 ns.
+   * - R12
+     - Two difference stages at 120 kOhm from ``vref`` draw 9.2 uA.
+     - minor
+     - 360 kOhm from ``vref`` in each stage.
+     - ``rail_op``'s ``vref`` current row (5 uA); ``amp_loop``.
+     - Met. signoff run: 3.06 uA at most (slow).
+   * - R13
+     - The ``vlo`` output device cannot stay out of triode at 125 C at the
+       lowest ``vlo``.
+     - minor
+     - Output device sized near weak inversion at the lowest ``vlo``; the
+       target is the rail slope within 2 % of its G down to ff, 125 C,
+       1.62 V.
+     - ``rail_slope`` and ``amp_loop`` at ff, 125 C, 1.62 V (``make
+       crossings``).
+     - Met. make crossings: rail slope within 0.23 % of G and phase margin 59.7 deg at ff, 125 C, 1.62 V. The ``vlo`` output device sits near weak inversion, not in it (Vgs - Vth = +23 mV at slow, rails design notes).
+   * - R14
+     - A leading dummy in the layout gives LVS one cell more than the
+       schematic, and a dummy with open inputs can draw crowbar current.
+     - minor
+     - The row holds exactly the schematic's 18 cells, all drawn alike.
+     - LVS of ``unit_array`` (array run); the planted fault that leaves the
+       end dummy out.
+     - Met. array run: LVS matches; the fault is caught by LVS.
+   * - R15
+     - The replica's ``ibias`` copy and the dividers' pull move Vsg by 7 to
+       15 mV over the supply range, 30 to 100 ps of line.
+     - serious
+     - Wide-swing cascode feed with a VDD resistor into its source; the
+       rails judged by the slope of ``vc`` at codes 2 and 29 within 0.3 %.
+     - ``rail_op`` (replica current within 0.2 %); ``rail_slope`` at every
+       trim point; ``supply``.
+     - Met for the rails: replica current within 0.063 %, ``vc`` slope within 0.21 % of its target at every trim point (signoff run). ``supply`` open (R1).
+   * - R16
+     - A replica the size of one starving device has a 20 mV offset, more
+       than two codes.
+     - serious
+     - 24 repeated starving devices; ``ibias`` mirror and amplifier pairs
+       sized for 3 sigma inside two codes.
+     - ``make trim-mismatch`` (slow and fast, ten samples each).
+     - Not run on this revision (pending). A 30-sample run of the rails alone gives 3 sigma of ``vlo`` at 22 mV (design notes, section 2.1).
+   * - R17
+     - Dividers of megaohms settle in about 1 us, after the first trim
+       decision.
+     - serious
+     - ``rst_n`` released no earlier than 3 us after VDD and ``ibias`` reach
+       their ranges, stated in the port table.
+     - ``startup`` at every corner (``rail_release``, at most 3 us).
+     - Met. signoff run: release delay 1.67 to 2.25 us against the 3 us of the port table. The first cut's 500 ns start-up row misses (1.9 to 2.5 us) and is listed as open.
+   * - R18
+     - Single-device switches cannot reach ``vhi`` over its 0.55 to 1.3 V
+       range.
+     - serious
+     - Transmission gates on every switch to ``vhi``, under 2R/64.
+     - ``dac_switch`` at every corner and both supply ends, and at the
+       crossings.
+     - Met. signoff run: 238 Ohm at most over the corners and both supply ends; make crossings: 238 Ohm at ff, 125 C, 1.62 V and 94 Ohm at ss, -40 C, 1.98 V.
+   * - R19
+     - R11 recorded the ``ibias`` leg, which the replica replaced.
+     - minor
+     - R11 records the replica reference.
+     - none beyond R11's
+     - Done.
 
 2 CPU time
 ==========
 
 The time of each bench is what ngspice prints at the end of its log, on one
-thread: the elapsed time, and the analysis time without parsing and model
-loading. The budget is 15 minutes for ``top`` and 3
-minutes for every other run. The table gives the longest run of each bench in
-signoff run.
+thread, in signoff run on eight cores. The budget is 15 minutes for ``top``
+and 3 minutes for every other run. The table gives the longest run of each
+bench.
 
-================  ====  =============  =============  ==========
-Bench             Runs  Longest        Analysis       Budget
-                        elapsed (s)    time (s)       (s)
-================  ====  =============  =============  ==========
-top               3     1799 (fast)    1794           900
-dac_range         3     909 (slow)     896            180
-power             3     892 (tt)       307            180
-supply            6     311            31             180
-trim              6     262            39             180
-linearity         23    181            26             180
-front_end         3     94             89             180
-sampler           3     24             21             180
-rail_op           3     13             9              180
-rail_slope        3     8              2              180
-dac_switch        3     7              4              180
-amp_loop          3     2              0.2            180
-================  ====  =============  =============  ==========
+================  ====  =============
+Bench             Runs  Longest
+                        elapsed (s)
+================  ====  =============
+top               3     1224 (tt)
+power             3     769
+dac_range         3     762
+supply            6     219
+linearity         23    175
+trim              6     153
+array             3     139
+front_end         3     109
+sampler           3     63
+dac_switch        9     35
+rail_slope        9     27
+startup           3     5
+rail_op           3     3
+amp_loop          3     3
+================  ====  =============
 
-The elapsed time of the decks that trim by ``alterparam`` and ``reset``
-(``power``, ``supply``, ``trim``, ``linearity``) is mostly the reload of the
-models after each reset, and it grows under the parallel load of signoff
-run. The whole of ``.ci/run`` took 45 minutes on eight cores, against an aim
-of 30 for signoff run.
+The whole of ``.ci/run`` took 35 minutes on eight cores, of which the spec
+check of the macro took 32 minutes, against an aim of 30. ``top`` spends
+about a third of its time on timepoints that the d_cosim bridges add or
+reject: the same run with the logic's outputs replayed as PWL sources took
+391 s against 624 s on an idle machine (design notes, section 6). ``power``
+trims in the deck with the synthesised logic present, whose kit cells cost
+about three times the macro's time an iteration.
 
 3 Minor findings
 ================
@@ -185,7 +247,7 @@ The minor findings are listed below with their handling.
        ``cal_done``.
    * - ``vc`` settling at slow is about 12.7 ns against 10 ns.
      - The typical RC is held under 8 ns.
-     - ``dac_switch``: 6.5 ns at slow and 6.1 ns at tt in signoff run.
+     - ``dac_switch``: 6.39 ns at tt and 7.02 ns at most in signoff run.
    * - A static current was counted in the Lee-Kim cell.
      - The cell has no static path, so none is budgeted.
      - ``power`` measures the line's share with short-circuit current

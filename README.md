@@ -65,43 +65,52 @@ The blocks are listed in the following table, one subcircuit or module a file.
 ## 2 Results
 
 The table below gives every row of the Kahlin specification with the worst
-result over the corners. Every figure comes from the schematic (transistors
-in ngspice with the kit's models and estimated wire loads) in
-`signoff run signoff/kahlin.toml` on this revision, run by `.ci/run` in a
-clean clone. Nothing is extracted yet, and the model does not exist. The
-corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff,
-1.98 V, 125 C), and the trim rows add both temperature ends at 1.8 V.
+result over the corners, from `signoff run signoff/kahlin.toml` on this
+revision as `.ci/run` made it in a clean clone. Every row of the macro is
+simulated with the unit array extracted from its drawn layout (capacitance
+only) and the other blocks (front end, `sclk` match, DAC, rails, logic
+buffers) from their schematics with estimated wire loads; signoff labels such
+mixed runs "on the schematic". The model does not exist yet. The corners are
+tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 125 C),
+and the trim rows add both temperature ends at 1.8 V.
 
-| Row                         | Limit        | Result                                          | Status |
-|-----------------------------|--------------|-------------------------------------------------|--------|
-| Trimmed line delay error    | 94 ps        | 4 to 68 ps at tt and slow; 103 ps (ff, -40 C) and 310 ps (ff, 125 C, code 31) | open |
-| Supply shift, 1.62 to 1.98 V | 62.5 ps     | 111 to 357 ps                                   | open |
-| Max DNL                     | 0.5 LSB      | 0.005 LSB at the corners; 0.294 LSB in 20 mismatch samples at tt | met |
-| End-point INL               | 1 LSB        | 0.006 LSB                                       | met |
-| DAC covers 2.0 ns, code 0   | at most 2.0 ns | 1.53 ns (tt), 1.15 ns (fast), 2.23 ns (slow)  | open |
-| DAC covers 2.0 ns, code 31  | at least 2.0 ns | 3.09 ns (tt), 6.07 ns (slow), 1.64 ns (fast) | open |
-| DAC step                    | 60 ps        | 87 ps (tt), 251 ps (slow), 31 ps (fast) | open |
-| Shortest line, code 0 (own row) | at least 1.2 ns | 1.15 ns at fast                            | open |
-| Rail amplifier phase margin | 55 deg       | 72.8 to 75.4 deg                                | met |
-| Power at tt                 | 2.7 mW       | 2.09 mW, trim code 15 | met |
-| Function (errors)           | 0            | 0 at tt; 1 at slow and fast (trim code 0 and 31) | open |
-| Conversion accuracy at tt   | 1 LSB        | 0.584 LSB, trim code 15                         | met |
-| Model against transistors   | 31 ps        | model not built                                 | open |
-| Logic bench and reset test  | 0 failures, 0 unknown | bench around the model not built; the RTL tests pass in `make test` | open |
-| Logic flow                  | no violation, no negative slack | flow not built            | open |
+| Row                          | Limit           | Result                                                   | Netlist | Status |
+|------------------------------|-----------------|----------------------------------------------------------|---------|--------|
+| Trimmed line delay error     | 94 ps           | 5 to 39 ps at the tt and ff trim points; 153 ps (ss, -40 C) and 352 ps (ss, 125 C), trim at code 0 | extracted array | open |
+| Supply shift, 1.62 to 1.98 V | 62.5 ps         | 379 to 877 ps                                            | extracted array | open |
+| Max DNL                      | 0.5 LSB         | 0.009 LSB at the corners; 0.345 LSB in 20 mismatch samples at tt | extracted array | met |
+| End-point INL                | 1 LSB           | 0.013 LSB                                                | extracted array | met |
+| DAC covers 2.0 ns, code 0    | at most 2.0 ns  | 1.91 ns (tt), 1.56 ns (fast), 2.70 ns (slow)            | extracted array | open |
+| DAC covers 2.0 ns, code 31   | at least 2.0 ns | 2.54 ns (tt), 3.17 ns (slow), 2.17 ns (fast)            | extracted array | met |
+| DAC step                     | 60 ps           | 46 ps (tt), 33 ps (slow), 38 ps (fast)                   | extracted array | met |
+| Rail amplifier phase margin  | 55 deg          | 59.0 deg at least                                      | schematic | met |
+| Power at tt                  | 2.7 mW          | 3.12 mW (drawn array 2.66, rails 0.22, front end 0.12, logic 0.11), trim code 12 | extracted array | open |
+| Function (errors)            | 0               | 0 at tt (trim code 12) and fast (code 26); 1 at slow (trim at code 0)                                                 | extracted array | open |
+| Conversion accuracy at tt    | 1 LSB           | 0.732 LSB, trim code 12                                                   | extracted array | met |
+| Model against transistors    | 31 ps           | model not built                                          | | open |
+| Logic bench and reset test   | 0 failures, 0 unknown | bench around the model not built; the RTL tests pass in `make test` | | open |
+| Logic flow                   | no violation, no negative slack | flow not built                         | | open |
+| Drawn array DNL (array run)  | 0.5 LSB         | 0.006 LSB (tt, fast, on a 2.0 ns line); 0.008 LSB at slow on the fastest line (2.64 ns), as no `vc` gives 2.0 ns there                                                | extracted | met |
 
-The stretch rows are printed by signoff run and gate nothing: the supply
-shift misses 25 ps, and the DNL meets 0.25 LSB at the corners but reaches
-0.294 LSB in one mismatch sample.
+The stretch rows are printed and gate nothing: the supply shift misses
+25 ps, and the DNL meets 0.25 LSB at the corners but not in every mismatch
+sample (0.345 LSB).
 
-The project's other own rows, from the design review, hold at every corner:
-DAC switch resistance 577 Ohm at most (limit 625), `vc` time constant 6.1 ns
-at tt and 6.5 ns at most (limits 8 and 10), front-end match 3.4 ps (limit
-10), `sclk` skew 0 ps (limit 5), rail headroom 255 mV at least (limit 50),
-rail input common mode 0.30 V at 1.62 V (limit 0.35), `vref` current 3.2 uA
-(limit 5), rail start-up 196 ns (limit 500), rail slope within 0.37 % of G
-(limit 2 %), and the last tap toggles twice in every period of the power
-window.
+The project's own rows hold at every corner except where `signoff/pending`
+says otherwise: shortest line at code 0 1.56 ns (at least 1.2), DAC switch
+resistance 238 Ohm (under 2R/64 = 312), `vc` against the ideal ladder
+0.69 mV (2.5), `vc` time constant 6.39 at tt and 7.02 at most ns (8 at tt, 10 elsewhere),
+ladder power 10.4 uW (50), front-end match 3.53 ps (10), `sclk` skew
+0.62 ps (5), capture of both levels with no error, rail headroom
+249 mV (50), input common mode 0.298 V at slow (0.35), `vref` current
+3.06 uA (5), replica current move 0.063 % (0.2), pull on `vrep` 3.99 %
+(5), rails power 0.224 mW (0.25), `rst_n` release delay 2355 ns (3000),
+rail slope 0.25 % of its G (2) and `vc` slope 0.225 % (0.3). The
+first cut's rail start-up row misses (1834 to 2477 ns against 500 ns), and the
+last tap toggles twice in every period of the power window. The array run
+(`signoff run signoff/kahlin_array.toml`) finds no DRC error in KLayout's deck
+or Magic's full rules, an LVS match, and the array's own line row met except
+at slow, where no `vc` gives a 2.0 ns line.
 
 ## 3 Ports
 
