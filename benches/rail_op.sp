@@ -152,7 +152,7 @@ foreach supply 162 198
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
     let irep = irep + @m.x1.xrep{$k}.msky130_fd_pr__pfet_01v8_lvt[id]
   end
-  let pull = (v(x1.vrep) - v(x1.xhi.inp)) / @r.x1.xhi.xrr.x0.rbody[r] + (v(x1.vrep) - v(x1.xlo.inp)) / @r.x1.xlo.xrr.x0.rbody[r]
+  let pull = abs(@b.x1.xhi.xrr.x0.brbody[i]) + abs(@b.x1.xlo.xrr.x0.brbody[i])
   let pull_pct = 100 * pull / irep
   let irep_ua = 1e6 * irep
   echo "irep_{$supply}_ua = $&irep_ua"

@@ -56,8 +56,8 @@ optran 0 1 1 1e-14 1e-12 0
 * G = 1 + tap rrep / (rtap + Thevenin resistance of the tap)
 op
 foreach rail hi lo
-  let rr = @r.x1.x{$rail}.xrr.x0.rhead[r] + @r.x1.x{$rail}.xrr.x0.rbody[r]
-  let rt = @r.x1.x{$rail}.xrt.x0.rhead[r] + @r.x1.x{$rail}.xrt.x0.rbody[r]
+  let rr = (v(x1.vrep) - v(x1.x{$rail}.inp)) / abs(@b.x1.x{$rail}.xrr.x0.brbody[i])
+  let rt = (v(x1.x{$rail}.inp) - v(x1.x{$rail}.vtap)) / abs(@b.x1.x{$rail}.xrt.x0.brbody[i])
   let rd = @r.x1.x{$rail}.xrd.x0.rhead[r] + @r.x1.x{$rail}.xrd.x0.rbody[r]
   let rs = @r.x1.x{$rail}.xrs.x0.rhead[r] + @r.x1.x{$rail}.xrs.x0.rbody[r]
   let tap = rs / (rs + rd)

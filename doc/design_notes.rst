@@ -217,22 +217,37 @@ value. The trim logic sets trim[4] at the fifth ``clk`` edge after ``rst_n``
 is released and takes its first sample 56 ns after the release, so the least
 release delay is the settling time less 56 ns.
 
-The table below gives the result of signoff run (``startup`` at every
-corner, schematic rails and DAC).
+The first integration's rails took 1.8 to 2.5 us (clean-clone signoff run
+of that revision): the supply ramp couples each stage's non-inverting input,
+which sits behind about 1 MOhm (``vrep`` may lend each stage only about
+0.5 uA), up to near ``vrep``, and the gate capacitance of the 40/4 input pair
+(about 0.3 pF effective) with the res_high_po dividers' substrate capacitance
+set a time constant near 365 ns. A rail within 5 mV asks ``inp`` within
+1.25 mV, because the rail moves by 1 / share of it. The rails were then
+changed as follows, each step a design run of ``rail_op`` (``signoff sim``)
+at slow unless named.
 
-=======  ===================  ===========================
-Corner   ``vc`` settled (ns)  Least ``rst_n`` delay (ns)
-=======  ===================  ===========================
-tt       2051                 1995
-slow     2411                 2355
-fast     1768                 1712
-=======  ===================  ===========================
+=================================================  ==============  ===========================
+Change                                             Start-up (ns)   Other rows
+=================================================  ==============  ===========================
+40/4 pair, res_high_po dividers (before)           2477
+20/2 pair                                          1068            phase margin 42.6 deg
+res_xhigh_po on ``inp`` (40/4 pair)                2027            phase margin 70.9 deg
+res_xhigh_po and 20/2 pair, cin 0.12 pF            505             phase margin 50.6 deg (fast)
+same, ``rrep`` 3.2 MOhm                            329 to 361      pull on ``vrep`` 5.15 % (fast)
+same with 10/4 pair                                622 to 695
+same with 16/2 pair, cin 0.25 pF                   385 to 451      ``vc`` slope 0.41 % (ff, 125 C)
+20/2 pair, cin 0.12 pF, Miller cap 0.31 pF         455 to 474      phase margin 60.0 deg,
+                                                                   ``vc`` slope 0.297 %
+=================================================  ==============  ===========================
 
-The port table therefore states that ``rst_n`` is released no earlier than
-3 us after VDD and ``ibias`` reach their ranges. The first cut's rail
-start-up row (within 5 mV 500 ns after a 100 ns supply ramp) misses with the
-replica-referred dividers, because ``vrep`` may lend each stage only about
-0.5 uA and each non-inverting input sits behind about 1 MOhm.
+The last line is taken: the two resistors on ``inp`` are res_xhigh_po, whose
+substrate capacitance is a sixth of a res_high_po's of the same value, the
+pair is 20/2 (L = 2 still holds the ``vc`` slope; 16/2 does not), and the
+Miller capacitor grows from 0.23 to 0.31 pF for the phase margin at fast.
+The ``startup`` bench then gives a least ``rst_n`` release delay of 441 ns at
+slow (design run), and the port table states 1 us. The figures of the
+clean-clone run are in the README's results table.
 
 3 Drawn unit array
 ==================
@@ -373,8 +388,18 @@ amplifiers' input common mode is 0.411 V at ff, 125 C and 1.62 V, above the
 0.35 V that the common-mode row holds at the slow corner's 1.62 V, although
 the pair keeps 224 mV of headroom there. The crossing ss, -40 C, 1.62 V with
 low resistors and capacitors cannot make a 2.0 ns line on the drawn array,
-as at slow. Both are listed in ``signoff/pending``. ``make supply-mismatch``
-and ``make trim-mismatch`` were not run on this revision.
+as at slow. Both are listed in ``signoff/pending``. The crossings ran before
+the rails' start-up change of section 2.3 and were not run again after it.
+
+``make supply-mismatch`` (``supply`` at tt over five fixed-seed samples, run
+once with the rails of section 2.3 and the extracted array, run folder
+``build/supply_mismatch``) gives a supply shift of 588 to 602 ps, the same as
+the nominal run's, so resistor mismatch in the slopes is not what holds the
+row; the cell's own supply dependence is (section 4). ``make supply-codes``
+(forced codes 2 to 29 at tt, same rails, run folder ``build/supply_codes``,
+design review R1) gives 540 to 599 ps, highest near code 7 and falling to
+540 ps at code 29; the line runs from 1.69 ns at code 0 to 2.78 ns at code
+31. ``make trim-mismatch`` was not run on this revision.
 
 6 CPU time
 ==========
@@ -484,8 +509,9 @@ Each failure met is listed with its cause and fix.
        input sits behind about 1 MOhm, and the pair's gate pulls it far above
        its final value during the ramp. A buffered ``vrep`` has no headroom
        at fast, where it lies 0.06 V below VDD.
-     - None. The port table states a 3 us ``rst_n`` release delay, which
-       ``rail_release`` holds. Open.
+     - res_xhigh_po resistors on ``inp``, a 20/2 pair and a 0.31 pF Miller
+       capacitor (section 2.3): 455 to 474 ns in design runs; the port
+       table states a 1 us ``rst_n`` release delay.
    * - The synthesised trim logic never began a trim at transistor level
      - Without a clock tree the gated clock of its 38 registers arrives after
        ``start`` has fallen, so ``initialise`` misses it (design run of the

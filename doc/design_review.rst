@@ -41,8 +41,9 @@ The findings are listed in the table below. Severity is that of the review.
        forced codes 2 to 29 (within 40 ps).
      - Open. signoff run: 379 to 877 ps at the six trim points. The cell's delay moves 15 to 25 %
        with VDD - ``vc`` held, and the slopes it asks for are beyond what a
-       rail stage forms (design notes, section 1.2). make supply-codes was
-       not run on this revision.
+       rail stage forms (design notes, section 1.2). make supply-codes at tt
+       (design run): 540 to 599 ps at forced codes 2 to 29 (design notes,
+       section 5).
    * - R2
      - A PMOS input pair near VDD runs out of headroom at ss, -40 C,
        1.62 V.
@@ -165,15 +166,20 @@ The findings are listed in the table below. Severity is that of the review.
      - 24 repeated starving devices; ``ibias`` mirror and amplifier pairs
        sized for 3 sigma inside two codes.
      - ``make trim-mismatch`` (slow and fast, ten samples each).
-     - Not run on this revision (pending). A 30-sample run of the rails alone gives 3 sigma of ``vlo`` at 22 mV (design notes, section 2.1).
+     - Not run on this revision (pending). A 30-sample run of the rails alone gives 3 sigma of ``vlo`` at 22 mV (design notes, section 2.1) with the 40/4 amplifier pair; the 20/2 pair taken for the start-up (design notes, section 2.3) has a quarter of its area, and that run was not repeated.
    * - R17
      - Dividers of megaohms settle in about 1 us, after the first trim
        decision.
      - serious
-     - ``rst_n`` released no earlier than 3 us after VDD and ``ibias`` reach
-       their ranges, stated in the port table.
-     - ``startup`` at every corner (``rail_release``, at most 3 us).
-     - Met. signoff run: release delay 1.67 to 2.25 us against the 3 us of the port table. The first cut's 500 ns start-up row misses (1.9 to 2.5 us) and is listed as open.
+     - res_xhigh_po resistors on each non-inverting input, a 20/2 input
+       pair and a 0.31 pF Miller capacitor; ``rst_n`` released no earlier
+       than 1 us after VDD and ``ibias`` reach their ranges, stated in the
+       port table.
+     - ``startup`` at every corner (``rail_release``, at most 1 us) and
+       ``rail_op`` (``rail_startup``, at most 500 ns).
+     - Met in design runs (start-up 455 to 474 ns, release delay 441 ns at
+       slow, design notes, section 2.3); the clean-clone figures are in the
+       README's results table.
    * - R18
      - Single-device switches cannot reach ``vhi`` over its 0.55 to 1.3 V
        range.

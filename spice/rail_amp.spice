@@ -23,11 +23,12 @@ xpt2 tail pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.
 * ------------------------------------------------------------------------------
 * Bulk on vdd. With bulk on the tail, |Vt| of an ff pair at 125 C falls to
 * 0.15 V, the tail sinks and the pair's drains enter triode.
-* L = 4 for the loop gain that holds the rail slopes within 0.3 %. 160 um2 a
-* device for the offset, which reaches the rail at 1 / share. The gate sits
-* behind 1 MOhm on inp, so a larger pair lengthens the rails' start-up.
-xp1 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xp2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* 20/2: the gate sits behind 1 MOhm on inp and the supply ramp couples it up,
+* so its capacitance sets the rails' start-up (40/4 gave 2.5 us, 20/2 with
+* the xhigh dividers 0.47 us at slow). L = 2 still holds the slope of vc
+* within 0.3 %; 16/2 did not (0.41 % at ff, 125 C).
+xp1 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
+xp2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 
 xn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xn2 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -54,10 +55,11 @@ xno out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=8 ad=6.96 as=8.7 pd=5
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* 0.23 pF for a loop bandwidth near 10 MHz, so that the rails recover from a
-* code change well inside the 48 ns before the first sample. 40 kOhm places
-* the zero against the 2.1 pF rail decoupling in the DAC.
+* 0.31 pF for a loop bandwidth near 10 MHz, so that the rails recover from a
+* code change well inside the 48 ns before the first sample; raised from
+* 0.23 pF with the 20/2 pair, whose larger gm left 50.6 deg at fast. 40 kOhm
+* places the zero against the 2.1 pF rail decoupling in the DAC.
 xrz o1 oz vss sky130_fd_pr__res_high_po_0p35 l=39.2
-xcc oz out sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcc oz out sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 .ends rail_amp

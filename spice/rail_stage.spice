@@ -29,8 +29,16 @@
 .param rlenw = 471
 .param lendw = 1.12
 
-xrr vrep inp  vss sky130_fd_pr__res_high_po_0p35 l={rrep / rlen - lend}
-xrt inp  vtap vss sky130_fd_pr__res_high_po_0p35 l={rtap / rlen - lend}
+* The two resistors on inp are res_xhigh_po at 0.35 um: R = 7375 Ohm/um
+* (l - 0.059 um) + 224 Ohm of heads at tt. Their substrate capacitance, half
+* of it on inp, is a sixth of a res_high_po's of the same value, and it and
+* the pair's gate set the time constant of inp behind its 1 MOhm.
+.param rlenx  = 7375
+.param lendx  = 0.059
+.param rheadx = 224
+
+xrr vrep inp  vss sky130_fd_pr__res_xhigh_po_0p35 l={(rrep - rheadx) / rlenx + lendx}
+xrt inp  vtap vss sky130_fd_pr__res_xhigh_po_0p35 l={(rtap - rheadx) / rlenx + lendx}
 xrd vdd  vtap vss sky130_fd_pr__res_high_po_0p35 l={rdiv * (1 - tap) / rlen - lend}
 xrs vtap vss  vss sky130_fd_pr__res_high_po_0p35 l={rdiv * tap / rlen - lend}
 xri vref inm  vss sky130_fd_pr__res_high_po_0p69 l={rin / rlenw - lendw}
@@ -38,8 +46,9 @@ xrf vout inm  vss sky130_fd_pr__res_high_po_0p69 l={rfb / rlenw - lendw}
 xrg inm  vss  vss sky130_fd_pr__res_high_po_0p69 l={rgnd / rlenw - lendw}
 
 * xcf makes the feedback divider flat with the input pair's gate capacitance
-* (0.45 pF effective), so that the divider adds no pole inside the loop.
-.param cin   = 0.45e-12
+* (0.12 pF effective for the 20/2 pair), so that the divider adds no pole
+* inside the loop.
+.param cin   = 0.12e-12
 .param cfb   = {cin * share / (1 - share)}
 .param cside = {sqrt(cfb / 2e-15) * 1e-6}
 xcf vout inm sky130_fd_pr__cap_mim_m3_1 w={cside * 1e6} l={cside * 1e6}
