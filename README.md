@@ -83,7 +83,7 @@ and the trim rows add both temperature ends at 1.8 V.
 | DAC covers 2.0 ns, code 0    | at most 2.0 ns  | 1.91 ns (tt), 1.56 ns (fast), 2.70 ns (slow)            | extracted array | open |
 | DAC covers 2.0 ns, code 31   | at least 2.0 ns | 2.54 ns (tt), 3.17 ns (slow), 2.17 ns (fast)            | extracted array | met |
 | DAC step                     | 60 ps           | 46 ps (tt), 33 ps (slow), 38 ps (fast)                   | extracted array | met |
-| Rail amplifier phase margin  | 55 deg          | 59.0 deg at least                                      | schematic | met |
+| Rail amplifier phase margin  | 55 deg          | 60.0 deg at least                                      | schematic | met |
 | Power at tt                  | 2.7 mW          | 3.12 mW (drawn array 2.66, rails 0.22, front end 0.12, logic 0.11), trim code 12 | extracted array | open |
 | Function (errors)            | 0               | 0 at tt (trim code 12) and fast (code 26); 1 at slow (trim at code 0)                                                 | extracted array | open |
 | Conversion accuracy at tt    | 1 LSB           | 0.732 LSB, trim code 12                                                   | extracted array | met |
@@ -102,12 +102,12 @@ resistance 238 Ohm (under 2R/64 = 312), `vc` against the ideal ladder
 0.69 mV (2.5), `vc` time constant 6.39 at tt and 7.02 at most ns (8 at tt, 10 elsewhere),
 ladder power 10.4 uW (50), front-end match 3.53 ps (10), `sclk` skew
 0.62 ps (5), capture of both levels with no error, rail headroom
-249 mV (50), input common mode 0.298 V at slow (0.35), `vref` current
-3.06 uA (5), replica current move 0.063 % (0.2), pull on `vrep` 3.99 %
-(5), rails power 0.224 mW (0.25), `rst_n` release delay 2355 ns (3000),
-rail slope 0.25 % of its G (2) and `vc` slope 0.225 % (0.3). The
-first cut's rail start-up row misses (1834 to 2477 ns against 500 ns), and the
-last tap toggles twice in every period of the power window. The array run
+254 mV (50), input common mode 0.298 V at slow (0.35), `vref` current
+3.06 uA (5), replica current move 0.133 % (0.2), pull on `vrep` 4.13 %
+(5), rails power 0.224 mW (0.25), rail start-up 474 ns (500), `rst_n`
+release delay 441 ns (1000), rail slope 0.56 % of its G (2) and `vc` slope
+0.297 % (0.3). The last tap toggles twice in every period of the power
+window. The array run
 (`signoff run signoff/kahlin_array.toml`) finds no DRC error in KLayout's deck
 or Magic's full rules, an LVS match, and the array's own line row met except
 at slow, where no `vc` gives a 2.0 ns line.
