@@ -224,8 +224,10 @@ which sits behind about 1 MOhm (``vrep`` may lend each stage only about
 (about 0.3 pF effective) with the res_high_po dividers' substrate capacitance
 set a time constant near 365 ns. A rail within 5 mV asks ``inp`` within
 1.25 mV, because the rail moves by 1 / share of it. The rails were then
-changed as follows, each step a design run of ``rail_op`` (``signoff sim``)
-at slow unless named.
+changed as follows, each step a design run of ``rail_op`` (``signoff sim``),
+at slow where one figure is given and over tt, slow and fast where a range
+is given; the other rows' figures are from ``amp_loop`` and ``rail_slope``
+in the same steps.
 
 =================================================  ==============  ===========================
 Change                                             Start-up (ns)   Other rows

@@ -115,7 +115,7 @@ The findings are listed in the table below. Severity is that of the review.
      - 20 intervals in ``top``, CPU time in every log, ``minutes`` on every
        bench.
      - CPU time of every bench in signoff run (section 2).
-     - Open for ``top``, ``dac_range``, ``power`` and ``supply`` (section 2).
+     - Open for ``dac_range`` (379 s) and ``power`` (399 s); ``top`` (637 s) and ``supply`` (120 s) met in the clean-clone run of this revision (section 2).
    * - R11
      - A delay that falls as a power of the gate drive steps by 62 to 71 ps
        at the top codes of the slowest point unless the spread r at one code
@@ -199,32 +199,37 @@ The findings are listed in the table below. Severity is that of the review.
 ==========
 
 The time of each bench is what ngspice prints at the end of its log, on one
-thread, in signoff run on eight cores. The budget is 15 minutes for ``top``
-and 3 minutes for every other run. The table gives the longest run of each
-bench.
+thread, in the clean-clone signoff run of this revision on eight otherwise
+idle cores. The budget is 15 minutes for ``top`` and 3 minutes for every
+other run. The table gives the longest run of each bench, and beside it the
+previous revision's clean-clone run, which shared the machine with a
+parallel sign-off run.
 
-================  ====  =============
-Bench             Runs  Longest
-                        elapsed (s)
-================  ====  =============
-top               3     1224 (tt)
-power             3     769
-dac_range         3     762
-supply            6     219
-linearity         23    175
-trim              6     153
-array             3     139
-front_end         3     109
-sampler           3     63
-dac_switch        9     35
-rail_slope        9     27
-startup           3     5
-rail_op           3     3
-amp_loop          3     3
-================  ====  =============
+================  ====  =============  =============
+Bench             Runs  Longest        Previous run,
+                        elapsed (s)    under load (s)
+================  ====  =============  =============
+top               3     637 (fast)     1224 (tt)
+power             3     399 (slow)     769
+dac_range         3     379 (slow)     762
+supply            6     120            219
+trim              6     97             153
+linearity         23    85             175
+array             3     48             139
+front_end         3     46             109
+sampler           3     36             63
+rail_slope        9     22             27
+dac_switch        9     15             35
+startup           3     4              5
+rail_op           3     3              3
+amp_loop          3     2              3
+================  ====  =============  =============
 
-The whole of ``.ci/run`` took 35 minutes on eight cores, of which the spec
-check of the macro took 32 minutes, against an aim of 30. ``top`` spends
+The whole of ``.ci/run`` took 19 minutes on eight cores (1147 s), against an
+aim of 30. ``top`` and ``supply`` are within their budgets on this run;
+``power`` and ``dac_range`` exceed 3 minutes at every corner. The previous
+run's figures show how much a loaded machine stretches them, so the budgets
+are read from the idle run. ``top`` spends
 about a third of its time on timepoints that the d_cosim bridges add or
 reject: the same run with the logic's outputs replayed as PWL sources took
 391 s against 624 s on an idle machine (design notes, section 6). ``power``

@@ -32,7 +32,11 @@
 * The two resistors on inp are res_xhigh_po at 0.35 um: R = 7375 Ohm/um
 * (l - 0.059 um) + 224 Ohm of heads at tt. Their substrate capacitance, half
 * of it on inp, is a sixth of a res_high_po's of the same value, and it and
-* the pair's gate set the time constant of inp behind its 1 MOhm.
+* the pair's gate set the time constant of inp behind its 1 MOhm. Their
+* temperature coefficient (-2.6e-3/K) is not the tap divider's, whose
+* 9.8 kOhm Thevenin resistance is 0.7 % of the xrt branch, so the share moves
+* by at most about 0.17 % from 27 to 125 C (hand estimate, the tap divider
+* taken as constant): a rail offset under 2 mV, not a slope.
 .param rlenx  = 7375
 .param lendx  = 0.059
 .param rheadx = 224
@@ -45,9 +49,11 @@ xri vref inm  vss sky130_fd_pr__res_high_po_0p69 l={rin / rlenw - lendw}
 xrf vout inm  vss sky130_fd_pr__res_high_po_0p69 l={rfb / rlenw - lendw}
 xrg inm  vss  vss sky130_fd_pr__res_high_po_0p69 l={rgnd / rlenw - lendw}
 
-* xcf makes the feedback divider flat with the input pair's gate capacitance
-* (0.12 pF effective for the 20/2 pair), so that the divider adds no pole
-* inside the loop.
+* xcf makes the feedback divider flat with the input pair's gate capacitance,
+* so that the divider adds no pole inside the loop. 0.12 pF is the 40/4
+* pair's 0.45 pF scaled by gate area to the 20/2 pair, an estimate: amp_loop
+* gives 60 deg at fast with it and 62 deg with 0.25 pF, which slowed the
+* rails' start-up to 541 ns.
 .param cin   = 0.12e-12
 .param cfb   = {cin * share / (1 - share)}
 .param cside = {sqrt(cfb / 2e-15) * 1e-6}
