@@ -19,8 +19,14 @@ let longest = 0
 let step_max = 0
 let code = 0
 let window = 5.5e-9
+* start rises at 0.2 ns and stays high, and stop comes after the window, so
+* each transient holds the rising edge's one pass down the line and nothing
+* else
 alterparam mode = 1
 alterparam start_at = 0.2n
+alterparam width = 40n
+alterparam interval = 40n
+alterparam period = 80n
 reset
 op
 let supply = v(vdd)
@@ -46,11 +52,9 @@ while code lt 32
   end
   let previous = line_delay
 
-  * the next window holds a line 60 % slower than this one
-  let window = 1e-9 + 1.6 * line_delay
-  if window lt 5.5e-9
-    let window = 5.5e-9
-  end
+  * pd crosses about 0.7 ns after the window opens; the next window holds a
+  * line 10 % slower than this one, several times the largest step
+  let window = 0.9e-9 + 1.1 * line_delay
   let code = code + 1
 end
 let delay_min_ns = shortest * 1e9

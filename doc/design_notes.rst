@@ -208,6 +208,15 @@ own: the 36 starving gates (0.64 pF) hold it, and with a 20 kOhm ladder they
 set a time constant of 14 to 18 ns against 8 ns. R was halved and the
 switches widened 1.6 times to hold 2R/64.
 
+``dac_range`` prints the line at every code and every step (design review
+R11). The line's delay falls as a power of the gate drive, so the steps grow
+towards the top codes at every corner. At slow (design run of ``dac_range``
+with this revision's deck, extracted array) the line runs from 2.698 ns at
+code 0 to 3.168 ns at code 31, and steps 28 to 31 are 27.0, 27.4, 31.3 and
+32.8 ps, the largest of that corner; at tt the largest is 45.8 ps, from code
+30 to 31. At slow the latch and the pair set most of the delay (section
+1.3), so a code moves the line least there.
+
 2.3 Start-up
 ------------
 
@@ -248,7 +257,16 @@ substrate capacitance is a sixth of a res_high_po's of the same value, the
 pair is 20/2 (L = 2 still holds the ``vc`` slope; 16/2 does not), and the
 Miller capacitor grows from 0.23 to 0.31 pF for the phase margin at fast.
 The ``startup`` bench then gives a least ``rst_n`` release delay of 441 ns at
-slow (design run), and the port table states 1 us. The figures of the
+slow (design run), and the port table states 1 us.
+
+Known traps on this machine (section ngspice) advises ``res_high_po``,
+because ngspice drops ``res_xhigh_po``'s temperature coefficient and its
+model can give a false operating point. The two ``res_xhigh_po`` resistors
+form the inputs' share with each other, so their own coefficient cancels in
+it; against the tap divider, whose Thevenin resistance is 0.7 % of theirs,
+a hand estimate leaves under 2 mV of rail offset from 27 to 125 C, which no
+run here can show. ``rail_op`` stops with an error when a rail is out of
+regulation, so a false operating point does not pass silently. The figures of the
 clean-clone run are in the README's results table.
 
 3 Drawn unit array
@@ -265,7 +283,7 @@ over equal branches. Every tap wire leaves its buffer on met2, jogs once and
 drops onto its D pin, with the same shape in every column. The lvt devices
 are drawn under LVTN (GDS 125/44), which covers the pair and the starving
 devices and leaves 0.50 um to the ``pfet_01v8`` latch. The array measures
-157.64 by 23.14 um (``make layout``).
+157.64 by 22.64 um (``make layout``).
 
 The probed nets (``pd``, ``p16``, ``d0`` to ``d15``, ``clk_leaf0`` to
 ``clk_leaf3``) are nets of ``unit_array`` itself and are labelled in the top
@@ -356,11 +374,12 @@ at the trimmed code, are the directions these runs point to.
 ``make crossings`` runs each block's shortest bench (``front_end``,
 ``sampler``, ``dac_switch``, ``rail_op``, ``rail_slope``, ``amp_loop`` and the
 drawn array's ``array``) once at the four crossings of the specification's
-ranges, with the unit array extracted. It was run on this revision with two
-processes beside the clean-clone sign-off run. The table below lists the
-figures; rows that carry their own supply or temperature points (``vc_slope``
-at the trim points, ``dac_switch_r`` at both supply ends) were run at those
-points within each crossing.
+ranges, with the unit array extracted. It was run again after the rails'
+start-up change of section 2.3 (run folder ``build/crossings``, three
+workers beside ``make trim-mismatch``). The table below lists the figures;
+rows that carry their own supply or temperature points (``vc_slope`` at the
+trim points, ``dac_switch_r`` at both supply ends) were run at those points
+within each crossing.
 
 ==============================  ===========  ===========  ===========  ===========  ===========
 Figure                          ss, -40 C,   ff, 125 C,   ff, 125 C,   ss, -40 C,   Limit
@@ -371,27 +390,55 @@ Front-end match (ps)            1.84         2.44         3.53         2.71     
 ``sclk`` skew (ps)              0.38         0.43         0.37         0.62         5
 Capture errors                  0            0            0            0            0
 Switch resistance (Ohm)         94           238          238          94           312
-``vc`` time constant (ns)       7.01         5.83         7.74         5.27         10
-Phase margin (deg)              63.6         59.7         67.9         60.9         55
-Rail headroom (mV)              469          224          361          247          50
-Input common mode (V)           0.393        0.411        0.505        0.298        0.35 at 1.62 V
-Rail start-up (ns)              2450         1838         2703         1673         500
+``vc`` time constant (ns)       7.02         5.83         7.76         5.27         10
+Phase margin (deg)              79.5         60.6         72.3         66.5         55
+Rail headroom (mV)              475          218          354          252          50
+Input common mode (V)           0.393        0.411        0.506        0.298        0.35 at 1.62 V
+Rail start-up (ns)              468          453          638          295          500
 Rails power (mW)                0.247        0.205        0.253        0.200        0.25 at tt
+Rail slope error (%)            0.305        0.557        0.528        0.363        2
+``vc`` slope error (%)          0.234        0.297        0.291        0.283        0.3
 Array line (ns) at the found    1.999        1.999        1.999        2.641        2.0
 ``vc``
 Array DNL (LSB)                 0.0065       0.0061       0.0062       0.0080       0.5
 ==============================  ===========  ===========  ===========  ===========  ===========
 
-Every block keeps working at the crossings. The rail slope holds within
-0.31 % of its G and the ``vc`` slope within 0.25 % at every crossing, and at
-ff, 125 C, 1.62 V (R13) the rail slope is 0.23 % and the phase margin
-59.7 deg. Two figures miss where the specification's ranges cross. The rail
-amplifiers' input common mode is 0.411 V at ff, 125 C and 1.62 V, above the
-0.35 V that the common-mode row holds at the slow corner's 1.62 V, although
-the pair keeps 224 mV of headroom there. The crossing ss, -40 C, 1.62 V with
-low resistors and capacitors cannot make a 2.0 ns line on the drawn array,
-as at slow. Both are listed in ``signoff/pending``. The crossings ran before
-the rails' start-up change of section 2.3 and were not run again after it.
+Every block keeps working at the crossings, and at ff, 125 C, 1.62 V (R13)
+the rail slope error is 0.557 % and the phase margin 60.6 deg. Three figures
+miss where the specification's ranges cross. The rails' start-up takes
+638 ns at ff, 125 C, 1.98 V with high resistors and capacitors, against the
+500 ns of the ``rail_startup`` row (455 to 474 ns at the sign-off corners);
+with the port table's 1 us release delay the first decision still comes
+after the rails have settled. The rail amplifiers' input common mode is
+0.411 V at ff, 125 C and 1.62 V, above the 0.35 V that the common-mode row
+holds at the slow corner's 1.62 V, although the pair keeps 218 mV of
+headroom there. The crossing ss, -40 C, 1.62 V with low resistors and
+capacitors cannot make a 2.0 ns line on the drawn array, as at slow. All
+three are listed in ``signoff/pending``. Before the start-up change the
+rails took 1673 to 2703 ns at the crossings.
+
+``make trim-mismatch`` (``trim`` over ten fixed-seed samples at slow and at
+fast, run folder ``build/trim_mismatch``, schematic rails and DAC with the
+extracted array, design review R16) gives the codes below. The samples run at
+the corners' own supplies and temperatures (slow at ss, -40 C, 1.62 V; fast
+at ff, 125 C, 1.98 V).
+
+======  ==========================================  ===================  ===================
+Corner  Trim code of samples 1 to 10                Line (ns)            Error (ps)
+======  ==========================================  ===================  ===================
+slow    0, 0, 0, 0, 0, 0, 0, 0, 0, 0                2.671 to 2.706       671 to 706
+fast    26, 27, 26, 27, 25, 26, 26, 25, 26, 25      1.949 to 1.999       1.2 to 51.1
+======  ==========================================  ===================  ===================
+
+At fast the codes spread over 25 to 27 (one sigma 0.74 of a code) and every
+sample trims within 51 ps, so the replica's and the amplifiers' offsets stay
+well inside two codes there. At slow every sample ends at code 0 on the
+cell's floor, as the nominal run does, so the run shows nothing of the
+margin at the low end. The same run's nominal trim points put ff, -40 C at
+code 31 (2.003 ns, error 2.9 ps) and ff, 125 C at code 21: the ff, -40 C
+point lies at the top of the range with no margin. A sample whose line at
+code 31 falls short of 2.0 ns there trims at code 31 with the shortfall as
+its error; that point was not run over mismatch.
 
 ``make supply-mismatch`` (``supply`` at tt over five fixed-seed samples, run
 once with the rails of section 2.3 and the extracted array, run folder
@@ -401,7 +448,7 @@ row; the cell's own supply dependence is (section 4). ``make supply-codes``
 (forced codes 2 to 29 at tt, same rails, run folder ``build/supply_codes``,
 design review R1) gives 540 to 599 ps, highest near code 7 and falling to
 540 ps at code 29; the line runs from 1.69 ns at code 0 to 2.78 ns at code
-31. ``make trim-mismatch`` was not run on this revision.
+31.
 
 6 CPU time
 ==========
@@ -422,6 +469,24 @@ in 1.6 s, while each 8 ns transient of the macro at a 10 ps step limit takes
 same transient times. The synthesised trim logic costs about three times the
 macro's time an iteration (13 ms against 4 ms), which is why a power bench
 that lets it run a whole trim took 15 CPU-minutes.
+
+``dac_range`` and ``power`` are the two benches over their 3-minute budget
+(design review, section 2). ``dac_range`` at tt, timed by ``rusage`` in a
+copy of its run deck for its first two codes, spends about 2 s on each
+code's operating point (417 and 566 iterations: each transient starts a new
+operating point after the code changes) and the rest of about 9 s a code on
+the transient, at 3.3 to 3.5 iterations a timepoint. Its windows were first at least 5.5 ns
+long with ``stop`` and the falling ``start`` edge inside them; the bench now
+keeps ``start`` high and ``stop`` outside the window and sizes each window
+from the previous code's line (0.9 ns plus 1.1 times it), which gave the
+same delays within 0.25 ps at tt and cut the run from 376 to 287 s
+(``signoff sim`` at tt, on a loaded machine). ``power`` at tt, timed the same
+way, spends 45 to 50 s on each of the five transients of its trim search,
+because the synthesised logic's netlist is in the circuit throughout. A
+parameter cannot take it out of the search: wrapping the logic's instance in
+ngspice's ``.if`` makes ngspice evaluate every model of the kit's resistor
+and capacitor files, and some of their parameters are undefined at the
+typical corner, so the run stops.
 
 7 Design failures
 =================

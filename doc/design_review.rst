@@ -141,7 +141,7 @@ The findings are listed in the table below. Severity is that of the review.
        1.62 V.
      - ``rail_slope`` and ``amp_loop`` at ff, 125 C, 1.62 V (``make
        crossings``).
-     - Met. make crossings: rail slope within 0.23 % of G and phase margin 59.7 deg at ff, 125 C, 1.62 V. The ``vlo`` output device sits near weak inversion, not in it (Vgs - Vth = +23 mV at slow, rails design notes).
+     - Met. make crossings (after the rails' start-up change): rail slope within 0.56 % of G and phase margin 60.6 deg at ff, 125 C, 1.62 V. The ``vlo`` output device sits near weak inversion, not in it (Vgs - Vth = +23 mV at slow, rails design notes).
    * - R14
      - A leading dummy in the layout gives LVS one cell more than the
        schematic, and a dummy with open inputs can draw crowbar current.
@@ -166,7 +166,7 @@ The findings are listed in the table below. Severity is that of the review.
      - 24 repeated starving devices; ``ibias`` mirror and amplifier pairs
        sized for 3 sigma inside two codes.
      - ``make trim-mismatch`` (slow and fast, ten samples each).
-     - Not run on this revision (pending). A 30-sample run of the rails alone gives 3 sigma of ``vlo`` at 22 mV (design notes, section 2.1) with the 40/4 amplifier pair; the 20/2 pair taken for the start-up (design notes, section 2.3) has a quarter of its area, and that run was not repeated.
+     - Met at fast, not shown at slow. make trim-mismatch: at fast the ten samples trim at codes 25 to 27 (one sigma 0.74 of a code) within 51 ps, with the 20/2 amplifier pair; at slow every sample ends at code 0 on the cell's floor (671 to 706 ps), so the run says nothing of the low end's margin (design notes, section 5). The nominal ff, -40 C trim point sits at code 31, the top of the range, and was not run over mismatch.
    * - R17
      - Dividers of megaohms settle in about 1 us, after the first trim
        decision.
@@ -177,9 +177,17 @@ The findings are listed in the table below. Severity is that of the review.
        port table.
      - ``startup`` at every corner (``rail_release``, at most 1 us) and
        ``rail_op`` (``rail_startup``, at most 500 ns).
-     - Met in design runs (start-up 455 to 474 ns, release delay 441 ns at
-       slow, design notes, section 2.3); the clean-clone figures are in the
-       README's results table.
+     - Met at the sign-off corners in design runs (start-up 455 to 474 ns,
+       release delay 441 ns at slow, design notes, section 2.3); the
+       clean-clone figures are in the README's results table. make
+       crossings: 638 ns at ff, 125 C, 1.98 V with high resistors and
+       capacitors, over the 500 ns row but inside the 1 us release delay
+       (pending). The two res_xhigh_po resistors go against Known traps on
+       this machine (section ngspice), since ngspice drops that
+       resistor's temperature coefficient: they form the share with each
+       other, and the hand estimate of the
+       rail offset their coefficient leaves against the tap divider is
+       under 2 mV from 27 to 125 C, which no simulation here can show.
    * - R18
      - Single-device switches cannot reach ``vhi`` over its 0.55 to 1.3 V
        range.

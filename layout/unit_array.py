@@ -98,6 +98,12 @@ class Pen:
         self.square("met2", x, y, 0.185)
         self.square("met3", x, y, 0.185)
 
+    def drop(self, x, y1, y2):
+        """A met2 drop between two met3 bars, with a via2 at each end."""
+        self.via2(x, y1)
+        self.box("met2", x - 0.10, min(y1, y2), x + 0.10, max(y1, y2))
+        self.via2(x, y2)
+
     def rail(self, y, x1, x2):
         self.box("met1", x1, y - 0.24, x2, y + 0.24)
 
@@ -447,6 +453,18 @@ def place(top, cell, x, y, flipped=False):
     top.insert(db.DCellInstArray(cell.cell_index(), turn))
 
 
+def clock_buffer(top, pen, cell, site, pin, bar_y):
+    """Places a flipped kit clock buffer at a site and takes its output on
+    met2 to a met3 bar at bar_y. Returns its origin and output pin."""
+    x0 = site * SITE
+    place(top, cell, x0, 0, True)
+    out_x, out_y = x0 + pin[0], -pin[1]
+    pen.up(out_x, out_y, 2, li=False)
+    pen.box("met2", out_x - 0.10, min(out_y, bar_y), out_x + 0.10, max(out_y, bar_y))
+    pen.via2(out_x, bar_y)
+    return x0, out_x, out_y
+
+
 def fill_row(top, kit, taken, y, flipped):
     """Fill every free site of a row, with a tap at the start of every pitch."""
     for site in range(round(CELLS * PITCH / SITE)):
@@ -512,18 +530,11 @@ def build():
         centre = first + 1.5 * PITCH
         site = round((centre - LEAF_X[0]) / SITE)
         taken |= set(range(site, site + 4))
-        x0 = site * SITE
-        place(top, kit["clkbuf_2"], x0, 0, True)
-        out_x, out_y = x0 + LEAF_X[0], -LEAF_X[1]
-        pen.up(out_x, out_y, 2, li=False)
-        pen.box("met2", out_x - 0.10, out_y, out_x + 0.10, y_leaf_bar)
-        pen.via2(out_x, y_leaf_bar)
+        x0, out_x, out_y = clock_buffer(top, pen, kit["clkbuf_2"], site, LEAF_X, y_leaf_bar)
         pen.label("met2", f"clk_leaf{leaf}", out_x, out_y + 0.60)
         pen.box("met3", min(out_x, first + 0.5 * PITCH), y_leaf_bar - 0.17, first + 2.5 * PITCH, y_leaf_bar + 0.17)
         for branch in (first + 0.5 * PITCH, first + 2.5 * PITCH):
-            pen.via2(branch, y_leaf_bar)
-            pen.box("met2", branch - 0.10, y_leaf_bar, branch + 0.10, y_clk_bar)
-            pen.via2(branch, y_clk_bar)
+            pen.drop(branch, y_leaf_bar, y_clk_bar)
             pen.box("met3", branch - 0.5 * PITCH, y_clk_bar - 0.17, branch + 0.5 * PITCH, y_clk_bar + 0.17)
             for end in (branch - 0.5 * PITCH, branch + 0.5 * PITCH):
                 pen.via2(end, y_clk_bar)
@@ -535,18 +546,11 @@ def build():
     centre = (leaf_a[0] + leaf_a[3]) / 2
     site = round((centre - ROOT_X[0]) / SITE)
     taken |= set(range(site, site + 11))
-    x0 = site * SITE
-    place(top, kit["clkbuf_8"], x0, 0, True)
-    root_x, root_y = x0 + ROOT_X[0], -ROOT_X[1]
-    pen.up(root_x, root_y, 2, li=False)
-    pen.box("met2", root_x - 0.10, y_root_bar, root_x + 0.10, root_y)
-    pen.via2(root_x, y_root_bar)
+    x0, root_x, root_y = clock_buffer(top, pen, kit["clkbuf_8"], site, ROOT_X, y_root_bar)
     left, right = (leaf_a[0] + leaf_a[1]) / 2, (leaf_a[2] + leaf_a[3]) / 2
     pen.box("met3", min(left, root_x), y_root_bar - 0.17, max(right, root_x), y_root_bar + 0.17)
     for branch, pair in ((left, leaf_a[:2]), (right, leaf_a[2:])):
-        pen.via2(branch, y_root_bar)
-        pen.box("met2", branch - 0.10, y_root_bar, branch + 0.10, y_leaf_feed)
-        pen.via2(branch, y_leaf_feed)
+        pen.drop(branch, y_root_bar, y_leaf_feed)
         pen.box("met3", pair[0], y_leaf_feed - 0.17, pair[1], y_leaf_feed + 0.17)
         for a_x in pair:
             pen.via2(a_x, y_leaf_feed)

@@ -36,7 +36,9 @@
 * temperature coefficient (-2.6e-3/K) is not the tap divider's, whose
 * 9.8 kOhm Thevenin resistance is 0.7 % of the xrt branch, so the share moves
 * by at most about 0.17 % from 27 to 125 C (hand estimate, the tap divider
-* taken as constant): a rail offset under 2 mV, not a slope.
+* taken as constant): a rail offset under 2 mV, not a slope. ngspice drops
+* res_xhigh_po's temperature coefficient, so no run here shows this, and
+* rail_op stops on a false operating point, which that model can give.
 .param rlenx  = 7375
 .param lendx  = 0.059
 .param rheadx = 224
