@@ -438,7 +438,16 @@ margin at the low end. The same run's nominal trim points put ff, -40 C at
 code 31 (2.003 ns, error 2.9 ps) and ff, 125 C at code 21: the ff, -40 C
 point lies at the top of the range with no margin. A sample whose line at
 code 31 falls short of 2.0 ns there trims at code 31 with the shortfall as
-its error; that point was not run over mismatch.
+its error; that point was not run over mismatch. V0hi = 1.00 V (a 0.45 V
+span) moved ff, -40 C to code 27 (error 22 ps) and ff, 125 C to code 18,
+but raised the error of the ``vc`` slope at code 29 to 0.329 % at ff,
+125 C, over the 0.3 % row (design runs of ``trim`` at fast and of
+``rail_slope`` at tt, slow and fast). At V0hi = 0.95 V the slope of ``vc``
+at code 29 there (1.0531) already exceeds both rails' (1.0528 and 1.0504,
+``make crossings``), so the excess comes from the ladder's switches, whose
+resistance falls as VDD rises, and a higher ``vhi`` leaves the transmission
+gates' NMOS halves less gate drive. That is a reading of the figures, not a
+run of the switches alone. V0hi stays at 0.95 V.
 
 ``make supply-mismatch`` (``supply`` at tt over five fixed-seed samples, run
 once with the rails of section 2.3 and the extracted array, run folder
@@ -595,6 +604,12 @@ Each failure met is listed with its cause and fix.
      - The cross-coupled contact pads sat where a 0.35 um gate ends, now
        0.1 um from the output strips.
      - The pads keep the 0.35 um positions on a poly bridge.
+   * - The ff, -40 C trim point trims at code 31, the top of the range
+       (``make trim-mismatch``, nominal run)
+     - The 0.40 V span reaches 2.0 ns there only at code 31 (2.003 ns).
+     - None taken: V0hi = 1.00 V moved it to code 27 but put the ``vc``
+       slope at code 29 at 0.329 % at ff, 125 C, over the 0.3 % row
+       (section 5). Open, recorded in the design review, R16.
    * - One transient of the array took 3.5 minutes with ``parasitics = "rc"``
      - Resistance extraction multiplies the nodes.
      - The array is extracted with capacitance only.
