@@ -300,9 +300,9 @@ same flip-flop's CLK pin. The table below gives the result.
 =======  ========  ==========  ===========  ===========
 Corner   vc (V)    Line (ns)   DNL (LSB)    CPU (s)
 =======  ========  ==========  ===========  ===========
-tt       0.665     1.999       0.0059       139
-slow     0.001     2.641       0.0080       137
-fast     1.289     1.999       0.0062       134
+tt       0.665     1.999       0.0059       93
+slow     0.001     2.641       0.0080       103
+fast     1.289     1.999       0.0062       108
 =======  ========  ==========  ===========  ===========
 
 ``array_dnl`` is met at every corner, but at slow only on the fastest line the
@@ -332,8 +332,8 @@ The table below lists each attempt's change and figure.
      - 103 ps at ff, -40 C and 310 ps at ff, 125 C (code 31)
      - slow and ss, 125 C cannot reach 2.0 ns at any offset (2.146 and
        2.248 ns); no 32-code span covers the nine points
-     - 153 ps (ss, -40 C) and 352 ps (ss, 125 C), code 0; the other four
-       trim points within 39 ps
+     - 153 ps (ss, -40 C) and 351 ps (ss, 125 C), code 0; the other four
+       trim points within 37 ps
    * - ``supply_shift``
      - 111 to 357 ps at the six trim points, one slope G = 1.37
      - 15.2 to 25.4 % of the line (305 to 594 ps) with VDD - ``vc`` held;
@@ -604,12 +604,16 @@ Each failure met is listed with its cause and fix.
      - The cross-coupled contact pads sat where a 0.35 um gate ends, now
        0.1 um from the output strips.
      - The pads keep the 0.35 um positions on a poly bridge.
-   * - The ff, -40 C trim point trims at code 31, the top of the range
-       (``make trim-mismatch``, nominal run)
-     - The 0.40 V span reaches 2.0 ns there only at code 31 (2.003 ns).
-     - None taken: V0hi = 1.00 V moved it to code 27 but put the ``vc``
-       slope at code 29 at 0.329 % at ff, 125 C, over the 0.3 % row
-       (section 5). Open, recorded in the design review, R16.
+   * - Two trim points end at the limits of the code range: ff, -40 C at
+       code 31 and tt, 125 C at code 0 (clean-clone signoff run, ``trim``)
+     - The 0.40 V span reaches 2.0 ns at ff, -40 C only at code 31
+       (2.003 ns), and at tt, 125 C code 0 already gives 2.027 ns: the
+       spread r of the line over the trim points exceeds what the span
+       covers with two codes of margin (section 1.4).
+     - None taken: V0hi = 1.00 V moved ff, -40 C to code 27 but put the
+       ``vc`` slope at code 29 at 0.329 % at ff, 125 C, over the 0.3 % row
+       (section 5). Both trims stay within 37 ps. Open
+       (``signoff/pending``, coverage_margin).
    * - One transient of the array took 3.5 minutes with ``parasitics = "rc"``
      - Resistance extraction multiplies the nodes.
      - The array is extracted with capacitance only.

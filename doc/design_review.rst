@@ -53,7 +53,7 @@ The findings are listed in the table below. Severity is that of the review.
      - ``rail_op`` at every corner (headroom at least 50 mV, common mode
        under 0.35 V at 1.62 V); ``rail_slope`` within 2 % of G;
        ``amp_loop``.
-     - Met. signoff run: headroom 249 mV at least (slow), input common mode 0.298 V at slow, rail slope within 0.28 % of its G, phase margin 59.0 deg at least.
+     - Met. signoff run: headroom 254 mV at least (slow), input common mode 0.298 V at slow, rail slope within 0.557 % of its G (fast), phase margin 60.05 deg at least (fast). make crossings: common mode 0.411 V at ff, 125 C, 1.62 V (pending).
    * - R3
      - Full-range ladder steps and switch dead band at slow.
      - serious
@@ -115,7 +115,7 @@ The findings are listed in the table below. Severity is that of the review.
      - 20 intervals in ``top``, CPU time in every log, ``minutes`` on every
        bench.
      - CPU time of every bench in signoff run (section 2).
-     - Open for ``dac_range`` (379 s) and ``power`` (399 s); ``top`` (637 s) and ``supply`` (120 s) met in the clean-clone run of this revision (section 2).
+     - Open. signoff run: ``top`` 1252 s, ``power`` 777 s, ``dac_range`` 659 s, and ``supply``, ``linearity`` and ``trim`` over 180 s, on a machine about twice as slow as the previous revision's run, where only ``power`` (399 s) and ``dac_range`` (379 s) exceeded their budgets (section 2).
    * - R11
      - A delay that falls as a power of the gate drive steps by 62 to 71 ps
        at the top codes of the slowest point unless the spread r at one code
@@ -158,7 +158,7 @@ The findings are listed in the table below. Severity is that of the review.
        rails judged by the slope of ``vc`` at codes 2 and 29 within 0.3 %.
      - ``rail_op`` (replica current within 0.2 %); ``rail_slope`` at every
        trim point; ``supply``.
-     - Met for the rails: replica current within 0.063 %, ``vc`` slope within 0.21 % of its target at every trim point (signoff run). ``supply`` open (R1).
+     - Met for the rails: replica current within 0.133 %, ``vc`` slope within 0.297 % of its target at every trim point (signoff run; 0.3 % is the row). ``supply`` open (R1).
    * - R16
      - A replica the size of one starving device has a 20 mV offset, more
        than two codes.
@@ -166,7 +166,7 @@ The findings are listed in the table below. Severity is that of the review.
      - 24 repeated starving devices; ``ibias`` mirror and amplifier pairs
        sized for 3 sigma inside two codes.
      - ``make trim-mismatch`` (slow and fast, ten samples each).
-     - Met at fast, not shown at slow. make trim-mismatch: at fast the ten samples trim at codes 25 to 27 (one sigma 0.74 of a code) within 51 ps, with the 20/2 amplifier pair; at slow every sample ends at code 0 on the cell's floor (671 to 706 ps), so the run says nothing of the low end's margin (design notes, section 5). The nominal ff, -40 C trim point sits at code 31, the top of the range, and was not run over mismatch.
+     - Met at fast, not shown at slow. make trim-mismatch: at fast the ten samples trim at codes 25 to 27 (one sigma 0.74 of a code) within 51 ps, with the 20/2 amplifier pair; at slow every sample ends at code 0 on the cell's floor (671 to 706 ps), so the run says nothing of the low end's margin (design notes, section 5). In the signoff run the ff, -40 C trim point sits at code 31 and tt, 125 C at code 0, the ends of the range, with no margin; neither was run over mismatch (pending, coverage_margin).
    * - R17
      - Dividers of megaohms settle in about 1 us, after the first trim
        decision.
@@ -207,42 +207,49 @@ The findings are listed in the table below. Severity is that of the review.
 ==========
 
 The time of each bench is what ngspice prints at the end of its log, on one
-thread, in the clean-clone signoff run of this revision on eight otherwise
-idle cores. The budget is 15 minutes for ``top`` and 3 minutes for every
+thread, in the clean-clone signoff run of this revision (eight workers on
+eight cores). The budget is 15 minutes for ``top`` and 3 minutes for every
 other run. The table gives the longest run of each bench, and beside it the
-previous revision's clean-clone run, which shared the machine with a
-parallel sign-off run.
+previous revision's clean-clone run on the same eight cores, whose benches
+were the same except ``dac_range``'s windows.
 
 ================  ====  =============  =============
-Bench             Runs  Longest        Previous run,
-                        elapsed (s)    under load (s)
+Bench             Runs  Longest (s),   Previous run
+                        this run       (s)
 ================  ====  =============  =============
-top               3     637 (fast)     1224 (tt)
-power             3     399 (slow)     769
-dac_range         3     379 (slow)     762
-supply            6     120            219
-trim              6     97             153
-linearity         23    85             175
-array             3     48             139
-front_end         3     46             109
-sampler           3     36             63
-rail_slope        9     22             27
-dac_switch        9     15             35
-startup           3     4              5
-rail_op           3     3              3
-amp_loop          3     2              3
+top               3     1252 (tt)      637 (fast)
+power             3     777 (slow)     399 (slow)
+dac_range         3     659 (slow)     379 (slow)
+supply            6     283            120
+linearity         23    200            85
+trim              6     194            97
+front_end         3     119            46
+array             3     108            48
+sampler           3     68             36
+rail_slope        9     39             22
+dac_switch        9     38             15
+rail_op           3     5              3
+startup           3     5              4
+amp_loop          3     4              2
 ================  ====  =============  =============
 
-The whole of ``.ci/run`` took 19 minutes on eight cores (1147 s), against an
-aim of 30. ``top`` and ``supply`` are within their budgets on this run;
-``power`` and ``dac_range`` exceed 3 minutes at every corner. The previous
-run's figures show how much a loaded machine stretches them, so the budgets
-are read from the idle run. ``top`` spends
-about a third of its time on timepoints that the d_cosim bridges add or
-reject: the same run with the logic's outputs replayed as PWL sources took
-391 s against 624 s on an idle machine (design notes, section 6). ``power``
-trims in the deck with the synthesised logic present, whose kit cells cost
-about three times the macro's time an iteration.
+The machine ran this revision about twice as slowly as the previous one:
+``power``, whose deck did not change, took 777 s against 399 s, and
+``front_end`` 119 s against 46 s. On this run ``top`` (1252 s), ``power``,
+``dac_range``, ``supply``, ``linearity`` and ``trim`` exceed their budgets,
+and the whole of ``.ci/run`` took 36 minutes (2149 s) against an aim of 30;
+on the previous run only ``power`` and ``dac_range`` did, and ``.ci/run``
+took 19 minutes. ``dac_range`` now keeps ``start`` high and ``stop`` out of
+its windows and sizes each window from the previous code's line, which cut
+its run at tt from 376 to 287 s in design runs with delays equal within
+0.25 ps; in this signoff run its slow case took 1.74 times the previous
+run's, against 1.95 times for the unchanged ``power``. ``top`` spends about a third of its time on
+timepoints that the d_cosim bridges add or reject: the same run with the
+logic's outputs replayed as PWL sources took 391 s against 624 s on an idle
+machine (design notes, section 6). ``power`` trims in the deck with the
+synthesised logic present, whose kit cells cost about three times the
+macro's time an iteration (45 to 50 s a trim decision, design notes,
+section 6).
 
 3 Minor findings
 ================

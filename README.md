@@ -76,14 +76,14 @@ and the trim rows add both temperature ends at 1.8 V.
 
 | Row                          | Limit           | Result                                                   | Netlist | Status |
 |------------------------------|-----------------|----------------------------------------------------------|---------|--------|
-| Trimmed line delay error     | 94 ps           | 5 to 39 ps at the tt and ff trim points; 153 ps (ss, -40 C) and 352 ps (ss, 125 C), trim at code 0 | extracted array | open |
-| Supply shift, 1.62 to 1.98 V | 62.5 ps         | 379 to 877 ps                                            | extracted array | open |
+| Trimmed line delay error     | 94 ps           | 3 to 37 ps at the tt and ff trim points, where tt, 125 C ends at code 0 and ff, -40 C at code 31; 153 ps (ss, -40 C) and 351 ps (ss, 125 C), trim at code 0 | extracted array | open |
+| Supply shift, 1.62 to 1.98 V | 62.5 ps         | 378 to 877 ps                                            | extracted array | open |
 | Max DNL                      | 0.5 LSB         | 0.009 LSB at the corners; 0.345 LSB in 20 mismatch samples at tt | extracted array | met |
 | End-point INL                | 1 LSB           | 0.013 LSB                                                | extracted array | met |
 | DAC covers 2.0 ns, code 0    | at most 2.0 ns  | 1.91 ns (tt), 1.56 ns (fast), 2.70 ns (slow)            | extracted array | open |
 | DAC covers 2.0 ns, code 31   | at least 2.0 ns | 2.54 ns (tt), 3.17 ns (slow), 2.17 ns (fast)            | extracted array | met |
 | DAC step                     | 60 ps           | 46 ps (tt), 33 ps (slow), 38 ps (fast)                   | extracted array | met |
-| Rail amplifier phase margin  | 55 deg          | 60.0 deg at least                                      | schematic | met |
+| Rail amplifier phase margin  | 55 deg          | 60.05 deg at least (fast)                              | schematic | met |
 | Power at tt                  | 2.7 mW          | 3.12 mW (drawn array 2.66, rails 0.22, front end 0.12, logic 0.11), trim code 12 | extracted array | open |
 | Function (errors)            | 0               | 0 at tt (trim code 12) and fast (code 26); 1 at slow (trim at code 0)                                                 | extracted array | open |
 | Conversion accuracy at tt    | 1 LSB           | 0.732 LSB, trim code 12                                                   | extracted array | met |
@@ -91,6 +91,15 @@ and the trim rows add both temperature ends at 1.8 V.
 | Logic bench and reset test   | 0 failures, 0 unknown | bench around the model not built; the RTL tests pass in `make test` | | open |
 | Logic flow                   | no violation, no negative slack | flow not built                         | | open |
 | Drawn array DNL (array run)  | 0.5 LSB         | 0.006 LSB (tt, fast, on a 2.0 ns line); 0.008 LSB at slow on the fastest line (2.64 ns), as no `vc` gives 2.0 ns there                                                | extracted | met |
+
+Design runs outside CI are recorded in section 5 of `doc/design_notes.rst`:
+`make crossings` (every block keeps working at the four crossings, and
+three figures miss there: the rails' start-up takes 638 ns at ff, 125 C,
+1.98 V with high resistors and capacitors, the rail amplifiers' common
+mode is 0.411 V at ff, 125 C, 1.62 V, and no `vc` gives a 2.0 ns line at
+ss, -40 C, 1.62 V with low resistors and capacitors), `make trim-mismatch` (ten samples at fast trim at codes 25 to 27
+within 51 ps; at slow every sample ends at code 0) and `make
+supply-mismatch`.
 
 The stretch rows are printed and gate nothing: the supply shift misses
 25 ps, and the DNL meets 0.25 LSB at the corners but not in every mismatch
