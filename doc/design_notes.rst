@@ -210,8 +210,8 @@ switches widened 1.6 times to hold 2R/64.
 
 ``dac_range`` prints the line at every code and every step (design review
 R11). The line's delay falls as a power of the gate drive, so the steps grow
-towards the top codes at every corner. At slow (design run of ``dac_range``
-with this revision's deck, extracted array) the line runs from 2.698 ns at
+towards the top codes at every corner. At slow (clean-clone signoff run,
+extracted array) the line runs from 2.698 ns at
 code 0 to 3.168 ns at code 31, and steps 28 to 31 are 27.0, 27.4, 31.3 and
 32.8 ps, the largest of that corner; at tt the largest is 45.8 ps, from code
 30 to 31. At slow the latch and the pair set most of the delay (section
@@ -264,9 +264,12 @@ because ngspice drops ``res_xhigh_po``'s temperature coefficient and its
 model can give a false operating point. The two ``res_xhigh_po`` resistors
 form the inputs' share with each other, so their own coefficient cancels in
 it; against the tap divider, whose Thevenin resistance is 0.7 % of theirs,
-a hand estimate leaves under 2 mV of rail offset from 27 to 125 C, which no
-run here can show. ``rail_op`` stops with an error when a rail is out of
-regulation, so a false operating point does not pass silently. The figures of the
+the kit's coefficients (-2.47e-3/K for ``res_xhigh_po``, +0.51e-3/K for
+``res_high_po``) leave about 2 mV on each rail alike from 27 to 125 C, a
+sixth of a code (hand estimate), which no run here can show. ``rail_op``
+stops with an error when a rail is out of regulation at its operating point,
+so a false operating point does not pass that bench silently; the other
+benches have no such check. The figures of the
 clean-clone run are in the README's results table.
 
 3 Drawn unit array
@@ -488,8 +491,11 @@ the transient, at 3.3 to 3.5 iterations a timepoint. Its windows were first at l
 long with ``stop`` and the falling ``start`` edge inside them; the bench now
 keeps ``start`` high and ``stop`` outside the window and sizes each window
 from the previous code's line (0.9 ns plus 1.1 times it), which gave the
-same delays within 0.25 ps at tt and cut the run from 376 to 287 s
-(``signoff sim`` at tt, on a loaded machine). ``power`` at tt, timed the same
+same delays within 0.25 ps at tt (``signoff sim`` at tt). Those two runs
+took 376 and 287 s, but the first shared the eight cores with eight other
+runs and the second with fewer, so part of that difference is load; in the
+clean-clone signoff run the slow case took 1.74 times the previous run's,
+against 1.95 times for ``power``, whose deck did not change. ``power`` at tt, timed the same
 way, spends 45 to 50 s on each of the five transients of its trim search,
 because the synthesised logic's netlist is in the circuit throughout. A
 parameter cannot take it out of the search: wrapping the logic's instance in

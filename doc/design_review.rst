@@ -185,9 +185,9 @@ The findings are listed in the table below. Severity is that of the review.
        (pending). The two res_xhigh_po resistors go against Known traps on
        this machine (section ngspice), since ngspice drops that
        resistor's temperature coefficient: they form the share with each
-       other, and the hand estimate of the
-       rail offset their coefficient leaves against the tap divider is
-       under 2 mV from 27 to 125 C, which no simulation here can show.
+       other, and the hand estimate of the rail offset their coefficient
+       leaves against the tap divider is about 2 mV on both rails alike
+       from 27 to 125 C, which no simulation here can show.
    * - R18
      - Single-device switches cannot reach ``vhi`` over its 0.55 to 1.3 V
        range.
@@ -240,11 +240,11 @@ The machine ran this revision about twice as slowly as the previous one:
 and the whole of ``.ci/run`` took 36 minutes (2149 s) against an aim of 30;
 on the previous run only ``power`` and ``dac_range`` did, and ``.ci/run``
 took 19 minutes. ``dac_range`` now keeps ``start`` high and ``stop`` out of
-its windows and sizes each window from the previous code's line, which cut
-its run at tt from 376 to 287 s in design runs with delays equal within
-0.25 ps; in this signoff run its slow case took 1.74 times the previous
-run's, against 1.95 times for the unchanged ``power``. ``top`` spends about a third of its time on
-timepoints that the d_cosim bridges add or reject: the same run with the
+its windows and sizes each window from the previous code's line, with
+delays equal within 0.25 ps at tt (design runs, whose times are confounded
+by load); in this signoff run its slow case took 1.74 times the previous
+run's, against 1.95 times for the unchanged ``power``, about 11 % less.
+``top`` spends about a third of its time on timepoints that the d_cosim bridges add or reject: the same run with the
 logic's outputs replayed as PWL sources took 391 s against 624 s on an idle
 machine (design notes, section 6). ``power`` trims in the deck with the
 synthesised logic present, whose kit cells cost about three times the

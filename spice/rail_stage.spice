@@ -33,12 +33,14 @@
 * (l - 0.059 um) + 224 Ohm of heads at tt. Their substrate capacitance, half
 * of it on inp, is a sixth of a res_high_po's of the same value, and it and
 * the pair's gate set the time constant of inp behind its 1 MOhm. Their
-* temperature coefficient (-2.6e-3/K) is not the tap divider's, whose
-* 9.8 kOhm Thevenin resistance is 0.7 % of the xrt branch, so the share moves
-* by at most about 0.17 % from 27 to 125 C (hand estimate, the tap divider
-* taken as constant): a rail offset under 2 mV, not a slope. ngspice drops
-* res_xhigh_po's temperature coefficient, so no run here shows this, and
-* rail_op stops on a false operating point, which that model can give.
+* temperature coefficient cancels in the share, which they form with each
+* other, except against the tap divider's 9.8 kOhm Thevenin resistance, 0.7 %
+* of the xrt branch. The kit's models give res_xhigh_po tc1 = -2.47e-3/K and
+* res_high_po +0.51e-3/K, so from 27 to 125 C the share moves by about
+* 0.14 % and each rail by about 2 mV, both rails alike (hand estimate): a
+* sixth of a code, not a slope. ngspice drops res_xhigh_po's temperature
+* coefficient, so no run here shows it, and rail_op stops on a false
+* operating point, which that model can give.
 .param rlenx  = 7375
 .param lendx  = 0.059
 .param rheadx = 224
