@@ -487,16 +487,18 @@ that lets it run a whole trim took 15 CPU-minutes.
 copy of its run deck for its first two codes, spends about 2 s on each
 code's operating point (417 and 566 iterations: each transient starts a new
 operating point after the code changes) and the rest of about 9 s a code on
-the transient, at 3.3 to 3.5 iterations a timepoint. Its windows were first at least 5.5 ns
-long with ``stop`` and the falling ``start`` edge inside them; the bench now
+the transient, at 3.3 to 3.5 iterations a timepoint. Its windows were first
+at least 5.5 ns long with ``stop`` and the falling ``start`` edge inside them; the bench now
 keeps ``start`` high and ``stop`` outside the window and sizes each window
 from the previous code's line (0.9 ns plus 1.1 times it), which gave the
 same delays within 0.25 ps at tt (``signoff sim`` at tt). Those two runs
 took 376 and 287 s, but the first shared the eight cores with eight other
 runs and the second with fewer, so part of that difference is load; in the
 clean-clone signoff run the slow case took 1.74 times the previous run's,
-against 1.95 times for ``power``, whose deck did not change. ``power`` at tt, timed the same
-way, spends 45 to 50 s on each of the five transients of its trim search,
+against 1.95 times for ``power``, whose deck did not change. ``power`` at
+tt, timed the same way but run without signoff's ngspice start-up file (so
+its figures were not read), spent 45 to 50 s on each of the first four
+transients of its trim search,
 because the synthesised logic's netlist is in the circuit throughout. A
 parameter cannot take it out of the search: wrapping the logic's instance in
 ngspice's ``.if`` makes ngspice evaluate every model of the kit's resistor

@@ -248,7 +248,7 @@ run's, against 1.95 times for the unchanged ``power``, about 11 % less.
 logic's outputs replayed as PWL sources took 391 s against 624 s on an idle
 machine (design notes, section 6). ``power`` trims in the deck with the
 synthesised logic present, whose kit cells cost about three times the
-macro's time an iteration (45 to 50 s a trim decision, design notes,
+macro's time an iteration (45 to 50 s a trim decision in a run by hand, design notes,
 section 6).
 
 3 Minor findings
