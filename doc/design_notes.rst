@@ -493,9 +493,10 @@ keeps ``start`` high and ``stop`` outside the window and sizes each window
 from the previous code's line (0.9 ns plus 1.1 times it), which gave the
 same delays within 0.25 ps at tt (``signoff sim`` at tt). Those two runs
 took 376 and 287 s, but the first shared the eight cores with eight other
-runs and the second with fewer, so part of that difference is load; in the
-clean-clone signoff run the slow case took 1.74 times the previous run's,
-against 1.95 times for ``power``, whose deck did not change. ``power`` at
+runs and the second with fewer, so part of that difference is load. In the
+two clean-clone signoff runs of this revision the slow case took 1.74 and
+1.13 times the previous revision's, against 1.95 and 1.29 times for
+``power``, whose deck did not change: 11 to 12 % less time. ``power`` at
 tt, timed the same way but run without signoff's ngspice start-up file (so
 its figures were not read), spent 45 to 50 s on each of the first four
 transients of its trim search,

@@ -115,7 +115,7 @@ The findings are listed in the table below. Severity is that of the review.
      - 20 intervals in ``top``, CPU time in every log, ``minutes`` on every
        bench.
      - CPU time of every bench in signoff run (section 2).
-     - Open. signoff run: ``top`` 1252 s, ``power`` 777 s, ``dac_range`` 659 s, and ``supply``, ``linearity`` and ``trim`` over 180 s, on a machine about twice as slow as the previous revision's run, where only ``power`` (399 s) and ``dac_range`` (379 s) exceeded their budgets (section 2).
+     - Open. signoff run: ``power`` 513 s and ``dac_range`` 429 s exceed 3 minutes; ``top`` (836 s) and ``supply`` (175 s) are within their budgets, and the whole ``.ci/run`` took 24 minutes. An earlier clean-clone run of the same benches on a slower machine took 1252 s for ``top`` and over 180 s for ``supply``, ``linearity`` and ``trim`` (section 2).
    * - R11
      - A delay that falls as a power of the gate drive steps by 62 to 71 ps
        at the top codes of the slowest point unless the spread r at one code
@@ -207,49 +207,49 @@ The findings are listed in the table below. Severity is that of the review.
 ==========
 
 The time of each bench is what ngspice prints at the end of its log, on one
-thread, in the clean-clone signoff run of this revision (eight workers on
-eight cores). The budget is 15 minutes for ``top`` and 3 minutes for every
-other run. The table gives the longest run of each bench, and beside it the
-previous revision's clean-clone run on the same eight cores, whose benches
-were the same except ``dac_range``'s windows.
+thread, in the last clean-clone signoff run of this revision (eight workers
+on eight cores). The budget is 15 minutes for ``top`` and 3 minutes for
+every other run. The table gives the longest run of each bench, and beside
+it an earlier clean-clone run of this revision's benches, on a machine that
+ran them about twice as slowly, and the previous revision's run, whose
+benches were the same except ``dac_range``'s windows.
 
-================  ====  =============  =============
-Bench             Runs  Longest (s),   Previous run
-                        this run       (s)
-================  ====  =============  =============
-top               3     1252 (tt)      637 (fast)
-power             3     777 (slow)     399 (slow)
-dac_range         3     659 (slow)     379 (slow)
-supply            6     283            120
-linearity         23    200            85
-trim              6     194            97
-front_end         3     119            46
-array             3     108            48
-sampler           3     68             36
-rail_slope        9     39             22
-dac_switch        9     38             15
-rail_op           3     5              3
-startup           3     5              4
-amp_loop          3     4              2
-================  ====  =============  =============
+================  ====  ==========  ==========  ==========
+Bench             Runs  This run    Earlier     Previous
+                        (s)         run (s)     revision (s)
+================  ====  ==========  ==========  ==========
+top               3     836 (tt)    1252        637
+power             3     513 (slow)  777         399
+dac_range         3     429 (slow)  659         379
+supply            6     175         283         120
+trim              6     133         194         97
+linearity         23    130         200         85
+front_end         3     71          119         46
+array             3     69          108         48
+sampler           3     45          68          36
+rail_slope        9     23          39          22
+dac_switch        9     22          38          15
+startup           3     4           5           4
+rail_op           3     3           5           3
+amp_loop          3     3           4           2
+================  ====  ==========  ==========  ==========
 
-The machine ran this revision about twice as slowly as the previous one:
-``power``, whose deck did not change, took 777 s against 399 s, and
-``front_end`` 119 s against 46 s. On this run ``top`` (1252 s), ``power``,
-``dac_range``, ``supply``, ``linearity`` and ``trim`` exceed their budgets,
-and the whole of ``.ci/run`` took 36 minutes (2149 s) against an aim of 30;
-on the previous run only ``power`` and ``dac_range`` did, and ``.ci/run``
-took 19 minutes. ``dac_range`` now keeps ``start`` high and ``stop`` out of
-its windows and sizes each window from the previous code's line, with
-delays equal within 0.25 ps at tt (design runs, whose times are confounded
-by load); in this signoff run its slow case took 1.74 times the previous
-run's, against 1.95 times for the unchanged ``power``, about 11 % less.
-``top`` spends about a third of its time on timepoints that the d_cosim bridges add or reject: the same run with the
+The machine's speed varied between these runs: ``power``, whose deck did
+not change, took 513, 777 and 399 s. On the last run ``top`` (836 s) and
+``supply`` are within their budgets, ``power`` and ``dac_range`` exceed
+3 minutes, and the whole of ``.ci/run`` took 24 minutes (1415 s) against an
+aim of 30. ``dac_range`` now keeps ``start`` high and ``stop`` out of its
+windows and sizes each window from the previous code's line, with delays
+equal within 0.25 ps at tt (design runs, whose times are confounded by
+load); against ``power`` as the measure of the machine's speed, its slow
+case took 11 to 12 % less time in both runs of this revision than the
+previous revision's deck did. ``top`` spends about a third of its time on
+timepoints that the d_cosim bridges add or reject: the same run with the
 logic's outputs replayed as PWL sources took 391 s against 624 s on an idle
 machine (design notes, section 6). ``power`` trims in the deck with the
 synthesised logic present, whose kit cells cost about three times the
-macro's time an iteration (45 to 50 s a trim decision in a run by hand, design notes,
-section 6).
+macro's time an iteration (45 to 50 s a trim decision in a run by hand,
+design notes, section 6).
 
 3 Minor findings
 ================
