@@ -17,7 +17,7 @@ include mk/flow.mk
 include mk/histogram.mk
 
 .PHONY: all sim test unit signoff line-points supply-codes bin-edges crossings
-.PHONY: supply-mismatch trim-mismatch clean
+.PHONY: supply-mismatch trim-mismatch supply-ramp clean
 
 all: logic-build logic-cells
 
@@ -37,7 +37,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic-build logic-cells layout
+signoff: logic-build logic-cells logic-routed layout
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	status=0; for config in $(CONFIGS); do \
@@ -74,6 +74,11 @@ supply-mismatch: logic-build logic-cells layout
 # the replica's offset against the coverage margin at both ends of the codes
 trim-mismatch: logic-build logic-cells layout
 	$(SIGNOFF) sim $(DESIGN) trim --corner slow,fast --samples 10 --out build/trim_mismatch
+
+# trim at 1.8 V, then convert after VDD ramps to either end of its range
+supply-ramp: logic-build layout
+	$(SIGNOFF) sim $(DESIGN) supply_ramp --corner tt,fast --at temp=-40,125 --at vdd=1.8 \
+	    --at vramp=1.62,1.98 -j 2 --out build/supply_ramp
 
 clean:
 	rm -rf build

@@ -31,6 +31,12 @@ reset
 op
 let supply = v(vdd)
 let half = supply / 2
+let vhi_v = v(xdut.vhi)
+let vlo_v = v(xdut.vlo)
+let span_mv = (vhi_v - vlo_v) * 1e3
+echo "vhi_v = $&vhi_v"
+echo "vlo_v = $&vlo_v"
+echo "span_mv = $&span_mv"
 while code lt 32
 .include code_bits.inc
   tran 10p $&window

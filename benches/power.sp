@@ -1,28 +1,18 @@
 Kahlin power: full-scale interval every reference period
 * ------------------------------------------------------------------------------
-* power.sp: supply power of each block at typical
+* power.sp: trimmed macro, supply power of each block at typical
 * ------------------------------------------------------------------------------
 * After the trim, start is a 1.0 ns pulse every 2.0 ns and stop follows each
 * rising start by 1.9 ns. This lies outside the start rule of the port table on
 * purpose, so that every node of the line toggles twice a period. The power is
-* averaged over five periods from 7.3 ns.
-*
-* The trim logic is the synthesised kit-cell netlist on its own supply, held
-* in reset through the window. Its free-running flip-flops then see every clk
-* edge with still data and its gated clock is stopped, as after cal_done
-* rises. The netlist has no clock tree, so released from reset in a transistor
-* run its gated clock reaches the trim registers after start has fallen and
-* the trim never begins.
-
+* averaged over five periods from 7.3 ns. The trim logic is not in this
+* circuit: the power bench runs it in a deck of its own.
+.include header.spice
+.include cells.spice
+.include kit_cells.spice
 .include kahlin_tb.inc
 .include calibration_stimulus.inc
 .include interval_stimulus.inc
-.include $ROOT/build/logic/kahlin_trim_cells.spice
-
-* trim logic
-vlogic  vdd_logic 0 {vdd}
-xlogic clk 0 0 q15 lt0 lt1 lt2 lt3 lt4 ldone lcal llaunch lsample
-+ vdd_logic 0 kahlin_trim_cells
 
 .control
 set num_threads=1
@@ -36,31 +26,24 @@ alterparam period = 2n
 alterparam interval = 1.9n
 alterparam pulses = 9
 reset
-tran 10p 19n
+* a 20 ps step limit is enough for an average over five periods
+tran 20p 17.5n
 let supply = v(vdd)[0]
 let half = supply / 2
 let from = 7.3e-9
 let to = 17.3e-9
 
 * block shares from the supply straps
-foreach block buf front array dac amp
+foreach block line tap samp front buf dac amp
   let strap = (v(vdd) - v(xdut.vdd_$block)) / 0.5
   meas tran current avg strap from=$&from to=$&to
   let share_mw = current * supply * 1e3
   echo "{$block}_mw = $&share_mw"
 end
-let macro = ((v(vdd) - v(xdut.vdd_buf)) + (v(vdd) - v(xdut.vdd_front)) + (v(vdd) - v(xdut.vdd_array)) + (v(vdd) - v(xdut.vdd_dac)) + (v(vdd) - v(xdut.vdd_amp))) / 0.5
-meas tran macro_current avg macro from=$&from to=$&to
 let bias_power = v(ibias) * 10e-6
 meas tran bias_input avg bias_power from=$&from to=$&to
-let logic_power = -i(vlogic) * supply
-meas tran logic_average avg logic_power from=$&from to=$&to
-let logic_mw = logic_average * 1e3
 let bias_mw = bias_input * 1e3
-echo "logic_mw = $&logic_mw"
-echo "bias_input_mw = $&bias_mw"
-let total_mw = macro_current * supply * 1e3 + logic_mw + bias_mw
-echo "total_mw = $&total_mw"
+echo "bias_mw = $&bias_mw"
 
 * last tap, two toggles in each period of the window
 let above = v(xdut.xarray.p16) gt half

@@ -14,7 +14,9 @@
 * keep each block's supply current visible to the power testbench.
 rsbuf   vdd vdd_buf   0.5
 rsfront vdd vdd_front 0.5
-rsarray vdd vdd_array 0.5
+rsline  vdd vdd_line  0.5
+rstap   vdd vdd_tap   0.5
+rssamp  vdd vdd_samp  0.5
 rsdac   vdd vdd_dac   0.5
 rsamp   vdd vdd_amp   0.5
 
@@ -43,7 +45,7 @@ xmatch sclk sclk_array vdd_front vss sclk_match
 * drawn array: line, tap buffers and sampler
 xarray line_in vc sclk_array
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vdd_array vss unit_array
++ vdd_line vdd_tap vdd_samp vss unit_array
 
 * control voltage
 xdac code0 code1 code2 code3 code4 vhi vlo vc vdd_dac vss dac_r2r
