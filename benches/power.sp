@@ -14,9 +14,30 @@ Kahlin power: full-scale interval every reference period
 .include calibration_stimulus.inc
 .include interval_stimulus.inc
 
+* reference leg of the DAC ladder, for the ladder's current
+vrref   rref 0 0.1
+xrref   rref 0 0 sky130_fd_pr__res_high_po_0p69 l=20.11
+
 .control
 set num_threads=1
-.include trim_search.inc
+
+* trim search
+* As in the trim bench, at a 20 ps step limit: a code one step away changes
+* the power by far less than the step limit's effect on the trim's timing.
+let code = 0
+foreach bit 4 3 2 1 0
+  let weight = 2^$bit
+  alterparam b$bit = 1
+  reset
+  tran 20p 8n
+  let half = v(vdd)[0] / 2
+  meas tran decision find v(q15) at=7.6n
+  if decision > half
+    let code = code + weight
+  else
+    alterparam b$bit = 0
+  end
+end
 let trim_code = code
 echo "trim_code = $&trim_code"
 
@@ -40,6 +61,20 @@ foreach block line tap samp front buf dac amp
   let share_mw = current * supply * 1e3
   echo "{$block}_mw = $&share_mw"
 end
+* The ladder's current leaves vhi through the legs switched to it. The rail
+* draws it from vdd_amp, so it moves from the rails' share to the DAC's.
+meas tran rref_current avg i(vrref) from=$&from to=$&to
+let leg_r = -0.1 / rref_current
+let ladder_current = 0
+foreach bit 0 1 2 3 4
+  let on = floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1))
+  let drop = v(xdut.xdac.s$bit) - v(xdut.xdac.m$bit)
+  meas tran leg avg drop from=$&from to=$&to
+  let ladder_current = ladder_current + on * leg / leg_r
+end
+let ladder_mw = ladder_current * supply * 1e3
+echo "ladder_mw = $&ladder_mw"
+
 let bias_power = v(ibias) * 10e-6
 meas tran bias_input avg bias_power from=$&from to=$&to
 let bias_mw = bias_input * 1e3

@@ -3,7 +3,7 @@ Kahlin power: routed trim logic with its clock running
 * power_logic.sp: routed trim logic on its own supply at typical
 * ------------------------------------------------------------------------------
 * The logic is held in reset, so its gated clock is stopped and its free-running
-* registers see every clk edge with still data. The power is averaged over five
+* registers see every clk edge with still data. The power is averaged over three
 * periods from 3.0 ns.
 .include header.spice
 .include kit_cells.spice
@@ -33,10 +33,10 @@ xbtrim4  trim4  0 0 vload vload code4   sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save vdd i(vlogic)
-tran 20p 13n 0 100p
+tran 20p 9n 0 100p
 let supply = v(vdd)[0]
 let logic_power = -i(vlogic) * supply
-meas tran logic_average avg logic_power from=3n to=13n
+meas tran logic_average avg logic_power from=3n to=9n
 let logic_mw = logic_average * 1e3
 echo "logic_mw = $&logic_mw"
 rusage

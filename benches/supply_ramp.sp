@@ -4,8 +4,9 @@ Kahlin supply ramp: trim at 1.8 V, convert at the ramped supply
 * ------------------------------------------------------------------------------
 * The trim runs as in the whole-circuit bench and ends near 575 ns. VDD then
 * ramps from 590 to 690 ns to vramp, and only VDD moves: vref, ibias and the
-* port drivers keep their levels. Twenty intervals follow from 890.3 ns, as in
-* the whole-circuit bench.
+* port drivers keep their levels. The rails take some hundreds of nanoseconds
+* to follow the ramp, so twenty intervals follow from 1190.3 ns, 500 ns after
+* it, as in the whole-circuit bench.
 
 .include $ROOT/spice/kahlin.spice
 
@@ -49,9 +50,9 @@ rrst    rst_src rst_n 50
 vcals   cal_start 0 0
 
 * measurement intervals
-vstart  start_src 0 pulse(0 {vdd} 890.3n 50p 50p 2.45n 5.5n 20)
+vstart  start_src 0 pulse(0 {vdd} 1190.3n 50p 50p 2.45n 5.5n 20)
 rstart  start_src start 50
-vstop   stop_src 0 pulse(0 {vdd} 890.3n 50p 50p 0.95n 5.610526n 20)
+vstop   stop_src 0 pulse(0 {vdd} 1190.3n 50p 50p 0.95n 5.610526n 20)
 rstop   stop_src stop 50
 
 * trim logic
@@ -67,7 +68,7 @@ aout [dsample dlaunch dcal_out ddone dt4 dt3 dt2 dt1 dt0] [sample launch cal cal
 set num_threads=1
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cal_done trim0 trim1 trim2 trim3 trim4 vdd xdut.vc
 * step limit as in the whole-circuit bench
-tran 20p 1005n 0 50p
+tran 20p 1305n 0 50p
 let half = 0.9
 
 * trim state before the ramp
@@ -84,10 +85,10 @@ echo "$&code $&done_flag" >> trim_state.txt
 
 * supply and vc before the ramp and before the first interval
 meas tran supply_trim find v(vdd) at=585n
-meas tran supply_convert find v(vdd) at=885n
+meas tran supply_convert find v(vdd) at=1185n
 meas tran vc_trim find v(xdut.vc) at=585n
-meas tran vc_early find v(xdut.vc) at=840n
-meas tran vc_convert find v(xdut.vc) at=885n
+meas tran vc_early find v(xdut.vc) at=1140n
+meas tran vc_convert find v(xdut.vc) at=1185n
 let vc_shift_mv = (vc_convert - vc_trim) * 1e3
 let vc_drift_mv = (vc_convert - vc_early) * 1e3
 echo "vc_shift_mv = $&vc_shift_mv"
@@ -99,7 +100,7 @@ let half = supply_convert / 2
 let k = 0
 while k lt 20
   let interval = k * 2100 / 19
-  let instant = 890.3e-9 + k * 5.610526e-9 + 2.0e-9
+  let instant = 1190.3e-9 + k * 5.610526e-9 + 2.0e-9
   foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran level find v(q$tap) at=$&instant
     let bit = level gt half

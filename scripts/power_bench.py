@@ -105,15 +105,14 @@ def prepare(folder, header, files):
 # ------------------------------------------------------------------------------
 def macro(folder, header, netlist):
     includes = {}
-    for name in ("kahlin_tb.inc", "calibration_stimulus.inc", "interval_stimulus.inc",
-                 "trim_search.inc", "power.sp"):
+    for name in ("kahlin_tb.inc", "calibration_stimulus.inc", "interval_stimulus.inc", "power.sp"):
         includes[name] = (BENCHES / name).read_text().replace("$ROOT", str(ROOT))
     kahlin = (ROOT / "spice" / "kahlin.spice").read_text()
     includes["cells.spice"] = netlist
     includes["kit_cells.spice"] = kit_cells(netlist, kahlin, includes["kahlin_tb.inc"])
     run = prepare(folder / "macro", header, includes)
     found = ngspice(run, "power.sp")
-    wanted = [f"{share}_mw" for share in MACRO_SHARES] + ["trim_code", "tap_toggle_errors"]
+    wanted = [f"{strap}_mw" for strap in MACRO_SHARES] + ["ladder_mw", "trim_code", "tap_toggle_errors"]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise BenchError(f"the macro deck printed no {', '.join(missing)}")
@@ -155,6 +154,12 @@ def bench():
     for strap, share in MACRO_SHARES.items():
         printed[f"{share}_mw"] = shares[f"{strap}_mw"]
         total += shares[f"{strap}_mw"]
+
+    # the ladder's current comes from vdd_amp through the vhi rail
+    if not 0 <= shares["ladder_mw"] < shares["amp_mw"]:
+        raise BenchError(f"ladder share {shares['ladder_mw']} mW outside the rails' {shares['amp_mw']} mW")
+    printed["dac_mw"] += shares["ladder_mw"]
+    printed["rails_mw"] -= shares["ladder_mw"]
     printed["logic_mw"] = logic_mw
     for share, budget in BUDGET.items():
         printed[f"{share}_budget_mw"] = budget
