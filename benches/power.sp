@@ -5,7 +5,7 @@ Kahlin power: full-scale interval every reference period
 * After the trim, start is a 1.0 ns pulse every 2.0 ns and stop follows each
 * rising start by 1.9 ns. This lies outside the start rule of the port table on
 * purpose, so that every node of the line toggles twice a period. The power is
-* averaged over five periods from 7.3 ns. The trim logic is not in this
+* averaged over four periods from 7.3 ns. The trim logic is not in this
 * circuit: the power bench runs it in a deck of its own.
 .include header.spice
 .include cells.spice
@@ -47,12 +47,12 @@ alterparam period = 2n
 alterparam interval = 1.9n
 alterparam pulses = 9
 reset
-* a 20 ps step limit is enough for an average over five periods
-tran 20p 17.5n
+* a 20 ps step limit is enough for an average over four periods
+tran 20p 15.5n
 let supply = v(vdd)[0]
 let half = supply / 2
 let from = 7.3e-9
-let to = 17.3e-9
+let to = 15.3e-9
 
 * block shares from the supply straps
 foreach block line tap samp front buf dac amp
@@ -89,7 +89,7 @@ let stamp = time[1,points-1]
 let toggles = 0
 let tap_toggle_errors = 0
 let period = 0
-while period lt 5
+while period lt 4
   let opens = from + period * 2e-9
   let inside = (stamp gt opens) * (stamp lt (opens + 2e-9))
   let count = mean(abs(later - earlier) * inside) * length(inside)

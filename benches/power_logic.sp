@@ -3,8 +3,8 @@ Kahlin power: routed trim logic with its clock running
 * power_logic.sp: routed trim logic on its own supply at typical
 * ------------------------------------------------------------------------------
 * The logic is held in reset, so its gated clock is stopped and its free-running
-* registers see every clk edge with still data. The power is averaged over three
-* periods from 3.0 ns.
+* registers see every clk edge with still data. The power is averaged over two
+* periods from 3.0 ns, because held in reset it repeats every period.
 .include header.spice
 .include kit_cells.spice
 .include kahlin_trim_routed.spice
@@ -33,10 +33,10 @@ xbtrim4  trim4  0 0 vload vload code4   sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save vdd i(vlogic)
-tran 20p 9n 0 100p
+tran 20p 7n 0 100p
 let supply = v(vdd)[0]
 let logic_power = -i(vlogic) * supply
-meas tran logic_average avg logic_power from=3n to=9n
+meas tran logic_average avg logic_power from=3n to=7n
 let logic_mw = logic_average * 1e3
 echo "logic_mw = $&logic_mw"
 rusage
