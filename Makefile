@@ -17,7 +17,7 @@ include mk/flow.mk
 include mk/histogram.mk
 
 .PHONY: all sim test unit signoff line-points supply-codes bin-edges crossings
-.PHONY: supply-mismatch trim-mismatch supply-ramp clean
+.PHONY: supply-mismatch trim-mismatch supply-ramp power-after-trim clean
 
 all: logic-build logic-cells
 
@@ -79,6 +79,10 @@ trim-mismatch: logic-build logic-cells layout
 supply-ramp: logic-build layout
 	$(SIGNOFF) sim $(DESIGN) supply_ramp --corner tt,fast --at temp=-40,125 --at vdd=1.8 \
 	    --at vramp=1.62,1.98 -j 2 --out build/supply_ramp
+
+# the routed trim logic through a whole trim at transistor level, about an hour
+power-after-trim: logic-routed
+	$(SIGNOFF) sim $(DESIGN) power_logic_trim --corner tt --out build/power_logic_trim
 
 clean:
 	rm -rf build
