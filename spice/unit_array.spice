@@ -92,4 +92,62 @@ xff13  clk_leaf3 d13  vss vss vdd vdd q13  sky130_fd_sc_hd__dfxtp_1
 xff14  clk_leaf3 d14  vss vss vdd vdd q14  sky130_fd_sc_hd__dfxtp_1
 xff15  clk_leaf3 d15  vss vss vdd vdd q15  sky130_fd_sc_hd__dfxtp_1
 
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* Until the dense row is drawn: 1.5 fF on each p output, 2.5 fF on each m
+* output and 1.9 fF on each tap wire
+cwpd   pd   vss 1.5f
+cwmd   md   vss 2.5f
+cwp1   p1   vss 1.5f
+cwm1   m1   vss 2.5f
+cwp2   p2   vss 1.5f
+cwm2   m2   vss 2.5f
+cwp3   p3   vss 1.5f
+cwm3   m3   vss 2.5f
+cwp4   p4   vss 1.5f
+cwm4   m4   vss 2.5f
+cwp5   p5   vss 1.5f
+cwm5   m5   vss 2.5f
+cwp6   p6   vss 1.5f
+cwm6   m6   vss 2.5f
+cwp7   p7   vss 1.5f
+cwm7   m7   vss 2.5f
+cwp8   p8   vss 1.5f
+cwm8   m8   vss 2.5f
+cwp9   p9   vss 1.5f
+cwm9   m9   vss 2.5f
+cwp10  p10  vss 1.5f
+cwm10  m10  vss 2.5f
+cwp11  p11  vss 1.5f
+cwm11  m11  vss 2.5f
+cwp12  p12  vss 1.5f
+cwm12  m12  vss 2.5f
+cwp13  p13  vss 1.5f
+cwm13  m13  vss 2.5f
+cwp14  p14  vss 1.5f
+cwm14  m14  vss 2.5f
+cwp15  p15  vss 1.5f
+cwm15  m15  vss 2.5f
+cwp16  p16  vss 1.5f
+cwm16  m16  vss 2.5f
+cwp17  p17  vss 1.5f
+cwm17  m17  vss 2.5f
+cwd0   d0   vss 1.9f
+cwd1   d1   vss 1.9f
+cwd2   d2   vss 1.9f
+cwd3   d3   vss 1.9f
+cwd4   d4   vss 1.9f
+cwd5   d5   vss 1.9f
+cwd6   d6   vss 1.9f
+cwd7   d7   vss 1.9f
+cwd8   d8   vss 1.9f
+cwd9   d9   vss 1.9f
+cwd10  d10  vss 1.9f
+cwd11  d11  vss 1.9f
+cwd12  d12  vss 1.9f
+cwd13  d13  vss 1.9f
+cwd14  d14  vss 1.9f
+cwd15  d15  vss 1.9f
+
 .ends unit_array
