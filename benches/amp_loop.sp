@@ -46,8 +46,8 @@ rdn4 b4  0  {50 + 1e12 * bit4}
 xdac b0 b1 b2 b3 b4 vhi vlo vc vdd 0 dac_r2r
 
 * vc load: the starving gates of 16 cells, the driver cell and the dummy, two
-* each (pfet_01v8_lvt 6/0.35), merged with the drains at vdd as when idle
-xload vdd vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
+* each (pfet_01v8_lvt 25/0.35), merged with the drains at vdd as when idle
+xload vdd vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=900 l=0.35 nf=180 ad=130.5 as=131.95 pd=1004.4 ps=1015.56
 
 * ------------------------------------------------------------------------------
 * Loop probes

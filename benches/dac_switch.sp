@@ -62,8 +62,8 @@ xbuf4 ib4 0 0 vdd vdd bs4 sky130_fd_sc_hd__buf_2
 xs    bs0 bs1 bs2 bs3 bs4 hs ls vcs vdd 0 dac_r2r
 
 * vc load: the starving gates of 16 cells, the driver cell and the dummy, two
-* each (pfet_01v8_lvt 6/0.35), merged with the drains at vdd as when idle
-xload vdd vcs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
+* each (pfet_01v8_lvt 25/0.35), merged with the drains at vdd as when idle
+xload vdd vcs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=900 l=0.35 nf=180 ad=130.5 as=131.95 pd=1004.4 ps=1015.56
 
 * The same step on stiff rails at this corner's rail values, set from the
 * operating point of xrs, through 100 Ohm. It gives the ladder's own time
@@ -75,7 +75,7 @@ rhr   shr   hr   100
 vlr   slr   0 {vl}
 rlr   slr   lr   100
 xsr   bs0 bs1 bs2 bs3 bs4 hr lr vcr vdd 0 dac_r2r
-xloadr vdd vcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
+xloadr vdd vcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=900 l=0.35 nf=180 ad=130.5 as=131.95 pd=1004.4 ps=1015.56
 
 .control
 set num_threads=1
@@ -100,8 +100,8 @@ let unit_r = @r.x16.xr4a.x0.rhead[r] + @r.x16.xr4a.x0.rbody[r]
 * ------------------------------------------------------------------------------
 * Switches, error and ladder power
 * ------------------------------------------------------------------------------
-* A switch's resistance is its drop over the current of its devices. A vhi
-* switch counts both halves of its transmission gate.
+* A switch's resistance is its drop over the current of its devices, both
+* halves of its transmission gate.
 foreach code 1 11 16 31
   let vhi = v(h{$code})
   let vlo = v(l{$code})
@@ -126,14 +126,14 @@ foreach code 1 11 16 31
       let r = abs(vhi - side) / i
       let ihi = ihi + i
     else
-      let i = abs(@m.x{$code}.xn{$k}.msky130_fd_pr__nfet_01v8_lvt[id])
+      let i = abs(@m.x{$code}.xn{$k}.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.x{$code}.xq{$k}.msky130_fd_pr__pfet_01v8_lvt[id])
       let r = abs(side - vlo) / i
     end
     if r > r_max
       let r_max = r
     end
   end
-  let i = abs(@m.x{$code}.xnt.msky130_fd_pr__nfet_01v8_lvt[id])
+  let i = abs(@m.x{$code}.xnt.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.x{$code}.xqt.msky130_fd_pr__pfet_01v8_lvt[id])
   let r = abs(v(x{$code}.st) - vlo) / i
   if r > r_max
     let r_max = r

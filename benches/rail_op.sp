@@ -36,8 +36,8 @@ rb4a  pb4a b4a 50
 xdaca b0a b1a b2a b3a b4a vhi vlo vca vdd 0 dac_r2r
 
 * vc load: the starving gates of 16 cells, the driver cell and the dummy, two
-* each (pfet_01v8_lvt 6/0.35), merged with the drains at vdd as when idle
-xloada vdd vca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
+* each (pfet_01v8_lvt 25/0.35), merged with the drains at vdd as when idle
+xloada vdd vca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=900 l=0.35 nf=180 ad=130.5 as=131.95 pd=1004.4 ps=1015.56
 
 * ------------------------------------------------------------------------------
 * Copy b, ramped supply
@@ -61,7 +61,7 @@ rb2b  pb2b b2b 50
 rb3b  pb3b b3b 50
 rb4b  pb4b b4b 50
 xdacb b0b b1b b2b b3b b4b vhib vlob vcb vdds 0 dac_r2r
-xloadb vdds vcb vdds vdds sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
+xloadb vdds vcb vdds vdds sky130_fd_pr__pfet_01v8_lvt w=900 l=0.35 nf=180 ad=130.5 as=131.95 pd=1004.4 ps=1015.56
 
 .control
 set num_threads=1
@@ -103,15 +103,41 @@ let headroom_min_mv = (hr_pair_mv + hr_tail_mv - abs(hr_pair_mv - hr_tail_mv)) /
 let vov_out_lo_mv = 1e3 * (@m.x1.xlo.xamp.xno.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.x1.xlo.xamp.xno.msky130_fd_pr__nfet_01v8_lvt[vth])
 
 * ------------------------------------------------------------------------------
-* Rails, common mode and vref current
+* Input common mode against the pair's range
 * ------------------------------------------------------------------------------
-let cm_hi = (v(x1.xhi.inp) + v(x1.xhi.inm) + abs(v(x1.xhi.inp) - v(x1.xhi.inm))) / 2
-let cm_lo = (v(x1.xlo.inp) + v(x1.xlo.inm) + abs(v(x1.xlo.inp) - v(x1.xlo.inm))) / 2
-let cm_max_v = (cm_hi + cm_lo + abs(cm_hi - cm_lo)) / 2
+* The top of the range keeps the tail saturated, VDD - Vdsat(tail) - Vsg, and
+* the bottom keeps the pair saturated, its drain + Vdsat - Vsg. The margin is
+* the common mode's distance to the nearer end, worse of the two stages.
+foreach rail hi lo
+  let vsg_pair = abs(@m.x1.x{$rail}.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vgs])
+  let vdsat_pair = abs(@m.x1.x{$rail}.xamp.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vdsat_tail = abs(@m.x1.x{$rail}.xamp.xpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let drain = (v(x1.x{$rail}.xamp.o1) + v(x1.x{$rail}.xamp.d1) + abs(v(x1.x{$rail}.xamp.o1) - v(x1.x{$rail}.xamp.d1))) / 2
+  let cm_top = v(vdd) - vdsat_tail - vsg_pair
+  let cm_bottom = drain + vdsat_pair - vsg_pair
+  let cm = (v(x1.x{$rail}.inp) + v(x1.x{$rail}.inm)) / 2
+  let margin_top = cm_top - cm
+  let margin_bottom = cm - cm_bottom
+  let margin_mv = 1e3 * (margin_top + margin_bottom - abs(margin_top - margin_bottom)) / 2
+  echo "cm_{$rail}_v = $&cm"
+  echo "cm_top_{$rail}_v = $&cm_top"
+  echo "cm_bottom_{$rail}_v = $&cm_bottom"
+  echo "cm_margin_{$rail}_mv = $&margin_mv"
+  set cm_margin_$rail = "$&margin_mv"
+end
+let cm_margin_mv = ($cm_margin_hi + $cm_margin_lo - abs($cm_margin_hi - $cm_margin_lo)) / 2
+echo "cm_margin_mv = $&cm_margin_mv"
+
+* ------------------------------------------------------------------------------
+* Rails and vref current
+* ------------------------------------------------------------------------------
 let vhi_v = v(vhi)
 let vlo_v = v(vlo)
 let vc_v = v(vca)
 let vsg_v = v(vdd) - v(x1.vrep)
+let stage_hi_mv = 1e3 * (v(vhi) - v(x1.vrep))
+let stage_lo_mv = 1e3 * (v(vlo) - v(x1.vrep))
+let span_mv = 1e3 * (v(vhi) - v(vlo))
 let iref_max_ua = 1e6 * (v(vrefsa) - v(vrefa)) / 1e3
 let supply_ua = -1e6 * i(vdd)
 let power_mw = supply_ua * v(vdd) / 1e3
@@ -125,11 +151,13 @@ echo "hr_out_lo_mv = $&hr_out_lo_mv"
 echo "vov_out_lo_mv = $&vov_out_lo_mv"
 echo "headroom_min_mv = $&headroom_min_mv"
 echo "offset_mv = $&offset_mv"
-echo "cm_max_v = $&cm_max_v"
 echo "vhi_v = $&vhi_v"
 echo "vlo_v = $&vlo_v"
 echo "vc_v = $&vc_v"
 echo "vsg_v = $&vsg_v"
+echo "stage_hi_mv = $&stage_hi_mv"
+echo "stage_lo_mv = $&stage_lo_mv"
+echo "span_mv = $&span_mv"
 echo "iref_max_ua = $&iref_max_ua"
 echo "supply_ua = $&supply_ua"
 echo "power_mw = $&power_mw"
@@ -152,7 +180,7 @@ foreach supply 162 198
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
     let irep = irep + @m.x1.xrep{$k}.msky130_fd_pr__pfet_01v8_lvt[id]
   end
-  let pull = abs(@b.x1.xhi.xrr.x0.brbody[i]) + abs(@b.x1.xlo.xrr.x0.brbody[i])
+  let pull = abs(@r.x1.xhi.xrr.x0.rbody[i]) + abs(@r.x1.xlo.xrr.x0.rbody[i])
   let pull_pct = 100 * pull / irep
   let irep_ua = 1e6 * irep
   echo "irep_{$supply}_ua = $&irep_ua"

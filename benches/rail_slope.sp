@@ -43,8 +43,8 @@ rdn4 b4  0  {50 + 1e12 * bit4}
 xdac b0 b1 b2 b3 b4 vhi vlo vc vdd 0 dac_r2r
 
 * vc load: the starving gates of 16 cells, the driver cell and the dummy, two
-* each (pfet_01v8_lvt 6/0.35), merged with the drains at vdd as when idle
-xload vdd vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
+* each (pfet_01v8_lvt 25/0.35), merged with the drains at vdd as when idle
+xload vdd vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=900 l=0.35 nf=180 ad=130.5 as=131.95 pd=1004.4 ps=1015.56
 
 .control
 set num_threads=1
@@ -53,15 +53,19 @@ optran 0 1 1 1e-14 1e-12 0
 * ------------------------------------------------------------------------------
 * Slope targets from the networks
 * ------------------------------------------------------------------------------
-* G = 1 + tap rrep / (rtap + Thevenin resistance of the tap)
+* G = 1 + tap rrep / (rvdd + Thevenin resistance of the tap), with every
+* resistance at this corner and temperature taken from the operating point
 op
 foreach rail hi lo
-  let rr = (v(x1.vrep) - v(x1.x{$rail}.inp)) / abs(@b.x1.x{$rail}.xrr.x0.brbody[i])
-  let rt = (v(x1.x{$rail}.inp) - v(x1.x{$rail}.vtap)) / abs(@b.x1.x{$rail}.xrt.x0.brbody[i])
-  let rd = @r.x1.x{$rail}.xrd.x0.rhead[r] + @r.x1.x{$rail}.xrd.x0.rbody[r]
-  let rs = @r.x1.x{$rail}.xrs.x0.rhead[r] + @r.x1.x{$rail}.xrs.x0.rbody[r]
+  let vt = v(x1.x{$rail}.vtapp)
+  let vi = v(x1.x{$rail}.inp)
+  let i_top = abs(@r.x1.x{$rail}.xrdp.x0.rbody[i])
+  let rd = (v(vdd) - vt) / i_top
+  let ru = abs(vt - vi) / abs(@r.x1.x{$rail}.xru.x0.rbody[i])
+  let rr = (v(x1.vrep) - vi) / abs(@r.x1.x{$rail}.xrr.x0.rbody[i])
+  let rs = vt / (i_top + (vi - vt) / ru)
   let tap = rs / (rs + rd)
-  let g = 1 + tap * rr / (rt + rs * rd / (rs + rd))
+  let g = 1 + tap * rr / (ru + rs * rd / (rs + rd))
   echo "gain_{$rail} = $&g"
   set gain_$rail = "$&g"
 end

@@ -20,7 +20,7 @@ xa vrefa biasa vhia vloa vdd 0 rails
 cwha vhia 0 15f
 cwla vloa 0 15f
 xdaca 0 0 0 0 vdd vhia vloa vca vdd 0 dac_r2r
-xloada vdd vca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
+xloada vdd vca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=900 l=0.35 nf=180 ad=130.5 as=131.95 pd=1004.4 ps=1015.56
 
 * ------------------------------------------------------------------------------
 * Copy b, ramped
@@ -36,7 +36,7 @@ cwlb vlob 0 15f
 * code 16, the MSB following the supply through a kit buffer's 50 Ohm
 rb4   vdds  b4b 50
 xdacb 0 0 0 0 b4b vhib vlob vcb vdds 0 dac_r2r
-xloadb vdds vcb vdds vdds sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.44 ps=239.02
+xloadb vdds vcb vdds vdds sky130_fd_pr__pfet_01v8_lvt w=900 l=0.35 nf=180 ad=130.5 as=131.95 pd=1004.4 ps=1015.56
 
 .control
 set num_threads=1

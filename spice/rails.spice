@@ -6,20 +6,18 @@
 * ------------------------------------------------------------------------------
 * Rail values
 * ------------------------------------------------------------------------------
-* Each rail is V0 + G (VDD - 1.8 V) - (Vsg - vsg0), with Vsg the replica's.
-* vsg0 is the replica's Vsg at tt, 27 C and 1.8 V (rail_op prints it).
-* v0lo is the lowest that keeps vlo regulating at slow (0.13 V there). Both
-* slopes stay at 1.05, because the cell asks for 1.2 to 3.3, beyond the
-* 1.18 that a stage with a 0.25 share can form.
-.param v0hi = 0.95
-.param v0lo = 0.55
-.param ghi  = 1.05
-.param glo  = 1.05
-.param vsg0 = 0.284
+* Each rail is V0 + G (VDD - 1.8 V) - (Vsg - vsg0), with Vsg the replica's
+* and vsg0 its value at tt, 27 C and 1.8 V (rail_op prints it). G is given at
+* 27 C and rises with temperature through each stage's dividers.
+.param v0hi = 1.368
+.param v0lo = 1.188
+.param ghi  = 1.22
+.param glo  = 1.22
+.param vsg0 = 0.394
 
-* pull of each stage's divider on vrep, and the inputs' share of vrep
-.param rrep  = 4e6
+* each stage's input share of vrep and the Thevenin resistance of inp
 .param share = 0.25
+.param rin   = 900e3
 
 * ------------------------------------------------------------------------------
 * Bias and replica
@@ -29,39 +27,45 @@ xbias ibias vbn vrep comp vdd vss bias_mirror
 * The dividers' pull on vrep rises with VDD at (1 - share G) / rrep each. xrc
 * injects the same slope into the feed's cascode source, so the replica's own
 * current stays flat.
+.param rrep  = {rin / share}
 .param rcomp = {1 / ((1 - share * ghi) / rrep + (1 - share * glo) / rrep)}
 xrc vdd comp vss sky130_fd_pr__res_high_po_0p35 l={rcomp / 995 - 0.97}
 
-* 24 starving devices, pfet_01v8_lvt 6/0.35, at 20 uA from a 1:2 copy of ibias
-xrep1  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep2  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep3  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep4  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep5  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep6  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep7  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep8  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep9  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep10 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep11 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep12 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep13 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep14 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep15 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep16 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep17 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep18 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep19 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep20 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep21 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep22 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep23 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep24 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 24 narrow units of the starving device (pfet_01v8_lvt, L 0.35) at 15 uA
+* from a 2:3 copy of ibias. 0.42 um units carry 1.5 uA/um, within a factor
+* of 2.3 of the starving device's mean current over an edge on the 2.0 ns line.
+xrep1  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep2  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep3  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep4  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep5  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep6  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep7  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep8  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep9  vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep10 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep11 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep12 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep13 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep14 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep15 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep16 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep17 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep18 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep19 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep20 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep21 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep22 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep23 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep24 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Difference stages
 * ------------------------------------------------------------------------------
-xhi vref vrep vhi vbn vdd vss rail_stage gain={ghi} v0={v0hi} vsg0={vsg0} rrep={rrep} share={share} wout=5
-xlo vref vrep vlo vbn vdd vss rail_stage gain={glo} v0={v0lo} vsg0={vsg0} rrep={rrep} share={share} wout=2.5
+* The vhi amplifier sources the ladder's current, up to 32 uA near code 29,
+* so its output carries 40 uA. The ladder's current flows into vlo, whose
+* output carries 15 uA, which sets how fast the rails rise at power-up.
+xhi vref vrep vhi vbn vdd vss rail_stage gain={ghi} v0={v0hi} vsg0={vsg0} share={share} rin={rin} wout=20
+xlo vref vrep vlo vbn vdd vss rail_stage gain={glo} v0={v0lo} vsg0={vsg0} share={share} rin={rin} wout=7.5
 
 .ends rails
