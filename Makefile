@@ -16,7 +16,7 @@ include mk/layout.mk
 include mk/flow.mk
 include mk/histogram.mk
 
-.PHONY: all sim test unit signoff line-points supply-codes bin-edges crossings
+.PHONY: all sim test unit signoff line-points slope-points supply-codes bin-edges crossings
 .PHONY: supply-mismatch trim-mismatch clean
 
 all: logic-build logic-cells
@@ -52,6 +52,13 @@ line-points: layout
 	$(SIGNOFF) sim $(DESIGN) line_points --corner tt,slow,fast --out build/line_points/own
 	$(SIGNOFF) sim $(DESIGN) line_points --corner tt,slow,fast --at temp=-40,125 --at vdd=1.8 \
 	    --out build/line_points/trim
+
+# vc for a 2.0 ns line at 1.62, 1.8 and 1.98 V at the six trim points, with the
+# slopes it asks for and the codes on the rails in force; SIM_FLAGS=--schematic
+# runs it on the schematic array
+slope-points: layout
+	$(SIGNOFF) sim $(DESIGN) slope_points --corner tt,slow,fast --at temp=-40,125 --at vdd=1.8 \
+	    -j 2 $(SIM_FLAGS) --out build/slope_points
 
 supply-codes:
 	$(SIGNOFF) sim $(DESIGN) supply_codes --corner tt --out build/supply_codes

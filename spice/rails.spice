@@ -62,7 +62,7 @@ xrep24 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=
 * ------------------------------------------------------------------------------
 * Difference stages
 * ------------------------------------------------------------------------------
-* The vhi amplifier sources the ladder's current, up to 32 uA near code 29,
+* The vhi amplifier sources the ladder's current, up to 28 uA near code 29,
 * so its output carries 40 uA. The ladder's current flows into vlo, whose
 * output carries 15 uA, which sets how fast the rails rise at power-up.
 xhi vref vrep vhi vbn vdd vss rail_stage gain={ghi} v0={v0hi} vsg0={vsg0} share={share} rin={rin} wout=20
