@@ -78,7 +78,10 @@ op
 let offset_hi = abs(v(x1.xhi.inp) - v(x1.xhi.inm))
 let offset_lo = abs(v(x1.xlo.inp) - v(x1.xlo.inm))
 let offset_mv = 1e3 * (offset_hi + offset_lo + abs(offset_hi - offset_lo)) / 2
-if offset_mv > 5
+
+* 20 mV passes an amplifier's own offset in a mismatch run and still catches
+* a rail out of regulation, which leaves hundreds of millivolts
+if offset_mv > 20
   echo "ERROR: rails out of regulation or operating point not converged, amplifier inputs $&offset_mv mV apart"
   quit 1
 end
@@ -162,8 +165,6 @@ echo "iref_max_ua = $&iref_max_ua"
 echo "supply_ua = $&supply_ua"
 echo "power_mw = $&power_mw"
 echo "ibias_pin_v = $&ibias_pin_v"
-set vhi_op = "$&vhi_v"
-set vlo_op = "$&vlo_v"
 let vnom = v(vdd)
 set vnom = "$&vnom"
 
@@ -198,13 +199,20 @@ echo "vrep_pull_pct = $&vrep_pull_pct"
 * Start-up
 * ------------------------------------------------------------------------------
 * Time from the end of the supply ramp until both rails of copy b stay
-* within 5 mV of copy a.
+* within 5 mV of their own final values. Copy b is judged against itself,
+* because in a mismatch run the two copies draw different offsets.
 tran 2n 10u 0 10n
-let err_hi = abs(v(vhib) - $vhi_op)
-let err_lo = abs(v(vlob) - $vlo_op)
+let last = length(time) - 1
+let offset_b = abs(v(x2.xhi.inp)[last] - v(x2.xhi.inm)[last]) + abs(v(x2.xlo.inp)[last] - v(x2.xlo.inm)[last])
+if offset_b > 20e-3
+  echo "ERROR: rails of the ramped copy did not come up, amplifier inputs $&offset_b V apart"
+  quit 1
+end
+let err_hi = abs(v(vhib) - v(vhib)[last])
+let err_lo = abs(v(vlob) - v(vlob)[last])
 let err_rail = (err_hi + err_lo + abs(err_hi - err_lo)) / 2
 let settled_at = -1
-let k = length(time) - 1
+let k = last
 while k > 0
   if err_rail[k] > 5e-3
     let settled_at = time[k]
@@ -214,11 +222,6 @@ while k > 0
 end
 if settled_at < 0
   echo "ERROR: start-up check found no unsettled point"
-  quit 1
-end
-let final_err_mv = 1e3 * err_rail[length(time) - 1]
-if final_err_mv > 5
-  echo "ERROR: rails of the ramped copy did not come up, $&final_err_mv mV off"
   quit 1
 end
 let startup_ns = (settled_at - 100e-9) * 1e9
