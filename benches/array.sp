@@ -15,7 +15,7 @@ vsclk   sclk_src 0 pulse(0 {vdd} 6n 50p 50p 2n 10n)
 rsclk   sclk_src sclk 50
 
 * array under test
-xdut line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0
+xdut line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdd vdd 0
 + unit_array
 
 * Q loads, one kit buffer input each

@@ -37,7 +37,7 @@ xfe start stop clk cal launch sample line_in sclk vdd 0 front_end
 vvc    vc_src 0 0
 rvc    vc_src vc 10k
 xmatch sclk sclk_array vdd 0 sclk_match
-xarray line_in vc sclk_array q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0
+xarray line_in vc sclk_array q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdd vdd 0
 + unit_array
 
 * estimated wires from the front end to the array, 50 um of met1 each

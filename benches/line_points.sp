@@ -26,7 +26,7 @@ ecopy  vcopy 0 xrails.vrep 0 1
 voff   vcopy vc 0.5
 
 * drawn array with its tap buffers and flip-flops
-xdut line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0
+xdut line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdd vdd 0
 + unit_array
 
 .control

@@ -43,7 +43,7 @@ xmatch sclk sclk_array vdd_front vss sclk_match
 * drawn array: line, tap buffers and sampler
 xarray line_in vc sclk_array
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vdd_array vss unit_array
++ vdd_array vdd_array vdd_array vss unit_array
 
 * control voltage
 xdac code0 code1 code2 code3 code4 vhi vlo vc vdd_dac vss dac_r2r

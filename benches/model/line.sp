@@ -38,7 +38,7 @@ xmatch  sclk sclk_array vdd 0 sclk_match
 * array, vc through the ladder's output resistance
 rvc     vc_src vc 10k
 xarray  line_in vc sclk_array q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vdd 0 unit_array
++ vdd vdd vdd 0 unit_array
 
 * Q loads, one kit buffer input each
 xqload0   q0  0 0 vdd vdd qb0  sky130_fd_sc_hd__buf_1
