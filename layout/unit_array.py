@@ -3,7 +3,6 @@
 # unit_array.py: drawn delay line, tap buffers and sampler
 # ------------------------------------------------------------------------------
 import argparse
-import math
 import os
 from pathlib import Path
 
@@ -13,9 +12,9 @@ import klayout.db as db
 # Device sizes (W, L in um)
 # ------------------------------------------------------------------------------
 SIZES = {
-    "cell_pair":    (2.50, 0.15),   # nfet_01v8_lvt input pair
-    "cell_latch":   (2.00, 0.15),   # pfet_01v8 cross-coupled latch
-    "cell_starve":  (6.00, 0.35),   # pfet_01v8_lvt starving devices on vc
+    "cell_pair":    (2.00, 0.15),   # nfet_01v8_lvt input pair
+    "cell_latch":   (2.50, 0.15),   # pfet_01v8 cross-coupled latch
+    "cell_starve":  (25.0, 0.35),   # pfet_01v8_lvt starving devices on vc
     "tap_in_n":     (0.42, 0.15),   # tap buffer, both phases
     "tap_in_p":     (0.55, 0.15),
     "tap_out_n":    (0.64, 0.15),   # tap buffer, used phase into the D pin
@@ -26,8 +25,10 @@ SIZES = {
 
 CELLS = 18                  # driver cell, 16 line cells, end dummy
 SITE = 0.46
-PITCH = 18 * SITE           # the flip-flop, a tap and a fill; widened by pitch()
+PITCH = 18 * SITE           # one flip-flop, a tap and a fill under each cell
 ROW = 2.72
+FF_SITE = 10                # flip-flop origin in sites from its column, D pin under the tap buffer
+LIFT = 1.10                 # the cells' vss rail above the flip-flops' own, clear of its contacts
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT = "sky130_fd_sc_hd__"
 
@@ -44,8 +45,7 @@ CONTACT_PITCH = 0.34
 COLUMN = 0.29               # source or drain strip beside one gate
 SHARED = 0.34               # source strip between two gates
 STRIP = 0.115               # half width of a li strip over a contact column
-FINGER_MAX = 5.0            # tallest finger of a starving device
-LVT_GAP = 0.50              # latch to starving diffusion, room for the LVTN edge
+STARVE_FINGERS = 4          # fingers of each starving device
 
 
 # ------------------------------------------------------------------------------
@@ -146,286 +146,277 @@ def single(length):
 # ------------------------------------------------------------------------------
 # Lee-Kim cell (local origin on the vss rail)
 # ------------------------------------------------------------------------------
-def starve_fingers():
-    return 2 * math.ceil(SIZES["cell_starve"][0] / (2 * FINGER_MAX))
-
-
-def pitch():
-    """The least whole number of sites, 18 or more, that holds one cell."""
-    _, l_pair = SIZES["cell_pair"]
-    _, l_latch = SIZES["cell_latch"]
-    _, l_starve = SIZES["cell_starve"]
-    fingers = starve_fingers()
-    starving = 2 * COLUMN + fingers * l_starve + (fingers - 1) * SHARED
-    width = 1.00 + l_pair + 2 * l_latch + 2 * starving + 2 * LVT_GAP + 0.27 + 5 * COLUMN
-    return round(SITE * max(18, math.ceil((width + 0.20) / SITE)), 2)
-
-
-def lk_geometry():
-    w_pair, l_pair = SIZES["cell_pair"]
+# ------------------------------------------------------------------------------
+# Cell geometry (local origin on the vss rail at the cell's left edge)
+# ------------------------------------------------------------------------------
+# The outputs run to the next cell under the pair, p on met2 (track B) and m
+# on met3 (track X, then Y), where they meet the next cell's gate pads and
+# the tap buffer's without any drop. Above the pair sit the latch and the
+# starving band. The tap buffer sits beside the pair in its own n well.
+def geometry():
+    w_pair, _ = SIZES["cell_pair"]
     w_latch, _ = SIZES["cell_latch"]
     w_starve, _ = SIZES["cell_starve"]
-    g = {"pad_x": 0.40, "y_m": 0.75, "y_q": 1.25, "y_p": 1.75, "n_bottom": 2.10}
-    g["n_top"] = g["n_bottom"] + max(w_pair, SIZES["driver_n"][0])
-    g["y_a"] = g["n_top"] + 0.30
-    g["y_b"] = g["y_a"] + 0.90
-    g["p_bottom"] = g["y_b"] + 0.40
-    g["p_top"] = g["p_bottom"] + max(w_latch, w_starve / starve_fingers(), SIZES["driver_p"][0])
-    g["y_vc"] = g["p_top"] + 0.36
+    g = {"y_x": 0.62, "y_b": 0.85, "y_y": 1.40}
+    g["n_bottom"] = 1.60
+    g["n_top"] = g["n_bottom"] + w_pair
+    g["p_bottom"] = g["n_top"] + 1.07
+    g["y_c"] = g["p_bottom"] - 0.525      # latch gate of the p side
+    g["p_top"] = g["p_bottom"] + w_latch
+    g["y_g3"] = g["p_top"] + 0.525        # latch gate of the m side
+    g["y_sp"] = g["y_g3"] + 0.45
+    g["s_bottom"] = g["y_sp"] + 0.64
+    g["s_top"] = g["s_bottom"] + w_starve / STARVE_FINGERS
+    g["y_tie"] = g["s_bottom"] - 0.30
+    g["y_vc"] = g["s_top"] + 0.36
     g["y_vdd"] = g["y_vc"] + 0.80
-    g["x_om"] = 1.00 + COLUMN + l_pair + COLUMN / 2
+    # columns of the pair and the latch: outm, gate, inner, gap, inner, gate, outp
+    g["x_om"] = COLUMN / 2
+    g["x_op"] = 3 * COLUMN + 0.27 + 0.15 + 0.15 + COLUMN / 2
+    g["x_inp"] = -0.40                    # inp pad, left of the cell
+    g["x_inm"] = g["x_op"] + 0.445        # inm pad, right of the outp strip
+    g["x_jog"] = 2.75                     # m changes track here
+    # tap buffer, clear of the line's n well by its 1.27 um spacing
+    g["t_left"] = 3.40
+    g["t_n_bottom"] = 0.35
+    g["t_p_bottom"] = 1.70
+    g["y_t"] = 1.345                      # tap gate pads
+    g["y_tap"] = 3.45                     # vdd_tap rail
+    g["y_dn"] = -LIFT / 2                 # tap wire, between the two vss rails
     return g
 
 
+G = geometry()
+
+
+# ------------------------------------------------------------------------------
+# Lee-Kim cell with its outputs to the next cell
+# ------------------------------------------------------------------------------
 def draw_lk(layout):
     cell = layout.create_cell("unit_array_lk")
-    pen, g = Pen(layout, cell), lk_geometry()
+    pen, g = Pen(layout, cell), G
     w_pair, l_pair = SIZES["cell_pair"]
     w_latch, l_latch = SIZES["cell_latch"]
-    w_starve, l_starve = SIZES["cell_starve"]
+    _, l_starve = SIZES["cell_starve"]
     n_bottom, n_top, p_bottom, p_top = g["n_bottom"], g["n_top"], g["p_bottom"], g["p_top"]
-    y_a, y_b, y_m, y_q, y_p = g["y_a"], g["y_b"], g["y_m"], g["y_q"], g["y_p"]
-    y_vc, y_vdd, pad_x = g["y_vc"], g["y_vdd"], g["pad_x"]
+    x_om, x_op = g["x_om"], g["x_op"]
+    y_x, y_b, y_y = g["y_x"], g["y_b"], g["y_y"]
+    pair = [("c", COLUMN), ("g", l_pair), ("c", COLUMN)]
+    latch = [("c", COLUMN), ("g", l_latch), ("c", COLUMN)]
+    right = 2 * COLUMN + l_pair + 0.27
 
-    pair_top, latch_bottom, latch_top = n_bottom + w_pair, p_bottom, p_bottom + w_latch
+    # input pair: outm | inp | vss, vss | inm | outp
+    (_, vss_left), ((gi_left, gi_right),), _ = device(pen, 0, n_bottom, n_top, pair, "nsdm")
+    (vss_right, _), ((gm_left, gm_right),), _ = device(pen, right, n_bottom, n_top, pair, "nsdm")
 
-    # input pair
-    (n1_vss, x_om), ((g1_left, g1_right),), _ = device(pen, 1.00, n_bottom, pair_top, single(l_pair), "nsdm")
+    # latch: outm | (outp) | sm, sp | (outm) | outp
+    (_, sm_x), ((g3_left, g3_right),), _ = device(pen, 0, p_bottom, p_top, latch, "psdm")
+    (sp_x, _), ((g4_left, g4_right),), _ = device(pen, right, p_bottom, p_top, latch, "psdm")
 
-    # latch and starving devices
-    p3_left = x_om - COLUMN / 2
-    (_, p3_source), ((g3_left, g3_right),), p3_right = device(pen, p3_left, latch_bottom, latch_top, single(l_latch), "psdm")
-    # Each starving device is drawn as an even number of fingers, so that its
-    # drain lies on both outer columns and a wide device keeps to the row.
-    fingers = starve_fingers()
-    starve_bottom, starve_top = p_bottom, p_bottom + w_starve / fingers
-    parts = [("c", COLUMN)]
-    for finger in range(fingers):
-        parts += [("g", l_starve), ("c", COLUMN if finger == fingers - 1 else SHARED)]
-    starving, x = [], p3_right + LVT_GAP
-    for gap in (0.27, LVT_GAP):
-        columns, gates, right = device(pen, x, starve_bottom, starve_top, parts, "psdm")
-        starving.append((columns[0::2], columns[1::2], gates, x, right))
-        x = right + gap
-    (p4_source, x_op), ((g4_left, g4_right),), p4_right = device(pen, x, latch_bottom, latch_top, single(l_latch), "psdm")
-    (n2_vss, _), ((g2_left, g2_right),), n2_right = device(pen, x_op - 1.5 * COLUMN - l_pair, n_bottom, pair_top, single(l_pair), "nsdm")
-    if n2_right > PITCH + 0.10:
-        raise SystemExit(f"the cell reaches {n2_right:.2f} um, into the next cell at a pitch of {PITCH} um")
+    # output strips from the tracks to the latch
+    pen.box("li", x_om - STRIP, y_x - STRIP, x_om + STRIP, p_top - 0.06)
+    pen.box("li", x_op - STRIP, y_b - STRIP, x_op + STRIP, g["y_g3"])
 
-    pen.box("psdm", p3_left - 0.125, p_bottom - 0.125, p4_right + 0.125, max(latch_top, starve_top) + 0.125)
-
-    # drain fingers tied below the diffusion, sources up to the vdd rail
-    y_tie = starve_bottom - 0.30
-    for drains, supplies, _, _, _ in starving:
-        for column in drains:
-            pen.box("li", column - STRIP, y_tie - 0.085, column + STRIP, starve_top - 0.06)
-        pen.box("li", drains[0] - STRIP, y_tie - 0.085, drains[-1] + STRIP, y_tie + 0.085)
-        for column in supplies:
-            pen.box("li", column - STRIP, starve_bottom + 0.06, column + STRIP, y_vdd)
-    left_drain, right_drain = starving[0][0][0], starving[1][0][-1]
-
-    # starving drains to the latch sources
-    for left, right in ((p3_source, left_drain), (right_drain, p4_source)):
-        pen.box("li", left - STRIP, p_bottom + 0.06, right + STRIP, min(starve_top, latch_top) - 0.06)
-
-    # output strips, from the latch down past the vss rail into the tap buffer
-    tap_pad = -(TAP["y_vss"] - TAP["y_in"])
-    for x in (x_om, x_op):
-        pen.box("li", x - STRIP, tap_pad, x + STRIP, latch_top - 0.06)
-
-    # cross-coupled gates through the channel
-    # A latch shorter than 0.35 um keeps its contact pads where a 0.35 um
-    # gate puts them, clear of the output strips, on a poly bridge.
-    reach = max(l_latch, 0.35) - l_latch
-    pad_a, pad_b = g3_right + 0.03 + reach, g4_left - 0.03 - reach
-    pen.box("poly", g3_left, y_a, g3_right, latch_bottom)
-    pen.box("poly", g3_left, y_a - 0.185, pad_a, y_a + 0.185)
-    pen.poly_contact(pad_a, y_a)
-    pen.box("poly", g4_left, y_b, g4_right, latch_bottom)
-    pen.box("poly", pad_b, y_b - 0.185, g4_right, y_b + 0.185)
-    pen.poly_contact(pad_b, y_b)
-    pen.up(pad_a, y_a, 1)
-    pen.up(x_op, y_a, 1)
-    pen.box("met1", pad_a, y_a - 0.16, x_op, y_a + 0.16)
-    pen.up(x_om, y_b, 1)
-    pen.up(pad_b, y_b, 1)
-    pen.box("met1", x_om, y_b - 0.16, pad_b, y_b + 0.16)
-
-    # inp gate, brought left to a pad at the cell's edge
-    pen.box("poly", g1_left, y_p - 0.10, g1_right, n_bottom)
-    pen.box("poly", pad_x, y_p - 0.10, g1_right, y_p + 0.10)
-    pen.poly_contact(pad_x, y_p)
-    pen.up(pad_x, y_p, 1)
-
-    # inm gate, reached from the cell's edge in met1 one level above the
-    # outgoing m track, so that the two never run over each other
-    pad_m = g2_left - 0.68
-    pen.box("poly", g2_left, y_q - 0.10, g2_right, n_bottom)
-    pen.box("poly", pad_m, y_q - 0.10, g2_right, y_q + 0.10)
-    pen.poly_contact(pad_m, y_q)
-    pen.up(pad_m, y_q, 1)
-    pen.box("met1", pad_x - 0.07, y_m, pad_x + 0.07, y_q)
-    pen.box("met1", pad_x - 0.07, y_q - 0.07, pad_m, y_q + 0.07)
-
-    # outputs to the next cell, one pitch on
-    pen.up(x_op, y_p, 1)
-    pen.box("met1", x_op, y_p - 0.07, PITCH + pad_x, y_p + 0.07)
-    pen.up(x_om, y_m, 1)
-    pen.box("met1", x_om, y_m - 0.07, PITCH + pad_x + 0.07, y_m + 0.07)
-
-    # sources of the pair to the vss rail
-    for x in (n1_vss, n2_vss):
-        pen.box("li", x - STRIP, 0, x + STRIP, pair_top - 0.06)
+    # pair sources to the vss rail
+    for x in (vss_left, vss_right):
+        pen.box("li", x - STRIP, 0, x + STRIP, n_top - 0.06)
         pen.up(x, 0, 1)
 
-    # vc on both starving gates
-    vc_x = left_drain
-    last_gate = starving[1][2][-1][1]
-    pen.box("poly", vc_x - 0.185, y_vc - 0.155, last_gate, y_vc + 0.045)
-    for _, _, gates, _, _ in starving:
-        for left, right in gates:
-            pen.box("poly", left, starve_top, right, y_vc)
+    # input pads on the tracks of the previous cell
+    pen.box("poly", gi_left, y_b - 0.075, gi_right, n_bottom)
+    pen.box("poly", g["x_inp"], y_b - 0.075, gi_right, y_b + 0.075)
+    pen.poly_contact(g["x_inp"], y_b)
+    pen.up(g["x_inp"], y_b, 2)
+    pen.box("poly", gm_left, y_y - 0.075, gm_right, n_bottom)
+    pen.box("poly", gm_left, y_y - 0.075, g["x_inm"], y_y + 0.075)
+    pen.poly_contact(g["x_inm"], y_y)
+    pen.up(g["x_inm"], y_y, 3)
+
+    # cross-coupled gates, each contacted on its output strip
+    y_c, y_g3 = g["y_c"], g["y_g3"]
+    pen.box("poly", g4_left, y_c - 0.075, g4_right, p_bottom)
+    pen.box("poly", x_om, y_c - 0.075, g4_right, y_c + 0.075)
+    pen.poly_contact(x_om, y_c)
+    pen.box("poly", g3_left, p_top, g3_right, y_g3 + 0.075)
+    pen.box("poly", g3_left, y_g3 - 0.075, x_op, y_g3 + 0.075)
+    pen.poly_contact(x_op, y_g3)
+
+    # starving band: vdd | sm | vdd | sm | vdd | sp | vdd | sp | vdd
+    parts = [("c", COLUMN)]
+    for finger in range(2 * STARVE_FINGERS):
+        parts += [("g", l_starve), ("c", COLUMN if finger == 2 * STARVE_FINGERS - 1 else SHARED)]
+    s_left = sm_x - COLUMN - l_starve - SHARED / 2
+    columns, gates, s_right = device(pen, s_left, g["s_bottom"], g["s_top"], parts, "psdm")
+    sm_drains, sp_drains, supplies = columns[1:4:2], columns[5:8:2], columns[0::2]
+    y_tie, s_bottom, s_top = g["y_tie"], g["s_bottom"], g["s_top"]
+    for drains in (sm_drains, sp_drains):
+        for column in drains:
+            pen.box("li", column - STRIP, y_tie - 0.085, column + STRIP, s_top - 0.06)
+        pen.box("li", drains[0] - STRIP, y_tie - 0.085, drains[-1] + STRIP, y_tie + 0.085)
+    for column in supplies:
+        pen.box("li", column - STRIP, s_bottom + 0.06, column + STRIP, g["y_vdd"])
+
+    # starving drains to the latch sources
+    pen.box("li", sm_x - STRIP, p_bottom + 0.06, sm_x + STRIP, y_tie)
+    y_sp = g["y_sp"]
+    pen.box("li", sp_x - STRIP, p_bottom + 0.06, sp_x + STRIP, y_sp + 0.085)
+    pen.box("li", sp_x - STRIP, y_sp - 0.085, sp_drains[0] + STRIP, y_sp + 0.085)
+    pen.box("li", sp_drains[0] - STRIP, y_sp - 0.085, sp_drains[0] + STRIP, y_tie)
+
+    # vc on every starving gate
+    y_vc = g["y_vc"]
+    vc_x = sm_drains[0]
+    pen.box("poly", vc_x - 0.185, y_vc - 0.155, gates[-1][1], y_vc + 0.045)
+    for left, gate_right in gates:
+        pen.box("poly", left, s_top, gate_right, y_vc)
     pen.poly_contact(vc_x, y_vc)
     pen.up(vc_x, y_vc, 1)
     pen.box("met1", 0, y_vc - 0.16, PITCH, y_vc + 0.16)
 
-    # supply
+    # p output on met2 to the next cell's inp pad
+    pen.up(x_op, y_b, 2, li=False)
+    pen.box("met2", x_op, y_b - 0.07, PITCH + g["x_inp"], y_b + 0.07)
+
+    # m output on met3, changing track once so that it clears the next m
+    half = 0.185
+    pen.up(x_om, y_x, 3, li=False)
+    pen.box("met3", x_om, y_x - half, g["x_jog"] + half, y_x + half)
+    pen.box("met3", g["x_jog"] - half, y_x - half, g["x_jog"] + half, y_y + half)
+    pen.box("met3", g["x_jog"] - half, y_y - half, PITCH + g["x_inm"], y_y + half)
+
+    # wells, implants and taps
     pen.rail(0, 0, PITCH)
-    pen.rail(y_vdd, 0, PITCH)
-    pen.tap("nsdm", 0, PITCH, y_vdd)
-    pen.tap("psdm", x_om + 0.45, x_om + 1.45, 0)
-    pen.box("nwell", 0, p_bottom - 0.28, PITCH, y_vdd + 0.48)
-    pen.box("lvtn", 1.00 - 0.18, n_bottom - 0.18, n2_right + 0.18, pair_top + 0.18)
-    pen.box("lvtn", starving[0][3] - 0.18, starve_bottom - 0.18, starving[1][4] + 0.18, starve_top + 0.18)
-    g.update(x_op=x_op, x_om=x_om, vss_x=(n1_vss, n2_vss))
-    return cell, g
+    pen.rail(g["y_vdd"], 0, PITCH)
+    pen.tap("nsdm", 0, PITCH, g["y_vdd"])
+    pen.tap("psdm", 2.10, 2.90, 0)
+    width = right + 2 * COLUMN + l_latch
+    pen.box("nwell", -0.18, p_bottom - 0.18, width + 0.18, s_bottom)
+    pen.box("nwell", s_left - 0.20, s_bottom - 0.18, PITCH + s_left - 0.20, g["y_vdd"] + 0.48)
+    pen.box("nsdm", -0.125, n_bottom - 0.125, width + 0.125, n_top + 0.125)
+    pen.box("psdm", -0.125, p_bottom - 0.125, width + 0.125, p_top + 0.125)
+    pen.box("lvtn", -0.18, n_bottom - 0.18, width + 0.18, n_top + 0.18)
+    pen.box("lvtn", s_left - 0.18, s_bottom - 0.18, s_right + 0.18, s_top + 0.18)
+    return cell
 
 
 # ------------------------------------------------------------------------------
-# Tap buffer (local origin on the VPWR rail it shares with the flip-flops)
+# Tap buffer (beside the pair, on vdd_tap)
 # ------------------------------------------------------------------------------
-def tap_geometry():
-    w_in_n, _ = SIZES["tap_in_n"]
-    w_in_p, _ = SIZES["tap_in_p"]
-    w_out_n, _ = SIZES["tap_out_n"]
-    w_out_p, _ = SIZES["tap_out_p"]
-    g = {"p_bottom": 0.75}
-    g["p_top"] = g["p_bottom"] + max(w_in_p, w_out_p)
-    g["y_a"] = g["p_top"] + 0.30
-    g["n_bottom"] = g["y_a"] + 0.34
-    g["n_top"] = g["n_bottom"] + max(w_in_n, w_out_n)
-    g["y_in"] = g["n_top"] + 0.35
-    g["y_vss"] = g["y_in"] + 0.90
-    g["y_jog"] = 0.40
-    return g
+def inverter(pen, x, w_n, w_p, length):
+    """One inverter, source left and drain right. Returns gate, source, drain x."""
+    g = G
+    n_bottom, p_bottom = g["t_n_bottom"], g["t_p_bottom"]
+    parts = [("c", COLUMN), ("g", length), ("c", COLUMN)]
+    (source, drain), ((left, right),), _ = device(pen, x, n_bottom, n_bottom + w_n, parts, "nsdm")
+    device(pen, x, p_bottom, p_bottom + w_p, parts, "psdm")
+    pen.box("poly", left, n_bottom + w_n, right, p_bottom)
+    pen.box("li", drain - STRIP, n_bottom + 0.06, drain + STRIP, p_bottom + w_p - 0.06)
+    pen.box("li", source - STRIP, 0, source + STRIP, n_bottom + w_n - 0.06)
+    pen.up(source, 0, 1)
+    pen.box("li", source - STRIP, p_bottom + 0.06, source + STRIP, g["y_tap"])
+    return (left + right) / 2, source, drain
 
 
-TAP = tap_geometry()
-
-
-def inverter(pen, gate_x, length, w_n, w_p, drain_left, shared=()):
-    """One inverter: n from the tap's n row, p from its p row, drains joined."""
-    x = gate_x - length / 2 - COLUMN
-    (left_n, right_n), _, _ = device(pen, x, TAP["n_bottom"], TAP["n_bottom"] + w_n, single(length), "nsdm")
-    (left_p, right_p), _, _ = device(pen, x, TAP["p_bottom"], TAP["p_bottom"] + w_p, single(length), "psdm")
-    pen.box("poly", gate_x - length / 2, TAP["p_bottom"] + w_p, gate_x + length / 2, TAP["n_bottom"])
-    drain, source = (left_n, right_n) if drain_left else (right_n, left_n)
-    pen.box("li", drain - STRIP, TAP["p_bottom"] + 0.06, drain + STRIP, TAP["n_bottom"] + w_n - 0.06)
-    # a source under the cell's own vss contact joins it in li
-    pen.box("li", source - STRIP, TAP["n_bottom"] + 0.06, source + STRIP, TAP["y_vss"])
-    if all(abs(source - x) > 0.40 for x in shared):
-        pen.up(source, TAP["y_vss"], 1)
-    pen.box("li", source - STRIP, -0.085, source + STRIP, TAP["p_bottom"] + w_p - 0.06)
-    return drain
-
-
-def draw_tap(layout, lk):
+def draw_tap(layout):
     cell = layout.create_cell("unit_array_tap")
-    pen, g = Pen(layout, cell), TAP
+    pen, g = Pen(layout, cell), G
     w_in_n, l_in = SIZES["tap_in_n"]
     w_in_p, _ = SIZES["tap_in_p"]
     w_out_n, l_out = SIZES["tap_out_n"]
     w_out_p, _ = SIZES["tap_out_p"]
+    x, y_t = g["t_left"], g["y_t"]
 
-    # one small inverter on each phase
-    for pad_x, offset, drain_left in ((lk["x_om"], -0.20, False), (lk["x_op"], 0.20, True)):
-        gate_x = pad_x + offset
-        drain = inverter(pen, gate_x, l_in, w_in_n, w_in_p, drain_left, lk["vss_x"])
-        pen.box("poly", gate_x - l_in / 2, g["n_bottom"] + min(w_in_n, w_out_n), gate_x + l_in / 2, g["y_in"])
-        pen.poly_contact(pad_x, g["y_in"])
-        if drain_left:
-            a_x = drain
+    # small inverter on m, under track Y of met3
+    gate, _, _ = inverter(pen, x, w_in_n, w_in_p, l_in)
+    pad = gate - 0.26
+    pen.box("poly", pad, y_t - 0.075, gate + l_in / 2, y_t + 0.075)
+    pen.poly_contact(pad, y_t)
+    pen.up(pad, y_t, 3)
 
-    # output inverter on the p phase
-    out_gate = (lk["x_om"] + lk["x_op"]) / 2
-    out_x = inverter(pen, out_gate, l_out, w_out_n, w_out_p, True, lk["vss_x"])
-    # its gate contact sits beyond the source strips, which reach into the channel
-    pad_x = out_gate + 0.60
-    pen.box("poly", out_gate - l_out / 2, g["y_a"] - 0.10, pad_x, g["y_a"] + 0.10)
-    pen.poly_contact(pad_x, g["y_a"])
-    pen.box("li", pad_x, g["y_a"] - 0.085, a_x, g["y_a"] + 0.085)
+    # small inverter on p, over track B of met2
+    x += 2 * COLUMN + l_in + 0.27
+    gate, _, a_x = inverter(pen, x, w_in_n, w_in_p, l_in)
+    pad = gate - 0.26
+    pen.box("poly", pad, y_t - 0.075, gate + l_in / 2, y_t + 0.075)
+    pen.poly_contact(pad, y_t)
+    pen.up(pad, y_t, 2)
+    pen.box("met2", pad - 0.10, g["y_b"] - 0.07, pad + 0.10, y_t)
 
-    # tap wire: up to met2, jog, then down to the D pin
-    d_x = SITE + FF_D[0]
-    pen.up(out_x, g["y_a"], 2)
-    pen.box("met2", out_x - 0.10, g["y_jog"] - 0.10, out_x + 0.10, g["y_a"])
-    pen.box("met2", d_x - 0.10, g["y_jog"] - 0.10, out_x + 0.10, g["y_jog"] + 0.10)
-    pen.box("met2", d_x - 0.10, -ROW + FF_D[1], d_x + 0.10, g["y_jog"] + 0.10)
-    pen.square("met2", d_x, -ROW + FF_D[1], 0.16)
+    # output inverter on a
+    x += 2 * COLUMN + l_in + 0.27
+    gate, _, out_x = inverter(pen, x, w_out_n, w_out_p, l_out)
+    pad = gate - 0.50
+    pen.box("poly", pad, y_t - 0.075, gate + l_out / 2, y_t + 0.075)
+    pen.poly_contact(pad, y_t)
+    pen.box("li", a_x - STRIP, y_t - 0.175, pad, y_t + 0.175)
 
-    # n well over the p row, joined to the flip-flops' well below
-    tie_x = lk["x_om"] + 1.40
-    pen.box("nwell", -0.19, -0.30, PITCH + 0.19, g["p_top"] + 0.18)
-    pen.box("tap", tie_x - 0.50, 0.95, tie_x + 0.50, 1.36)
-    pen.box("nsdm", tie_x - 0.625, 0.825, tie_x + 0.625, 1.485)
-    pen.box("li", tie_x - 0.15, -0.085, tie_x + 0.15, 1.28)
-    for x in (tie_x - 0.25, tie_x + 0.25):
-        pen.square("licon", x, 1.155, CONTACT / 2)
-    pen.box("li", tie_x - 0.50, 1.07, tie_x + 0.50, 1.24)
+    # tap wire: li under the vss rail, then met2 down to the D pin
+    d_x = FF_SITE * SITE + FF_D[0]
+    d_y = -FF_D[1] - LIFT
+    pen.box("li", out_x - STRIP, g["y_dn"], out_x + STRIP, g["t_n_bottom"] + 0.06)
+    pen.up(out_x, g["y_dn"], 2)
+    pen.box("met2", out_x - 0.10, d_y, out_x + 0.10, g["y_dn"])
+    pen.box("met2", min(out_x, d_x) - 0.10, d_y - 0.10, max(out_x, d_x) + 0.10, d_y + 0.10)
+
+    # own n well on vdd_tap, tied under its rail
+    right = x + 2 * COLUMN + l_out
+    pen.box("nwell", g["t_left"] - 0.18, g["t_p_bottom"] - 0.18, right + 0.18, g["y_tap"] + 0.385)
+    pen.tap("nsdm", g["t_left"], right, g["y_tap"])
+    pen.box("nsdm", g["t_left"] - 0.125, g["t_n_bottom"] - 0.125, right + 0.125, g["t_n_bottom"] + max(w_in_n, w_out_n) + 0.125)
+    pen.box("psdm", g["t_left"] - 0.125, g["t_p_bottom"] - 0.125, right + 0.125, g["t_p_bottom"] + max(w_in_p, w_out_p) + 0.125)
+    pen.box("met1", 0, g["y_tap"] - 0.17, PITCH, g["y_tap"] + 0.17)
     return cell
 
 
 # ------------------------------------------------------------------------------
 # Driver inverters (left of the driver cell, in the cells' rows)
 # ------------------------------------------------------------------------------
-def draw_driver(pen, lk):
+def draw_driver(pen):
+    g = G
     w_n, length = SIZES["driver_n"]
     w_p, _ = SIZES["driver_p"]
-    n_bottom, p_bottom = lk["n_bottom"], lk["p_bottom"]
+    n_bottom, p_bottom = g["n_bottom"], g["p_bottom"]
     n_top, p_top = n_bottom + w_n, p_bottom + w_p
-    y_in, y_link = n_top + 0.55, p_bottom - 0.60
+    y_in, y_link = n_top + 0.70, p_bottom - 0.60
+    parts = [("c", COLUMN), ("g", length), ("c", COLUMN)]
     drains, gates = {}, {}
-    pen.box("nsdm", -4.20 - 0.49, n_bottom - 0.125, -1.80 + 0.49, n_top + 0.125)
-    pen.box("psdm", -4.20 - 0.49, p_bottom - 0.125, -1.80 + 0.49, p_top + 0.125)
     for name, gate_x in (("mi", -4.20), ("ni", -3.00), ("pi", -1.80)):
         x = gate_x - length / 2 - COLUMN
-        (source, drain), _, _ = device(pen, x, n_bottom, n_top, single(length), "nsdm")
-        device(pen, x, p_bottom, p_top, single(length), "psdm")
+        (source, drain), _, _ = device(pen, x, n_bottom, n_top, parts, "nsdm")
+        device(pen, x, p_bottom, p_top, parts, "psdm")
         pen.box("poly", gate_x - length / 2, n_top, gate_x + length / 2, p_bottom)
         pen.box("li", drain - STRIP, n_bottom + 0.06, drain + STRIP, p_top - 0.06)
         pen.box("li", source - STRIP, 0, source + STRIP, n_top - 0.06)
         pen.up(source, 0, 1)
-        pen.box("li", source - STRIP, p_bottom + 0.06, source + STRIP, lk["y_vdd"])
+        pen.box("li", source - STRIP, p_bottom + 0.06, source + STRIP, g["y_vdd"])
         drains[name], gates[name] = drain, gate_x
 
     # line_in on the first two gates
     for name in ("mi", "ni"):
-        pen.poly_contact(gates[name] - 0.20, y_in)
-        pen.up(gates[name] - 0.20, y_in, 1)
-    pen.box("met1", -5.40, y_in - 0.16, gates["ni"] - 0.04, y_in + 0.16)
+        pad = gates[name] - 0.26
+        pen.box("poly", pad, y_in - 0.075, gates[name], y_in + 0.075)
+        pen.poly_contact(pad, y_in)
+        pen.up(pad, y_in, 1)
+    pen.box("met1", -5.40, y_in - 0.16, gates["ni"] - 0.26, y_in + 0.16)
 
     # ni into the third
-    pen.poly_contact(gates["pi"] - 0.20, y_link)
-    pen.box("li", drains["ni"], y_link - 0.085, gates["pi"] - 0.20, y_link + 0.085)
+    pad = gates["pi"] - 0.26
+    pen.box("poly", pad, y_link - 0.075, gates["pi"], y_link + 0.075)
+    pen.poly_contact(pad, y_link)
+    pen.box("li", drains["ni"], y_link - 0.085, pad, y_link + 0.085)
 
-    # pi and mi into the driver cell's pads
-    for name, y in (("pi", lk["y_p"]), ("mi", lk["y_m"])):
-        pen.box("li", drains[name] - STRIP, y - 0.16, drains[name] + STRIP, n_bottom + 0.10)
-        pen.up(drains[name], y, 1)
-        pen.box("met1", drains[name], y - 0.16, lk["pad_x"], y + 0.16)
+    # pi to the driver cell's inp pad on met1, mi to its inm pad on met3
+    for name, y in (("pi", g["y_b"]), ("mi", g["y_y"])):
+        pen.box("li", drains[name] - STRIP, y, drains[name] + STRIP, n_bottom + 0.10)
+        pen.up(drains[name], y, 1 if name == "pi" else 3)
+    pen.box("met1", drains["pi"], g["y_b"] - 0.16, g["x_inp"], g["y_b"] + 0.16)
+    pen.box("met3", drains["mi"], g["y_y"] - 0.185, g["x_inm"], g["y_y"] + 0.185)
 
     pen.tap("psdm", -5.80, -4.90, 0)
-    pen.tap("nsdm", -5.80, 0, lk["y_vdd"])
+    pen.tap("nsdm", -5.80, 0, g["y_vdd"])
+    pen.box("nwell", -6.20, p_bottom - 0.18, 0, g["y_vdd"] + 0.48)
+    pen.box("nsdm", -4.20 - 0.49, n_bottom - 0.125, -1.80 + 0.49, n_top + 0.125)
+    pen.box("psdm", -4.20 - 0.49, p_bottom - 0.125, -1.80 + 0.49, p_top + 0.125)
     return -5.30, y_in
 
 
@@ -454,11 +445,11 @@ def place(top, cell, x, y, flipped=False):
 
 
 def clock_buffer(top, pen, cell, site, pin, bar_y):
-    """Places a flipped kit clock buffer at a site and takes its output on
-    met2 to a met3 bar at bar_y. Returns its origin and output pin."""
+    """Places a kit clock buffer in the row below the flip-flops and takes its
+    output on met2 to a met3 bar at bar_y. Returns its origin and output pin."""
     x0 = site * SITE
-    place(top, cell, x0, 0, True)
-    out_x, out_y = x0 + pin[0], -pin[1]
+    place(top, cell, x0, -ROW)
+    out_x, out_y = x0 + pin[0], -ROW + pin[1]
     pen.up(out_x, out_y, 2, li=False)
     pen.box("met2", out_x - 0.10, min(out_y, bar_y), out_x + 0.10, max(out_y, bar_y))
     pen.via2(out_x, bar_y)
@@ -466,64 +457,65 @@ def clock_buffer(top, pen, cell, site, pin, bar_y):
 
 
 def fill_row(top, kit, taken, y, flipped):
-    """Fill every free site of a row, with a tap at the start of every pitch."""
-    for site in range(round(CELLS * PITCH / SITE)):
+    """Fill every free site of a row, with a tap in every pitch."""
+    per_pitch = round(PITCH / SITE)
+    for site in range(CELLS * per_pitch):
         if site in taken:
             continue
-        name = "tapvpwrvgnd_1" if site % round(PITCH / SITE) == 0 else "fill_1"
+        name = "tapvpwrvgnd_1" if site % per_pitch == FF_SITE - 2 else "fill_1"
         place(top, kit[name], site * SITE, y, flipped)
 
 
 # ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------
+# From the bottom: the sclk tree's row, the flip-flops flipped onto its
+# vdd_samp rail, then the cells and tap buffers on the flip-flops' vss rail.
 def build():
-    global PITCH
-    PITCH = pitch()
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("unit_array")
     pen = Pen(layout, top)
     kit = kit_cells(layout)
-    lk_cell, lk = draw_lk(layout)
-    tap_cell = draw_tap(layout, lk)
+    lk_cell = draw_lk(layout)
+    tap_cell = draw_tap(layout)
+    g = G
 
-    y_tap = ROW
-    y_lk = y_tap + TAP["y_vss"]
-    y_vdd = y_lk + lk["y_vdd"]
+    y_lk = ROW + LIFT
+    y_vdd = y_lk + g["y_vdd"]
     width = CELLS * PITCH
-    cells_per_pitch = round(PITCH / SITE)
+    per_pitch = round(PITCH / SITE)
 
     # cells and tap buffers, all drawn alike
     for column in range(CELLS):
         place(top, lk_cell, column * PITCH, y_lk)
-        place(top, tap_cell, column * PITCH, y_tap)
+        place(top, tap_cell, column * PITCH, y_lk)
 
     # driver inverters
     driver = Pen(layout, layout.create_cell("unit_array_driver"))
-    line_x, line_y = draw_driver(driver, lk)
+    line_x, line_y = draw_driver(driver)
     place(top, driver.cell, 0, y_lk)
     pen.rail(y_lk, -6.20, 0)
     pen.rail(y_vdd, -6.20, 0)
-    pen.box("nwell", -6.20, y_lk + lk["p_bottom"] - 0.28, 0, y_vdd + 0.48)
 
-    # flip-flops under the sixteen line cells
+    # flip-flops under the sixteen line cells' tap buffers
     taken = set()
+    clk_x = []
     for bit in range(16):
-        x = (bit + 1) * PITCH + SITE
-        place(top, kit["dfxtp_1"], x, 0)
-        first = (bit + 1) * cells_per_pitch + 1
+        x = (bit + 1) * PITCH + FF_SITE * SITE
+        place(top, kit["dfxtp_1"], x, ROW, True)
+        first = (bit + 1) * per_pitch + FF_SITE
         taken |= set(range(first, first + 16))
-        pen.up(x + FF_CLK[0], FF_CLK[1], 2, li=False)
-        pen.up(x + FF_D[0], FF_D[1], 2, li=False)
-        pen.up(x + FF_Q[0], FF_Q[1], 1, li=False)
-        pen.label("met1", f"q{bit}", x + FF_Q[0], FF_Q[1])
-        pen.label("met2", f"d{bit}", x + FF_D[0], FF_D[1] + 0.50)
-    fill_row(top, kit, taken, 0, False)
+        pen.up(x + FF_CLK[0], ROW - FF_CLK[1], 2, li=False)
+        pen.up(x + FF_D[0], ROW - FF_D[1], 2, li=False)
+        pen.up(x + FF_Q[0], ROW - FF_Q[1], 1, li=False)
+        pen.label("met1", f"q{bit}", x + FF_Q[0], ROW - FF_Q[1])
+        pen.label("met2", f"d{bit}", x + FF_D[0], ROW - FF_D[1] + 0.50)
+        clk_x.append(x + FF_CLK[0])
+    fill_row(top, kit, taken, ROW, True)
 
     # sclk tree: root, four leaves of four flip-flops, equal branches throughout
-    clk_x = [(bit + 1) * PITCH + SITE + FF_CLK[0] for bit in range(16)]
-    y_leaf_bar, y_clk_bar = 0.55, FF_CLK[1]
+    y_leaf_bar, y_clk_bar = 0.55, ROW - FF_CLK[1]
     taken, leaf_a = set(), []
     for leaf in range(4):
         first = clk_x[4 * leaf]
@@ -531,7 +523,7 @@ def build():
         site = round((centre - LEAF_X[0]) / SITE)
         taken |= set(range(site, site + 4))
         x0, out_x, out_y = clock_buffer(top, pen, kit["clkbuf_2"], site, LEAF_X, y_leaf_bar)
-        pen.label("met2", f"clk_leaf{leaf}", out_x, out_y + 0.60)
+        pen.label("met2", f"clk_leaf{leaf}", out_x, out_y - 0.60)
         pen.box("met3", min(out_x, first + 0.5 * PITCH), y_leaf_bar - 0.17, first + 2.5 * PITCH, y_leaf_bar + 0.17)
         for branch in (first + 0.5 * PITCH, first + 2.5 * PITCH):
             pen.drop(branch, y_leaf_bar, y_clk_bar)
@@ -539,7 +531,7 @@ def build():
             for end in (branch - 0.5 * PITCH, branch + 0.5 * PITCH):
                 pen.via2(end, y_clk_bar)
         a_x = x0 + LEAF_A[0]
-        pen.up(a_x, -LEAF_A[1], 2, li=False)
+        pen.up(a_x, -ROW + LEAF_A[1], 2, li=False)
         leaf_a.append(a_x)
 
     y_root_bar, y_leaf_feed = -4.35, -3.55
@@ -554,31 +546,34 @@ def build():
         pen.box("met3", pair[0], y_leaf_feed - 0.17, pair[1], y_leaf_feed + 0.17)
         for a_x in pair:
             pen.via2(a_x, y_leaf_feed)
-            pen.box("met2", a_x - 0.10, y_leaf_feed, a_x + 0.10, -LEAF_A[1])
-    sclk_x, sclk_y = x0 + ROOT_A[0], -ROOT_A[1]
+            pen.box("met2", a_x - 0.10, y_leaf_feed, a_x + 0.10, -ROW + LEAF_A[1])
+    sclk_x, sclk_y = x0 + ROOT_A[0], -ROW + ROOT_A[1]
     pen.up(sclk_x, sclk_y, 1, li=False)
     pen.label("met1", "sclk", sclk_x, sclk_y)
-    fill_row(top, kit, taken, 0, True)
+    fill_row(top, kit, taken, -ROW, False)
 
-    # supply rails and straps at the far end
+    # supply rails, the vss strap and the n well's end
     end = width + 2.40
-    for y in (-ROW, 0, ROW, y_lk, y_vdd):
+    for y in (-ROW, 0, ROW):
         pen.rail(y, 0, end)
-    pen.box("nwell", width, y_lk + lk["p_bottom"] - 0.28, width + 0.40, y_vdd + 0.48)
-    for x, rails in ((width + 0.70, (-ROW, ROW, y_vdd)), (width + 1.70, (0, y_lk))):
-        pen.box("met2", x - 0.35, min(rails) - 0.24, x + 0.35, max(rails) + 0.24)
-        for y in rails:
-            for dx in (-0.16, 0.16):
-                pen.square("via", x + dx, y, 0.075)
+    pen.box("nwell", width - 1.0, y_lk + g["s_bottom"] - 0.18, width + 0.40, y_vdd + 0.48)
+    pen.rail(y_lk, 0, end)
+    x = width + 1.20
+    pen.box("met2", x - 0.35, -ROW - 0.24, x + 0.35, y_lk + 0.24)
+    for y in (-ROW, ROW, y_lk):
+        for dx in (-0.16, 0.16):
+            pen.square("via", x + dx, y, 0.075)
 
     # ports and probed nets
     pen.label("met1", "line_in", line_x, y_lk + line_y)
-    pen.label("met1", "vc", 0.30, y_lk + lk["y_vc"])
-    pen.label("met1", "vdd", -5.80, y_vdd)
+    pen.label("met1", "vc", 0.30, y_lk + g["y_vc"])
+    pen.label("met1", "vdd_line", -5.80, y_vdd)
+    pen.label("met1", "vdd_tap", 0.30, y_lk + g["y_tap"])
+    pen.label("met1", "vdd_samp", 0.30, 0)
     pen.label("met1", "vss", -5.80, y_lk)
-    probe_y = y_lk + (lk["n_top"] + lk["p_bottom"]) / 2
-    pen.label("li", "pd", lk["x_op"], probe_y)
-    pen.label("li", "p16", 16 * PITCH + lk["x_op"], probe_y)
+    probe_y = y_lk + (g["n_top"] + g["p_bottom"]) / 2
+    pen.label("li", "pd", g["x_op"], probe_y)
+    pen.label("li", "p16", 16 * PITCH + g["x_op"], probe_y)
     return layout, top
 
 
@@ -611,7 +606,7 @@ def main():
     options.write_context_info = False
     layout.write(str(gds), options)
     box = top.dbbox()
-    print(f"unit_array: {box.width():.2f} x {box.height():.2f} um, pitch {PITCH} um, {CELLS} cells")
+    print(f"unit_array: {box.width():.2f} x {box.height():.2f} um, pitch {PITCH:.2f} um, {CELLS} cells")
     if args.png:
         picture(gds, args.png)
 
