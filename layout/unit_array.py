@@ -157,7 +157,7 @@ def geometry():
     w_pair, _ = SIZES["cell_pair"]
     w_latch, _ = SIZES["cell_latch"]
     w_starve, _ = SIZES["cell_starve"]
-    g = {"y_x": 0.62, "y_b": 0.85, "y_y": 1.40}
+    g = {"y_x": 0.55, "y_b": 0.85, "y_y": 1.40}
     g["n_bottom"] = 1.60
     g["n_top"] = g["n_bottom"] + w_pair
     g["p_bottom"] = g["n_top"] + 1.07
@@ -274,7 +274,8 @@ def draw_lk(layout):
     pen.box("met1", 0, y_vc - 0.16, PITCH, y_vc + 0.16)
 
     # p output on met2 to the next cell's inp pad
-    pen.up(x_op, y_b, 2, li=False)
+    # its contact sits above the track, clear of the m track below
+    pen.up(x_op, y_b + 0.10, 2, li=False)
     pen.box("met2", x_op, y_b - 0.07, PITCH + g["x_inp"], y_b + 0.07)
 
     # m output on met3, changing track once so that it clears the next m
@@ -364,7 +365,16 @@ def draw_tap(layout):
     pen.tap("nsdm", g["t_left"], right, g["y_tap"])
     pen.box("nsdm", g["t_left"] - 0.125, g["t_n_bottom"] - 0.125, right + 0.125, g["t_n_bottom"] + max(w_in_n, w_out_n) + 0.125)
     pen.box("psdm", g["t_left"] - 0.125, g["t_p_bottom"] - 0.125, right + 0.125, g["t_p_bottom"] + max(w_in_p, w_out_p) + 0.125)
-    pen.box("met1", 0, g["y_tap"] - 0.17, PITCH, g["y_tap"] + 0.17)
+
+    # vdd_tap on met1 over the buffer and on met3 over the next cell, so that
+    # the rail does not cross the line's output strips on met1
+    left, bridge = g["t_left"] + 0.10, right - 0.10
+    pen.box("met1", g["t_left"] - 0.20, g["y_tap"] - 0.17, right + 0.20, g["y_tap"] + 0.17)
+    for x in (left, bridge):
+        pen.square("via", x, g["y_tap"], 0.075)
+        pen.via2(x, g["y_tap"])
+    pen.box("met3", bridge - 0.15, g["y_tap"] - 0.15, PITCH + left + 0.15, g["y_tap"] + 0.15)
+    pen.box("met3", left, g["y_tap"] - 0.185, left + 0.50, g["y_tap"] + 0.185)
     return cell
 
 
@@ -568,7 +578,7 @@ def build():
     pen.label("met1", "line_in", line_x, y_lk + line_y)
     pen.label("met1", "vc", 0.30, y_lk + g["y_vc"])
     pen.label("met1", "vdd_line", -5.80, y_vdd)
-    pen.label("met1", "vdd_tap", 0.30, y_lk + g["y_tap"])
+    pen.label("met1", "vdd_tap", G["t_left"], y_lk + g["y_tap"])
     pen.label("met1", "vdd_samp", 0.30, 0)
     pen.label("met1", "vss", -5.80, y_lk)
     probe_y = y_lk + (g["n_top"] + g["p_bottom"]) / 2
