@@ -5,6 +5,9 @@
 * come from the extraction. The line and the sampler are written out at this
 * level so that the probed nets pd, p16, d0..d15 and clk_leaf0..clk_leaf3 are
 * nets of this subcircuit, which keep their names in the extracted netlist.
+* The line, the tap buffers and the sampler each have their own supply pin, so
+* that each share of the power can be read and the sampler's current stays off
+* the cells' rail.
 
 .subckt unit_array line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd_line vdd_tap vdd_samp vss
 
