@@ -17,7 +17,7 @@ include mk/flow.mk
 include mk/histogram.mk
 
 .PHONY: all sim test unit signoff line-points supply-codes bin-edges crossings
-.PHONY: supply-mismatch trim-mismatch clean
+.PHONY: supply-mismatch trim-mismatch array-wire clean
 
 all: logic-build logic-cells
 
@@ -74,6 +74,11 @@ supply-mismatch: logic-build logic-cells layout
 # the replica's offset against the coverage margin at both ends of the codes
 trim-mismatch: logic-build logic-cells layout
 	$(SIGNOFF) sim $(DESIGN) trim --corner slow,fast --samples 10 --out build/trim_mismatch
+
+# wire capacitance on every cell output of the extracted row
+array-wire: layout
+	$(SIGNOFF) extract signoff/kahlin_array.toml unit_array
+	$(PYTHON) scripts/array_wire.py build/extracted/unit_array.spice
 
 clean:
 	rm -rf build
