@@ -12,9 +12,9 @@ import klayout.db as db
 # Device sizes (W, L in um)
 # ------------------------------------------------------------------------------
 SIZES = {
-    "cell_pair":    (2.00, 0.15),   # nfet_01v8_lvt input pair
-    "cell_latch":   (2.50, 0.15),   # pfet_01v8 cross-coupled latch
-    "cell_starve":  (25.0, 0.35),   # pfet_01v8_lvt starving devices on vc
+    "cell_pair":    (2.00, 0.15),   # nfet_01v8_lvt input pair, two fingers
+    "cell_latch":   (2.50, 0.15),   # pfet_01v8 cross-coupled latch, two fingers
+    "cell_starve":  (25.0, 0.35),   # pfet_01v8_lvt starving devices on vc, two fingers
     "tap_in_n":     (0.42, 0.15),   # tap buffer, both phases
     "tap_in_p":     (0.55, 0.15),
     "tap_out_n":    (0.64, 0.15),   # tap buffer, used phase into the D pin
@@ -25,10 +25,11 @@ SIZES = {
 
 CELLS = 18                  # driver cell, 16 line cells, end dummy
 SITE = 0.46
-PITCH = 18 * SITE           # one flip-flop, a tap and a fill under each cell
+PITCH = 9 * SITE            # line cell and its tap buffer
 ROW = 2.72
-FF_SITE = 10                # flip-flop origin in sites from its column, D pin under the tap buffer
-LIFT = 1.10                 # the cells' vss rail above the flip-flops' own, clear of its contacts
+FF_SITE = 5                 # flip-flop origin in sites from its column
+ROW_SITES = 170             # sites in each kit row
+LINE_Y = 2 * ROW + 4.30     # the line's vss rail above the upper flip-flop row
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT = "sky130_fd_sc_hd__"
 
@@ -43,9 +44,8 @@ TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 CONTACT = 0.17
 CONTACT_PITCH = 0.34
 COLUMN = 0.29               # source or drain strip beside one gate
-SHARED = 0.34               # source strip between two gates
+SHARED = 0.34               # strip between two gates
 STRIP = 0.115               # half width of a li strip over a contact column
-STARVE_FINGERS = 4          # fingers of each starving device
 
 
 # ------------------------------------------------------------------------------
@@ -89,20 +89,12 @@ class Pen:
             self.square("via", x, y, 0.075)
             self.square("met2", x, y, 0.16)
         if top >= 3:
-            self.square("via2", x, y, 0.10)
-            self.square("met2", x, y, 0.185)
-            self.square("met3", x, y, 0.185)
+            self.via2(x, y)
 
     def via2(self, x, y):
         self.square("via2", x, y, 0.10)
         self.square("met2", x, y, 0.185)
         self.square("met3", x, y, 0.185)
-
-    def drop(self, x, y1, y2):
-        """A met2 drop between two met3 bars, with a via2 at each end."""
-        self.via2(x, y1)
-        self.box("met2", x - 0.10, min(y1, y2), x + 0.10, max(y1, y2))
-        self.via2(x, y2)
 
     def rail(self, y, x1, x2):
         self.box("met1", x1, y - 0.24, x2, y + 0.24)
@@ -139,50 +131,54 @@ def device(pen, x, y1, y2, parts, implant):
     return columns, gates, cursor
 
 
-def single(length):
-    return [("c", COLUMN), ("g", length), ("c", COLUMN)]
+def folded(length):
+    """Two fingers around a shared drain: source, gate, drain, gate, source."""
+    return [("c", COLUMN), ("g", length), ("c", SHARED), ("g", length), ("c", COLUMN)]
 
 
 # ------------------------------------------------------------------------------
-# Lee-Kim cell (local origin on the vss rail)
+# Cell geometry (local origin on the vss rail at the pair's left edge)
 # ------------------------------------------------------------------------------
-# ------------------------------------------------------------------------------
-# Cell geometry (local origin on the vss rail at the cell's left edge)
-# ------------------------------------------------------------------------------
-# The outputs run to the next cell under the pair, p on met2 (track B) and m
-# on met3 (track X, then Y), where they meet the next cell's gate pads and
-# the tap buffer's without any drop. Above the pair sit the latch and the
-# starving band. The tap buffer sits beside the pair in its own n well.
+# Each device is two fingers around one drain, so an output is one short li
+# strip from the pair's drain to the latch's. p leaves downwards on met2 to
+# the next cell's inp pad, m on met3 to its inm pad, changing track once so
+# that it clears the m of the cell before. Both drop on met2 across the vss
+# rail to the tap buffer, which is drawn mirrored under the cell.
 def geometry():
-    w_pair, _ = SIZES["cell_pair"]
+    w_pair, l_pair = SIZES["cell_pair"]
     w_latch, _ = SIZES["cell_latch"]
-    w_starve, _ = SIZES["cell_starve"]
-    g = {"y_x": 0.55, "y_b": 0.85, "y_y": 1.40}
-    g["n_bottom"] = 1.60
-    g["n_top"] = g["n_bottom"] + w_pair
+    w_starve, l_starve = SIZES["cell_starve"]
+    width = 2 * COLUMN + 2 * l_pair + SHARED
+    g = {"width": width, "gap": 0.27}
+    g["left"] = 0.0
+    g["right"] = width + g["gap"]
+    g["x_om"] = COLUMN + l_pair + SHARED / 2
+    g["x_op"] = g["right"] + g["x_om"]
+    g["y_y"] = 0.60                       # m track into the inm pad
+    g["y_x"] = 1.25                       # m track out of the cell
+    g["y_b"] = 1.60                       # p track
+    g["n_bottom"] = 1.90
+    g["n_top"] = g["n_bottom"] + w_pair / 2
     g["p_bottom"] = g["n_top"] + 1.07
-    g["y_c"] = g["p_bottom"] - 0.525      # latch gate of the p side
-    g["p_top"] = g["p_bottom"] + w_latch
-    g["y_g3"] = g["p_top"] + 0.525        # latch gate of the m side
-    g["y_sp"] = g["y_g3"] + 0.45
-    g["s_bottom"] = g["y_sp"] + 0.64
-    g["s_top"] = g["s_bottom"] + w_starve / STARVE_FINGERS
-    g["y_tie"] = g["s_bottom"] - 0.30
+    g["y_c"] = g["p_bottom"] - 0.535      # latch gates of the p side
+    g["p_top"] = g["p_bottom"] + w_latch / 2
+    g["y_g3"] = g["p_top"] + 0.525        # latch gates of the m side
+    g["y_tie"] = g["y_g3"] + 0.45         # latch sources
+    g["s_bottom"] = g["y_tie"] + 0.30
+    g["s_top"] = g["s_bottom"] + w_starve / 2
+    g["s_left"] = g["x_om"] - COLUMN - l_starve - SHARED / 2
     g["y_vc"] = g["s_top"] + 0.36
     g["y_vdd"] = g["y_vc"] + 0.80
-    # columns of the pair and the latch: outm, gate, inner, gap, inner, gate, outp
-    g["x_om"] = COLUMN / 2
-    g["x_op"] = 3 * COLUMN + 0.27 + 0.15 + 0.15 + COLUMN / 2
-    g["x_inp"] = -0.40                    # inp pad, left of the cell
-    g["x_inm"] = g["x_op"] + 0.445        # inm pad, right of the outp strip
-    g["x_jog"] = 2.75                     # m changes track here
-    # tap buffer, clear of the line's n well by its 1.27 um spacing
-    g["t_left"] = 3.40
-    g["t_n_bottom"] = 0.35
-    g["t_p_bottom"] = 1.70
-    g["y_t"] = 1.345                      # tap gate pads
-    g["y_tap"] = 3.45                     # vdd_tap rail
-    g["y_dn"] = -LIFT / 2                 # tap wire, between the two vss rails
+    g["x_inp"] = -0.35                    # inp pad, left of the cell
+    g["x_inm"] = g["right"] + width + 0.35  # inm pad, right of the cell
+    g["x_jog"] = PITCH - 0.29             # m changes track here
+    g["x_tap_p"] = 2.50                   # p drop to the tap buffer
+    # tap buffer, drawn upright and placed mirrored under the vss rail
+    g["t_n_bottom"] = 0.46                # clear of the pair's tap under the rail
+    g["t_p_bottom"] = 1.76
+    g["y_t"] = 1.40                       # tap gate pads
+    g["y_tap"] = 3.50                     # vdd_tap rail
+    g["y_dn"] = 2.35                      # tap output via, over the output pmos
     return g
 
 
@@ -190,118 +186,113 @@ G = geometry()
 
 
 # ------------------------------------------------------------------------------
-# Lee-Kim cell with its outputs to the next cell
+# Lee-Kim cell with its outputs to the next cell and its tap buffer
 # ------------------------------------------------------------------------------
 def draw_lk(layout):
     cell = layout.create_cell("unit_array_lk")
     pen, g = Pen(layout, cell), G
-    w_pair, l_pair = SIZES["cell_pair"]
-    w_latch, l_latch = SIZES["cell_latch"]
+    _, l_pair = SIZES["cell_pair"]
+    _, l_latch = SIZES["cell_latch"]
     _, l_starve = SIZES["cell_starve"]
     n_bottom, n_top, p_bottom, p_top = g["n_bottom"], g["n_top"], g["p_bottom"], g["p_top"]
-    x_om, x_op = g["x_om"], g["x_op"]
-    y_x, y_b, y_y = g["y_x"], g["y_b"], g["y_y"]
-    pair = [("c", COLUMN), ("g", l_pair), ("c", COLUMN)]
-    latch = [("c", COLUMN), ("g", l_latch), ("c", COLUMN)]
-    right = 2 * COLUMN + l_pair + 0.27
+    x_om, x_op, right, width = g["x_om"], g["x_op"], g["right"], g["width"]
+    y_x, y_b, y_y, y_c, y_g3, y_tie = g["y_x"], g["y_b"], g["y_y"], g["y_c"], g["y_g3"], g["y_tie"]
 
-    # input pair: outm | inp | vss, vss | inm | outp
-    (_, vss_left), ((gi_left, gi_right),), _ = device(pen, 0, n_bottom, n_top, pair, "nsdm")
-    (vss_right, _), ((gm_left, gm_right),), _ = device(pen, right, n_bottom, n_top, pair, "nsdm")
+    # input pair: vss | inp | outm | inp | vss, vss | inm | outp | inm | vss
+    (vss_a, _, vss_b), inp_gates, _ = device(pen, 0, n_bottom, n_top, folded(l_pair), "nsdm")
+    (vss_c, _, vss_d), inm_gates, _ = device(pen, right, n_bottom, n_top, folded(l_pair), "nsdm")
 
-    # latch: outm | (outp) | sm, sp | (outm) | outp
-    (_, sm_x), ((g3_left, g3_right),), _ = device(pen, 0, p_bottom, p_top, latch, "psdm")
-    (sp_x, _), ((g4_left, g4_right),), _ = device(pen, right, p_bottom, p_top, latch, "psdm")
+    # latch: sm | outp | outm | outp | sm, sp | outm | outp | outm | sp
+    (sm_a, _, sm_b), outp_gates, _ = device(pen, 0, p_bottom, p_top, folded(l_latch), "psdm")
+    (sp_a, _, sp_b), outm_gates, _ = device(pen, right, p_bottom, p_top, folded(l_latch), "psdm")
 
-    # output strips from the tracks to the latch
+    # output strips, drain to drain
     pen.box("li", x_om - STRIP, y_x - STRIP, x_om + STRIP, p_top - 0.06)
-    pen.box("li", x_op - STRIP, y_b - STRIP, x_op + STRIP, g["y_g3"])
+    pen.box("li", x_op - STRIP, y_b - STRIP, x_op + STRIP, y_g3)
 
     # pair sources to the vss rail
-    for x in (vss_left, vss_right):
+    for x in (vss_a, vss_b, vss_c, vss_d):
         pen.box("li", x - STRIP, 0, x + STRIP, n_top - 0.06)
         pen.up(x, 0, 1)
 
-    # input pads on the tracks of the previous cell
-    pen.box("poly", gi_left, y_b - 0.075, gi_right, n_bottom)
-    pen.box("poly", g["x_inp"], y_b - 0.075, gi_right, y_b + 0.075)
+    # inp gates tied below the pair to a pad left of the cell
+    for left, gate_right in inp_gates:
+        pen.box("poly", left, y_b - 0.075, gate_right, n_bottom)
+    pen.box("poly", g["x_inp"], y_b - 0.075, inp_gates[-1][1], y_b + 0.075)
     pen.poly_contact(g["x_inp"], y_b)
     pen.up(g["x_inp"], y_b, 2)
-    pen.box("poly", gm_left, y_y - 0.075, gm_right, n_bottom)
-    pen.box("poly", gm_left, y_y - 0.075, g["x_inm"], y_y + 0.075)
+
+    # inm gates tied lower, to a pad right of the cell
+    for left, gate_right in inm_gates:
+        pen.box("poly", left, y_y - 0.075, gate_right, n_bottom)
+    pen.box("poly", inm_gates[0][0], y_y - 0.075, g["x_inm"], y_y + 0.075)
     pen.poly_contact(g["x_inm"], y_y)
     pen.up(g["x_inm"], y_y, 3)
 
     # cross-coupled gates, each contacted on its output strip
-    y_c, y_g3 = g["y_c"], g["y_g3"]
-    pen.box("poly", g4_left, y_c - 0.075, g4_right, p_bottom)
-    pen.box("poly", x_om, y_c - 0.075, g4_right, y_c + 0.075)
+    for left, gate_right in outm_gates:
+        pen.box("poly", left, y_c - 0.075, gate_right, p_bottom)
+    pen.box("poly", x_om, y_c - 0.075, outm_gates[-1][1], y_c + 0.075)
     pen.poly_contact(x_om, y_c)
-    pen.box("poly", g3_left, p_top, g3_right, y_g3 + 0.075)
-    pen.box("poly", g3_left, y_g3 - 0.075, x_op, y_g3 + 0.075)
+    for left, gate_right in outp_gates:
+        pen.box("poly", left, p_top, gate_right, y_g3 + 0.075)
+    pen.box("poly", outp_gates[0][0], y_g3 - 0.075, x_op, y_g3 + 0.075)
     pen.poly_contact(x_op, y_g3)
 
-    # starving band: vdd | sm | vdd | sm | vdd | sp | vdd | sp | vdd
+    # starving band: vdd | sm | vdd | sp | vdd
     parts = [("c", COLUMN)]
-    for finger in range(2 * STARVE_FINGERS):
-        parts += [("g", l_starve), ("c", COLUMN if finger == 2 * STARVE_FINGERS - 1 else SHARED)]
-    s_left = sm_x - COLUMN - l_starve - SHARED / 2
-    columns, gates, s_right = device(pen, s_left, g["s_bottom"], g["s_top"], parts, "psdm")
-    sm_drains, sp_drains, supplies = columns[1:4:2], columns[5:8:2], columns[0::2]
-    y_tie, s_bottom, s_top = g["y_tie"], g["s_bottom"], g["s_top"]
-    for drains in (sm_drains, sp_drains):
-        for column in drains:
-            pen.box("li", column - STRIP, y_tie - 0.085, column + STRIP, s_top - 0.06)
-        pen.box("li", drains[0] - STRIP, y_tie - 0.085, drains[-1] + STRIP, y_tie + 0.085)
-    for column in supplies:
-        pen.box("li", column - STRIP, s_bottom + 0.06, column + STRIP, g["y_vdd"])
+    for finger in range(4):
+        parts += [("g", l_starve), ("c", COLUMN if finger == 3 else SHARED)]
+    s_left, s_bottom, s_top = g["s_left"], g["s_bottom"], g["s_top"]
+    columns, gates, s_right = device(pen, s_left, s_bottom, s_top, parts, "psdm")
+    sm_x, sp_x = columns[1], columns[3]
 
-    # starving drains to the latch sources
-    pen.box("li", sm_x - STRIP, p_bottom + 0.06, sm_x + STRIP, y_tie)
-    y_sp = g["y_sp"]
-    pen.box("li", sp_x - STRIP, p_bottom + 0.06, sp_x + STRIP, y_sp + 0.085)
-    pen.box("li", sp_x - STRIP, y_sp - 0.085, sp_drains[0] + STRIP, y_sp + 0.085)
-    pen.box("li", sp_drains[0] - STRIP, y_sp - 0.085, sp_drains[0] + STRIP, y_tie)
+    # latch sources up to the starving drains
+    for (a, b), drain in (((sm_a, sm_b), sm_x), ((sp_a, sp_b), sp_x)):
+        for x in (a, b):
+            pen.box("li", x - STRIP, p_bottom + 0.06, x + STRIP, y_tie + 0.085)
+        pen.box("li", a - STRIP, y_tie - 0.085, b + STRIP, y_tie + 0.085)
+        pen.box("li", drain - STRIP, y_tie - 0.085, drain + STRIP, s_top - 0.06)
+    for x in columns[0::2]:
+        pen.box("li", x - STRIP, s_bottom + 0.06, x + STRIP, g["y_vdd"])
 
     # vc on every starving gate
     y_vc = g["y_vc"]
-    vc_x = sm_drains[0]
-    pen.box("poly", vc_x - 0.185, y_vc - 0.155, gates[-1][1], y_vc + 0.045)
     for left, gate_right in gates:
-        pen.box("poly", left, s_top, gate_right, y_vc)
-    pen.poly_contact(vc_x, y_vc)
-    pen.up(vc_x, y_vc, 1)
+        pen.box("poly", left, s_top, gate_right, y_vc + 0.075)
+    pen.box("poly", gates[0][0], y_vc - 0.075, gates[-1][1], y_vc + 0.075)
+    pen.poly_contact(sm_x, y_vc)
+    pen.up(sm_x, y_vc, 1)
     pen.box("met1", 0, y_vc - 0.16, PITCH, y_vc + 0.16)
 
-    # p output on met2 to the next cell's inp pad
-    # its contact sits above the track, clear of the m track below
-    pen.up(x_op, y_b + 0.10, 2, li=False)
+    # p on met2 to the next cell's inp pad, and down to the tap buffer
+    pen.up(x_op, y_b, 2)
     pen.box("met2", x_op, y_b - 0.07, PITCH + g["x_inp"], y_b + 0.07)
+    pen.box("met2", g["x_tap_p"] - 0.10, -g["y_t"], g["x_tap_p"] + 0.10, y_b)
 
-    # m output on met3, changing track once so that it clears the next m
-    half = 0.185
-    pen.up(x_om, y_x, 3, li=False)
+    # m on met3 to the next cell's inm pad, and down to the tap buffer
+    half = 0.15
+    pen.up(x_om, y_x, 3)
     pen.box("met3", x_om, y_x - half, g["x_jog"] + half, y_x + half)
-    pen.box("met3", g["x_jog"] - half, y_x - half, g["x_jog"] + half, y_y + half)
+    pen.box("met3", g["x_jog"] - half, y_y - half, g["x_jog"] + half, y_x + half)
     pen.box("met3", g["x_jog"] - half, y_y - half, PITCH + g["x_inm"], y_y + half)
+    pen.box("met2", x_om - 0.10, -g["y_t"], x_om + 0.10, y_x)
 
-    # wells, implants and taps
+    # rails, taps, wells and implants
     pen.rail(0, 0, PITCH)
     pen.rail(g["y_vdd"], 0, PITCH)
+    pen.tap("psdm", 1.55, 2.05, 0)
     pen.tap("nsdm", 0, PITCH, g["y_vdd"])
-    pen.tap("psdm", 2.10, 2.90, 0)
-    width = right + 2 * COLUMN + l_latch
-    pen.box("nwell", -0.18, p_bottom - 0.18, width + 0.18, s_bottom)
-    pen.box("nwell", s_left - 0.20, s_bottom - 0.18, PITCH + s_left - 0.20, g["y_vdd"] + 0.48)
-    pen.box("nsdm", -0.125, n_bottom - 0.125, width + 0.125, n_top + 0.125)
-    pen.box("psdm", -0.125, p_bottom - 0.125, width + 0.125, p_top + 0.125)
-    pen.box("lvtn", -0.18, n_bottom - 0.18, width + 0.18, n_top + 0.18)
+    pen.box("nwell", s_left - 0.20, p_bottom - 0.18, PITCH, g["y_vdd"] + 0.48)
+    pen.box("nsdm", -0.125, n_bottom - 0.125, right + width + 0.125, n_top + 0.125)
+    pen.box("psdm", -0.125, p_bottom - 0.125, right + width + 0.125, p_top + 0.125)
+    pen.box("lvtn", -0.18, n_bottom - 0.18, right + width + 0.18, n_top + 0.18)
     pen.box("lvtn", s_left - 0.18, s_bottom - 0.18, s_right + 0.18, s_top + 0.18)
     return cell
 
 
 # ------------------------------------------------------------------------------
-# Tap buffer (beside the pair, on vdd_tap)
+# Tap buffer (drawn upright, placed mirrored under the cell on vdd_tap)
 # ------------------------------------------------------------------------------
 def inverter(pen, x, w_n, w_p, length):
     """One inverter, source left and drain right. Returns gate, source, drain x."""
@@ -318,6 +309,12 @@ def inverter(pen, x, w_n, w_p, length):
     return (left + right) / 2, source, drain
 
 
+def gate_pad(pen, gate, pad, length):
+    y_t = G["y_t"]
+    pen.box("poly", pad, y_t - 0.075, gate + length / 2, y_t + 0.075)
+    pen.poly_contact(pad, y_t)
+
+
 def draw_tap(layout):
     cell = layout.create_cell("unit_array_tap")
     pen, g = Pen(layout, cell), G
@@ -325,56 +322,38 @@ def draw_tap(layout):
     w_in_p, _ = SIZES["tap_in_p"]
     w_out_n, l_out = SIZES["tap_out_n"]
     w_out_p, _ = SIZES["tap_out_p"]
-    x, y_t = g["t_left"], g["y_t"]
+    y_t = g["y_t"]
 
-    # small inverter on m, under track Y of met3
-    gate, _, _ = inverter(pen, x, w_in_n, w_in_p, l_in)
-    pad = gate - 0.26
-    pen.box("poly", pad, y_t - 0.075, gate + l_in / 2, y_t + 0.075)
-    pen.poly_contact(pad, y_t)
-    pen.up(pad, y_t, 3)
-
-    # small inverter on p, over track B of met2
-    x += 2 * COLUMN + l_in + 0.27
-    gate, _, a_x = inverter(pen, x, w_in_n, w_in_p, l_in)
-    pad = gate - 0.26
-    pen.box("poly", pad, y_t - 0.075, gate + l_in / 2, y_t + 0.075)
-    pen.poly_contact(pad, y_t)
+    # small inverter on m, under the m drop
+    pad = g["x_om"]
+    gate, _, _ = inverter(pen, pad + 0.26 - COLUMN - l_in / 2, w_in_n, w_in_p, l_in)
+    gate_pad(pen, gate, pad, l_in)
     pen.up(pad, y_t, 2)
-    pen.box("met2", pad - 0.10, g["y_b"] - 0.07, pad + 0.10, y_t)
+
+    # small inverter on p, under the p drop
+    pad = g["x_tap_p"]
+    x = pad + 0.26 - COLUMN - l_in / 2
+    gate, _, a_x = inverter(pen, x, w_in_n, w_in_p, l_in)
+    gate_pad(pen, gate, pad, l_in)
+    pen.up(pad, y_t, 2)
 
     # output inverter on a
     x += 2 * COLUMN + l_in + 0.27
     gate, _, out_x = inverter(pen, x, w_out_n, w_out_p, l_out)
     pad = gate - 0.50
-    pen.box("poly", pad, y_t - 0.075, gate + l_out / 2, y_t + 0.075)
-    pen.poly_contact(pad, y_t)
+    gate_pad(pen, gate, pad, l_out)
     pen.box("li", a_x - STRIP, y_t - 0.175, pad, y_t + 0.175)
-
-    # tap wire: li under the vss rail, then met2 down to the D pin
-    d_x = FF_SITE * SITE + FF_D[0]
-    d_y = -FF_D[1] - LIFT
-    pen.box("li", out_x - STRIP, g["y_dn"], out_x + STRIP, g["t_n_bottom"] + 0.06)
     pen.up(out_x, g["y_dn"], 2)
-    pen.box("met2", out_x - 0.10, d_y, out_x + 0.10, g["y_dn"])
-    pen.box("met2", min(out_x, d_x) - 0.10, d_y - 0.10, max(out_x, d_x) + 0.10, d_y + 0.10)
+    g["x_out"] = out_x
 
-    # own n well on vdd_tap, tied under its rail
-    right = x + 2 * COLUMN + l_out
-    pen.box("nwell", g["t_left"] - 0.18, g["t_p_bottom"] - 0.18, right + 0.18, g["y_tap"] + 0.385)
-    pen.tap("nsdm", g["t_left"], right, g["y_tap"])
-    pen.box("nsdm", g["t_left"] - 0.125, g["t_n_bottom"] - 0.125, right + 0.125, g["t_n_bottom"] + max(w_in_n, w_out_n) + 0.125)
-    pen.box("psdm", g["t_left"] - 0.125, g["t_p_bottom"] - 0.125, right + 0.125, g["t_p_bottom"] + max(w_in_p, w_out_p) + 0.125)
-
-    # vdd_tap on met1 over the buffer and on met3 over the next cell, so that
-    # the rail does not cross the line's output strips on met1
-    left, bridge = g["t_left"] + 0.10, right - 0.10
-    pen.box("met1", g["t_left"] - 0.20, g["y_tap"] - 0.17, right + 0.20, g["y_tap"] + 0.17)
-    for x in (left, bridge):
-        pen.square("via", x, g["y_tap"], 0.075)
-        pen.via2(x, g["y_tap"])
-    pen.box("met3", bridge - 0.15, g["y_tap"] - 0.15, PITCH + left + 0.15, g["y_tap"] + 0.15)
-    pen.box("met3", left, g["y_tap"] - 0.185, left + 0.50, g["y_tap"] + 0.185)
+    # vdd_tap rail, its n well and the implants, continuous along the row
+    pen.rail(g["y_tap"], 0, PITCH)
+    pen.tap("nsdm", 0, PITCH, g["y_tap"])
+    pen.box("nwell", -0.20, g["t_p_bottom"] - 0.18, PITCH + 0.20, g["y_tap"] + 0.385)
+    top_n = g["t_n_bottom"] + max(w_in_n, w_out_n)
+    top_p = g["t_p_bottom"] + max(w_in_p, w_out_p)
+    pen.box("nsdm", 0.38, g["t_n_bottom"] - 0.125, PITCH + 0.38, top_n + 0.125)
+    pen.box("psdm", 0.38, g["t_p_bottom"] - 0.125, PITCH + 0.38, top_p + 0.125)
     return cell
 
 
@@ -387,7 +366,7 @@ def draw_driver(pen):
     w_p, _ = SIZES["driver_p"]
     n_bottom, p_bottom = g["n_bottom"], g["p_bottom"]
     n_top, p_top = n_bottom + w_n, p_bottom + w_p
-    y_in, y_link = n_top + 0.70, p_bottom - 0.60
+    y_in = (n_top + p_bottom) / 2
     parts = [("c", COLUMN), ("g", length), ("c", COLUMN)]
     drains, gates = {}, {}
     for name, gate_x in (("mi", -4.20), ("ni", -3.00), ("pi", -1.80)):
@@ -401,27 +380,25 @@ def draw_driver(pen):
         pen.box("li", source - STRIP, p_bottom + 0.06, source + STRIP, g["y_vdd"])
         drains[name], gates[name] = drain, gate_x
 
-    # line_in on the first two gates
-    for name in ("mi", "ni"):
+    # line_in on the first two gates, ni into the third
+    for name in ("mi", "ni", "pi"):
         pad = gates[name] - 0.26
         pen.box("poly", pad, y_in - 0.075, gates[name], y_in + 0.075)
         pen.poly_contact(pad, y_in)
-        pen.up(pad, y_in, 1)
+        if name != "pi":
+            pen.up(pad, y_in, 1)
     pen.box("met1", -5.40, y_in - 0.16, gates["ni"] - 0.26, y_in + 0.16)
+    pen.box("li", drains["ni"], y_in - 0.085, gates["pi"] - 0.26, y_in + 0.085)
 
-    # ni into the third
-    pad = gates["pi"] - 0.26
-    pen.box("poly", pad, y_link - 0.075, gates["pi"], y_link + 0.075)
-    pen.poly_contact(pad, y_link)
-    pen.box("li", drains["ni"], y_link - 0.085, pad, y_link + 0.085)
-
-    # pi to the driver cell's inp pad on met1, mi to its inm pad on met3
-    for name, y in (("pi", g["y_b"]), ("mi", g["y_y"])):
+    # pi to the driver cell's inp pad on met2, mi to its inm pad on met3
+    for name, y, top in (("pi", g["y_b"], 2), ("mi", g["y_y"], 3)):
         pen.box("li", drains[name] - STRIP, y, drains[name] + STRIP, n_bottom + 0.10)
-        pen.up(drains[name], y, 1 if name == "pi" else 3)
-    pen.box("met1", drains["pi"], g["y_b"] - 0.16, g["x_inp"], g["y_b"] + 0.16)
-    pen.box("met3", drains["mi"], g["y_y"] - 0.185, g["x_inm"], g["y_y"] + 0.185)
+        pen.up(drains[name], y, top)
+    pen.box("met2", drains["pi"], g["y_b"] - 0.07, g["x_inp"], g["y_b"] + 0.07)
+    pen.box("met3", drains["mi"], g["y_y"] - 0.15, g["x_inm"], g["y_y"] + 0.15)
 
+    pen.rail(0, -6.20, 0)
+    pen.rail(g["y_vdd"], -6.20, 0)
     pen.tap("psdm", -5.80, -4.90, 0)
     pen.tap("nsdm", -5.80, 0, g["y_vdd"])
     pen.box("nwell", -6.20, p_bottom - 0.18, 0, g["y_vdd"] + 0.48)
@@ -454,33 +431,40 @@ def place(top, cell, x, y, flipped=False):
     top.insert(db.DCellInstArray(cell.cell_index(), turn))
 
 
-def clock_buffer(top, pen, cell, site, pin, bar_y):
-    """Places a kit clock buffer in the row below the flip-flops and takes its
-    output on met2 to a met3 bar at bar_y. Returns its origin and output pin."""
-    x0 = site * SITE
-    place(top, cell, x0, -ROW)
-    out_x, out_y = x0 + pin[0], -ROW + pin[1]
-    pen.up(out_x, out_y, 2, li=False)
-    pen.box("met2", out_x - 0.10, min(out_y, bar_y), out_x + 0.10, max(out_y, bar_y))
-    pen.via2(out_x, bar_y)
-    return x0, out_x, out_y
+class Row:
+    """A row of kit cells with its origin on its vss rail, flipped when its
+    vdd_samp rail lies below that."""
 
+    def __init__(self, top, kit, y, flipped):
+        self.top, self.kit, self.y, self.flipped = top, kit, y, flipped
+        self.taken = set()
 
-def fill_row(top, kit, taken, y, flipped):
-    """Fill every free site of a row, with a tap in every pitch."""
-    per_pitch = round(PITCH / SITE)
-    for site in range(CELLS * per_pitch):
-        if site in taken:
-            continue
-        name = "tapvpwrvgnd_1" if site % per_pitch == FF_SITE - 2 else "fill_1"
-        place(top, kit[name], site * SITE, y, flipped)
+    def pin(self, x0, pin):
+        return x0 + pin[0], self.y - pin[1] if self.flipped else self.y + pin[1]
+
+    def add(self, name, site, sites):
+        place(self.top, self.kit[name], site * SITE, self.y, self.flipped)
+        self.taken |= set(range(site, site + sites))
+        return site * SITE
+
+    def fill(self):
+        """Fill every free site, with a tap at most nine sites after the last."""
+        last = -99
+        for site in range(ROW_SITES):
+            if site in self.taken:
+                continue
+            name = "fill_1"
+            if site - last >= 9:
+                name, last = "tapvpwrvgnd_1", site
+            place(self.top, self.kit[name], site * SITE, self.y, self.flipped)
 
 
 # ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------
-# From the bottom: the sclk tree's row, the flip-flops flipped onto its
-# vdd_samp rail, then the cells and tap buffers on the flip-flops' vss rail.
+# From the bottom: the sclk tree's row, two staggered rows of flip-flops
+# (odd columns in the upper one), then the tap buffers mirrored under the
+# line cells. Each flip-flop's D pin lies under its own tap buffer.
 def build():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -491,95 +475,94 @@ def build():
     tap_cell = draw_tap(layout)
     g = G
 
-    y_lk = ROW + LIFT
+    y_lk = LINE_Y
     y_vdd = y_lk + g["y_vdd"]
-    width = CELLS * PITCH
-    per_pitch = round(PITCH / SITE)
+    end = ROW_SITES * SITE
 
     # cells and tap buffers, all drawn alike
     for column in range(CELLS):
         place(top, lk_cell, column * PITCH, y_lk)
-        place(top, tap_cell, column * PITCH, y_lk)
+        place(top, tap_cell, column * PITCH, y_lk, True)
 
     # driver inverters
     driver = Pen(layout, layout.create_cell("unit_array_driver"))
     line_x, line_y = draw_driver(driver)
     place(top, driver.cell, 0, y_lk)
-    pen.rail(y_lk, -6.20, 0)
-    pen.rail(y_vdd, -6.20, 0)
 
-    # flip-flops under the sixteen line cells' tap buffers
-    taken = set()
-    clk_x = []
+    # flip-flops, each D pin fed straight down from its tap buffer
+    clock_row = Row(top, kit, 0, True)
+    lower = Row(top, kit, 0, False)
+    upper = Row(top, kit, 2 * ROW, True)
+    x_out = g["x_out"]
+    y_out = y_lk - g["y_dn"]
+    clk = {}
     for bit in range(16):
-        x = (bit + 1) * PITCH + FF_SITE * SITE
-        place(top, kit["dfxtp_1"], x, ROW, True)
-        first = (bit + 1) * per_pitch + FF_SITE
-        taken |= set(range(first, first + 16))
-        pen.up(x + FF_CLK[0], ROW - FF_CLK[1], 2, li=False)
-        pen.up(x + FF_D[0], ROW - FF_D[1], 2, li=False)
-        pen.up(x + FF_Q[0], ROW - FF_Q[1], 1, li=False)
-        pen.label("met1", f"q{bit}", x + FF_Q[0], ROW - FF_Q[1])
-        pen.label("met2", f"d{bit}", x + FF_D[0], ROW - FF_D[1] + 0.50)
-        clk_x.append(x + FF_CLK[0])
-    fill_row(top, kit, taken, ROW, True)
+        column = bit + 1
+        row = upper if column % 2 else lower
+        x = row.add("dfxtp_1", column * 9 + FF_SITE, 16)
+        d_x, d_y = row.pin(x, FF_D)
+        drop = column * PITCH + x_out
+        pen.box("met2", drop - 0.10, d_y, drop + 0.10, y_out)
+        pen.box("met2", d_x - 0.10, d_y - 0.10, drop + 0.10, d_y + 0.10)
+        pen.up(d_x, d_y, 2, li=False)
+        pen.label("met2", f"d{bit}", drop, d_y + 0.60)
+        q_x, q_y = row.pin(x, FF_Q)
+        pen.up(q_x, q_y, 1, li=False)
+        pen.label("met1", f"q{bit}", q_x, q_y)
+        clk[bit] = row.pin(x, FF_CLK)
 
-    # sclk tree: root, four leaves of four flip-flops, equal branches throughout
-    y_leaf_bar, y_clk_bar = 0.55, ROW - FF_CLK[1]
-    taken, leaf_a = set(), []
+    # sclk leaves: one bar each in the lower row, to two pins of each row
+    y_bar = FF_CLK[1]
+    leaf_a = []
     for leaf in range(4):
-        first = clk_x[4 * leaf]
-        centre = first + 1.5 * PITCH
-        site = round((centre - LEAF_X[0]) / SITE)
-        taken |= set(range(site, site + 4))
-        x0, out_x, out_y = clock_buffer(top, pen, kit["clkbuf_2"], site, LEAF_X, y_leaf_bar)
-        pen.label("met2", f"clk_leaf{leaf}", out_x, out_y - 0.60)
-        pen.box("met3", min(out_x, first + 0.5 * PITCH), y_leaf_bar - 0.17, first + 2.5 * PITCH, y_leaf_bar + 0.17)
-        for branch in (first + 0.5 * PITCH, first + 2.5 * PITCH):
-            pen.drop(branch, y_leaf_bar, y_clk_bar)
-            pen.box("met3", branch - 0.5 * PITCH, y_clk_bar - 0.17, branch + 0.5 * PITCH, y_clk_bar + 0.17)
-            for end in (branch - 0.5 * PITCH, branch + 0.5 * PITCH):
-                pen.via2(end, y_clk_bar)
-        a_x = x0 + LEAF_A[0]
-        pen.up(a_x, -ROW + LEAF_A[1], 2, li=False)
-        leaf_a.append(a_x)
+        bits = range(4 * leaf, 4 * leaf + 4)
+        pen.box("met3", clk[bits[0]][0] - 0.185, y_bar - 0.17, clk[bits[-1]][0] + 0.185, y_bar + 0.17)
+        for bit in bits:
+            x, y = clk[bit]
+            pen.via2(x, y_bar)
+            pen.box("met2", x - 0.10, min(y, y_bar), x + 0.10, max(y, y_bar))
+            pen.up(x, y, 2, li=False)
+        x0 = clock_row.add("clkbuf_2", (4 * leaf + 2) * 9 + 7, 4)
+        out_x, out_y = clock_row.pin(x0, LEAF_X)
+        pen.up(out_x, out_y, 2, li=False)
+        pen.box("met2", out_x - 0.10, out_y, out_x + 0.10, y_bar)
+        pen.via2(out_x, y_bar)
+        pen.label("met2", f"clk_leaf{leaf}", out_x, out_y + 0.60)
+        a_x, a_y = clock_row.pin(x0, LEAF_A)
+        pen.up(a_x, a_y, 2, li=False)
+        leaf_a.append((a_x, a_y))
 
-    y_root_bar, y_leaf_feed = -4.35, -3.55
-    centre = (leaf_a[0] + leaf_a[3]) / 2
-    site = round((centre - ROOT_X[0]) / SITE)
-    taken |= set(range(site, site + 11))
-    x0, root_x, root_y = clock_buffer(top, pen, kit["clkbuf_8"], site, ROOT_X, y_root_bar)
-    left, right = (leaf_a[0] + leaf_a[1]) / 2, (leaf_a[2] + leaf_a[3]) / 2
-    pen.box("met3", min(left, root_x), y_root_bar - 0.17, max(right, root_x), y_root_bar + 0.17)
-    for branch, pair in ((left, leaf_a[:2]), (right, leaf_a[2:])):
-        pen.drop(branch, y_root_bar, y_leaf_feed)
-        pen.box("met3", pair[0], y_leaf_feed - 0.17, pair[1], y_leaf_feed + 0.17)
-        for a_x in pair:
-            pen.via2(a_x, y_leaf_feed)
-            pen.box("met2", a_x - 0.10, y_leaf_feed, a_x + 0.10, -ROW + LEAF_A[1])
-    sclk_x, sclk_y = x0 + ROOT_A[0], -ROW + ROOT_A[1]
+    # sclk root under the clock row, feeding the four leaves on a met3 bar
+    y_root = -ROW - 0.70
+    x0 = clock_row.add("clkbuf_8", 75, 11)
+    root_x, root_y = clock_row.pin(x0, ROOT_X)
+    pen.up(root_x, root_y, 2, li=False)
+    for x, y in leaf_a + [(root_x, root_y)]:
+        pen.box("met2", x - 0.10, y_root, x + 0.10, y)
+        pen.via2(x, y_root)
+    pen.box("met3", leaf_a[0][0] - 0.185, y_root - 0.17, leaf_a[-1][0] + 0.185, y_root + 0.17)
+    sclk_x, sclk_y = clock_row.pin(x0, ROOT_A)
     pen.up(sclk_x, sclk_y, 1, li=False)
     pen.label("met1", "sclk", sclk_x, sclk_y)
-    fill_row(top, kit, taken, -ROW, False)
+    for row in (clock_row, lower, upper):
+        row.fill()
 
-    # supply rails, the vss strap and the n well's end
-    end = width + 2.40
-    for y in (-ROW, 0, ROW):
-        pen.rail(y, 0, end)
-    pen.box("nwell", width - 1.0, y_lk + g["s_bottom"] - 0.18, width + 0.40, y_vdd + 0.48)
-    pen.rail(y_lk, 0, end)
-    x = width + 1.20
-    pen.box("met2", x - 0.35, -ROW - 0.24, x + 0.35, y_lk + 0.24)
-    for y in (-ROW, ROW, y_lk):
-        for dx in (-0.16, 0.16):
-            pen.square("via", x + dx, y, 0.075)
+    # supply rails and the straps that join each supply's rails
+    for y in (-ROW, 0, ROW, 2 * ROW):
+        pen.rail(y, 0, end + 2.40)
+    pen.rail(y_lk, 0, end + 2.40)
+    for x, rails in ((end + 0.90, (0, 2 * ROW, y_lk)), (end + 1.90, (-ROW, ROW))):
+        pen.box("met2", x - 0.35, min(rails) - 0.24, x + 0.35, max(rails) + 0.24)
+        for y in rails:
+            for dx in (-0.16, 0.16):
+                pen.square("via", x + dx, y, 0.075)
 
     # ports and probed nets
     pen.label("met1", "line_in", line_x, y_lk + line_y)
     pen.label("met1", "vc", 0.30, y_lk + g["y_vc"])
     pen.label("met1", "vdd_line", -5.80, y_vdd)
-    pen.label("met1", "vdd_tap", G["t_left"], y_lk + g["y_tap"])
-    pen.label("met1", "vdd_samp", 0.30, 0)
+    pen.label("met1", "vdd_tap", 0.30, y_lk - g["y_tap"])
+    pen.label("met1", "vdd_samp", 0.30, ROW)
     pen.label("met1", "vss", -5.80, y_lk)
     probe_y = y_lk + (g["n_top"] + g["p_bottom"]) / 2
     pen.label("li", "pd", g["x_op"], probe_y)
@@ -587,9 +570,6 @@ def build():
     return layout, top
 
 
-# ------------------------------------------------------------------------------
-# Picture
-# ------------------------------------------------------------------------------
 def picture(gds, png):
     import klayout.lay as lay
 
