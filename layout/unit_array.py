@@ -27,9 +27,9 @@ CELLS = 18                  # driver cell, 16 line cells, end dummy
 SITE = 0.46
 PITCH = 9 * SITE            # line cell and its tap buffer
 ROW = 2.72
-FF_SITE = 5                 # flip-flop origin in sites from its column
+FF_SITE = -1                # flip-flop origin in sites from its column
 ROW_SITES = 170             # sites in each kit row
-LINE_Y = 2 * ROW + 4.30     # the line's vss rail above the upper flip-flop row
+LINE_Y = 2 * ROW + 4.22     # the line's vss rail above the upper flip-flop row
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT = "sky130_fd_sc_hd__"
 
@@ -68,7 +68,7 @@ class Pen:
     def contacts(self, x, y1, y2):
         """A column of licons over diffusion from y1 to y2, with its li strip."""
         count = max(1, int((y2 - y1 - 0.12 - CONTACT) / CONTACT_PITCH) + 1)
-        start = (y1 + y2) / 2 - ((count - 1) * CONTACT_PITCH) / 2
+        start = round(((y1 + y2) / 2 - ((count - 1) * CONTACT_PITCH) / 2) / 0.005) * 0.005
         for n in range(count):
             self.square("licon", x, start + n * CONTACT_PITCH, CONTACT / 2)
         self.box("li", x - STRIP, start - 0.165, x + STRIP, start + (count - 1) * CONTACT_PITCH + 0.165)
@@ -140,24 +140,25 @@ def folded(length):
 # Cell geometry (local origin on the vss rail at the pair's left edge)
 # ------------------------------------------------------------------------------
 # Each device is two fingers around one drain, so an output is one short li
-# strip from the pair's drain to the latch's. p leaves downwards on met2 to
-# the next cell's inp pad, m on met3 to its inm pad, changing track once so
-# that it clears the m of the cell before. Both drop on met2 across the vss
-# rail to the tap buffer, which is drawn mirrored under the cell.
+# strip from the pair's drain to the latch's. Both outputs run to the next
+# cell on li under the pair, with no via: p to the next inp pad, m to the next
+# inm pad, changing track once so that it clears the m of the cell before.
+# The pair's sources reach the vss rail on met1 over those tracks. Under the
+# rail, each column's tap buffer takes its gates straight from the input
+# ties of its own cell, so it loads the outputs of the cell before.
 def geometry():
     w_pair, l_pair = SIZES["cell_pair"]
     w_latch, _ = SIZES["cell_latch"]
     w_starve, l_starve = SIZES["cell_starve"]
     width = 2 * COLUMN + 2 * l_pair + SHARED
-    g = {"width": width, "gap": 0.27}
-    g["left"] = 0.0
-    g["right"] = width + g["gap"]
+    g = {"width": width}
+    g["right"] = width + 0.27
     g["x_om"] = COLUMN + l_pair + SHARED / 2
     g["x_op"] = g["right"] + g["x_om"]
-    g["y_y"] = 0.60                       # m track into the inm pad
-    g["y_x"] = 1.25                       # m track out of the cell
-    g["y_b"] = 1.60                       # p track
-    g["n_bottom"] = 1.90
+    g["y_y"] = 0.50                       # m track into the inm pad
+    g["y_x"] = 0.95                       # m track out of the cell
+    g["y_b"] = 1.40                       # p track
+    g["n_bottom"] = 1.70
     g["n_top"] = g["n_bottom"] + w_pair / 2
     g["p_bottom"] = g["n_top"] + 1.07
     g["y_c"] = g["p_bottom"] - 0.535      # latch gates of the p side
@@ -171,22 +172,41 @@ def geometry():
     g["y_vdd"] = g["y_vc"] + 0.80
     g["x_inp"] = -0.35                    # inp pad, left of the cell
     g["x_inm"] = g["right"] + width + 0.35  # inm pad, right of the cell
-    g["x_jog"] = PITCH - 0.29             # m changes track here
-    g["x_tap_p"] = 2.50                   # p drop to the tap buffer
-    # tap buffer, drawn upright and placed mirrored under the vss rail
-    g["t_n_bottom"] = 0.46                # clear of the pair's tap under the rail
-    g["t_p_bottom"] = 1.76
-    g["y_t"] = 1.40                       # tap gate pads
-    g["y_tap"] = 3.50                     # vdd_tap rail
-    g["y_dn"] = 2.35                      # tap output via, over the output pmos
+    g["x_jog"] = PITCH + 0.16             # m changes track here, under the next cell
+    g["x_ntap"] = PITCH - 0.74            # vdd_line tap between the columns
+    # tap buffer under the rail, drawn with y growing downwards
+    g["x_tap_p"] = -0.07                  # gate of the p inverter
+    g["x_tap_out"] = 0.57                 # left edge of the output inverter
+    g["t_n_bottom"] = 0.15
+    g["t_p_bottom"] = 1.51
+    g["y_t"] = 1.15                       # output inverter's gate pad
+    g["y_tap"] = 3.25                     # vdd_tap rail
+    g["y_dn"] = 2.05                      # tap output via, over the output pmos
     return g
 
 
 G = geometry()
 
 
+class Flipped(Pen):
+    """A pen that draws with y growing downwards."""
+
+    def box(self, layer, x1, y1, x2, y2):
+        super().box(layer, x1, -y1, x2, -y2)
+
+    def label(self, layer, text, x, y):
+        super().label(layer, text, x, -y)
+
+
+def input_pads(pen):
+    """The inp and inm pads of a column, which every cell and tap buffer share."""
+    g = G
+    pen.poly_contact(g["x_inp"], g["y_b"])
+    pen.poly_contact(g["x_inm"], g["y_y"])
+
+
 # ------------------------------------------------------------------------------
-# Lee-Kim cell with its outputs to the next cell and its tap buffer
+# Lee-Kim cell with its outputs to the next cell
 # ------------------------------------------------------------------------------
 def draw_lk(layout):
     cell = layout.create_cell("unit_array_lk")
@@ -206,28 +226,24 @@ def draw_lk(layout):
     (sm_a, _, sm_b), outp_gates, _ = device(pen, 0, p_bottom, p_top, folded(l_latch), "psdm")
     (sp_a, _, sp_b), outm_gates, _ = device(pen, right, p_bottom, p_top, folded(l_latch), "psdm")
 
-    # output strips, drain to drain
-    pen.box("li", x_om - STRIP, y_x - STRIP, x_om + STRIP, p_top - 0.06)
-    pen.box("li", x_op - STRIP, y_b - STRIP, x_op + STRIP, y_g3)
+    # output strips, drain to drain and down to the tracks
+    pen.box("li", x_om - STRIP, y_x - 0.085, x_om + STRIP, p_top - 0.06)
+    pen.box("li", x_op - STRIP, y_b - 0.085, x_op + STRIP, y_g3)
 
-    # pair sources to the vss rail
+    # pair sources to the vss rail on met1, over the tracks
+    y_source = n_bottom + 0.20
     for x in (vss_a, vss_b, vss_c, vss_d):
-        pen.box("li", x - STRIP, 0, x + STRIP, n_top - 0.06)
-        pen.up(x, 0, 1)
+        pen.up(x, y_source, 1, li=False)
+        pen.box("met1", x - 0.10, 0, x + 0.10, y_source)
 
-    # inp gates tied below the pair to a pad left of the cell
+    # inp gates tied below the pair, inm gates lower down
+    input_pads(pen)
     for left, gate_right in inp_gates:
         pen.box("poly", left, y_b - 0.075, gate_right, n_bottom)
     pen.box("poly", g["x_inp"], y_b - 0.075, inp_gates[-1][1], y_b + 0.075)
-    pen.poly_contact(g["x_inp"], y_b)
-    pen.up(g["x_inp"], y_b, 2)
-
-    # inm gates tied lower, to a pad right of the cell
     for left, gate_right in inm_gates:
         pen.box("poly", left, y_y - 0.075, gate_right, n_bottom)
     pen.box("poly", inm_gates[0][0], y_y - 0.075, g["x_inm"], y_y + 0.075)
-    pen.poly_contact(g["x_inm"], y_y)
-    pen.up(g["x_inm"], y_y, 3)
 
     # cross-coupled gates, each contacted on its output strip
     for left, gate_right in outm_gates:
@@ -265,23 +281,25 @@ def draw_lk(layout):
     pen.up(sm_x, y_vc, 1)
     pen.box("met1", 0, y_vc - 0.16, PITCH, y_vc + 0.16)
 
-    # p on met2 to the next cell's inp pad, and down to the tap buffer
-    pen.up(x_op, y_b, 2)
-    pen.box("met2", x_op, y_b - 0.07, PITCH + g["x_inp"], y_b + 0.07)
-    pen.box("met2", g["x_tap_p"] - 0.10, -g["y_t"], g["x_tap_p"] + 0.10, y_b)
+    # p on li to the next cell's inp pad
+    pen.box("li", x_op, y_b - 0.085, PITCH + g["x_inp"], y_b + 0.085)
 
-    # m on met3 to the next cell's inm pad, and down to the tap buffer
-    half = 0.15
-    pen.up(x_om, y_x, 3)
-    pen.box("met3", x_om, y_x - half, g["x_jog"] + half, y_x + half)
-    pen.box("met3", g["x_jog"] - half, y_y - half, g["x_jog"] + half, y_x + half)
-    pen.box("met3", g["x_jog"] - half, y_y - half, PITCH + g["x_inm"], y_y + half)
-    pen.box("met2", x_om - 0.10, -g["y_t"], x_om + 0.10, y_x)
+    # m on li to the next cell's inm pad
+    x_jog = g["x_jog"]
+    pen.box("li", x_om, y_x - 0.085, x_jog + 0.085, y_x + 0.085)
+    pen.box("li", x_jog - 0.085, y_y - 0.085, x_jog + 0.085, y_x + 0.085)
+    pen.box("li", x_jog - 0.085, y_y - 0.085, PITCH + g["x_inm"], y_y + 0.085)
 
-    # rails, taps, wells and implants
+    # vdd_line tap between the columns, from the latch up to the rail
+    x_tap = g["x_ntap"]
+    pen.box("tap", x_tap - 0.205, p_bottom, x_tap + 0.205, s_top)
+    pen.box("nsdm", x_tap - 0.325, p_bottom - 0.125, x_tap + 0.325, s_top + 0.125)
+    pen.contacts(x_tap, p_bottom, s_top)
+    pen.box("li", x_tap - STRIP, p_bottom + 0.06, x_tap + STRIP, g["y_vdd"])
+
+    # rails, wells and implants
     pen.rail(0, 0, PITCH)
     pen.rail(g["y_vdd"], 0, PITCH)
-    pen.tap("psdm", 1.55, 2.05, 0)
     pen.tap("nsdm", 0, PITCH, g["y_vdd"])
     pen.box("nwell", s_left - 0.20, p_bottom - 0.18, PITCH, g["y_vdd"] + 0.48)
     pen.box("nsdm", -0.125, n_bottom - 0.125, right + width + 0.125, n_top + 0.125)
@@ -292,15 +310,16 @@ def draw_lk(layout):
 
 
 # ------------------------------------------------------------------------------
-# Tap buffer (drawn upright, placed mirrored under the cell on vdd_tap)
+# Tap buffer (under the rail of its column, on vdd_tap)
 # ------------------------------------------------------------------------------
-def inverter(pen, x, w_n, w_p, length):
-    """One inverter, source left and drain right. Returns gate, source, drain x."""
+def inverter(pen, x, w_n, w_p, length, source_left=True):
+    """One inverter under the rail. Returns gate, source and drain x."""
     g = G
     n_bottom, p_bottom = g["t_n_bottom"], g["t_p_bottom"]
     parts = [("c", COLUMN), ("g", length), ("c", COLUMN)]
-    (source, drain), ((left, right),), _ = device(pen, x, n_bottom, n_bottom + w_n, parts, "nsdm")
+    (left_x, right_x), ((left, right),), _ = device(pen, x, n_bottom, n_bottom + w_n, parts, "nsdm")
     device(pen, x, p_bottom, p_bottom + w_p, parts, "psdm")
+    source, drain = (left_x, right_x) if source_left else (right_x, left_x)
     pen.box("poly", left, n_bottom + w_n, right, p_bottom)
     pen.box("li", drain - STRIP, n_bottom + 0.06, drain + STRIP, p_bottom + w_p - 0.06)
     pen.box("li", source - STRIP, 0, source + STRIP, n_bottom + w_n - 0.06)
@@ -309,51 +328,51 @@ def inverter(pen, x, w_n, w_p, length):
     return (left + right) / 2, source, drain
 
 
-def gate_pad(pen, gate, pad, length):
-    y_t = G["y_t"]
-    pen.box("poly", pad, y_t - 0.075, gate + length / 2, y_t + 0.075)
-    pen.poly_contact(pad, y_t)
-
-
 def draw_tap(layout):
     cell = layout.create_cell("unit_array_tap")
-    pen, g = Pen(layout, cell), G
+    pen, g = Flipped(layout, cell), G
     w_in_n, l_in = SIZES["tap_in_n"]
     w_in_p, _ = SIZES["tap_in_p"]
     w_out_n, l_out = SIZES["tap_out_n"]
     w_out_p, _ = SIZES["tap_out_p"]
     y_t = g["y_t"]
 
-    # small inverter on m, under the m drop
-    pad = g["x_om"]
-    gate, _, _ = inverter(pen, pad + 0.26 - COLUMN - l_in / 2, w_in_n, w_in_p, l_in)
-    gate_pad(pen, gate, pad, l_in)
-    pen.up(pad, y_t, 2)
+    # inverter on p, its gate hung from the inp tie
+    gate, _, a_x = inverter(pen, g["x_tap_p"] - l_in / 2 - COLUMN, w_in_n, w_in_p, l_in)
+    pen.box("poly", gate - l_in / 2, -g["y_b"], gate + l_in / 2, g["t_n_bottom"])
 
-    # small inverter on p, under the p drop
-    pad = g["x_tap_p"]
-    x = pad + 0.26 - COLUMN - l_in / 2
-    gate, _, a_x = inverter(pen, x, w_in_n, w_in_p, l_in)
-    gate_pad(pen, gate, pad, l_in)
-    pen.up(pad, y_t, 2)
+    # inverter on m, straight under the inm pad
+    gate, _, _ = inverter(pen, g["x_inm"] - l_in / 2 - COLUMN, w_in_n, w_in_p, l_in, False)
+    pen.box("poly", gate - l_in / 2, -g["y_y"], gate + l_in / 2, g["t_n_bottom"])
 
     # output inverter on a
-    x += 2 * COLUMN + l_in + 0.27
-    gate, _, out_x = inverter(pen, x, w_out_n, w_out_p, l_out)
+    gate, _, out_x = inverter(pen, g["x_tap_out"], w_out_n, w_out_p, l_out)
     pad = gate - 0.50
-    gate_pad(pen, gate, pad, l_out)
+    pen.box("poly", pad, y_t - 0.075, gate, y_t + 0.075)
+    pen.poly_contact(pad, y_t)
     pen.box("li", a_x - STRIP, y_t - 0.175, pad, y_t + 0.175)
     pen.up(out_x, g["y_dn"], 2)
     g["x_out"] = out_x
 
+    # the column's input pads and the inp tie, also drawn here for the end column
+    upright = Pen(layout, cell)
+    input_pads(upright)
+    upright.box("poly", g["x_inp"], g["y_b"] - 0.185, g["x_tap_p"] + l_in / 2, g["y_b"] + 0.075)
+
+    # substrate tap under the rail, between the output and m inverters
+    tap_left, tap_right = g["x_tap_out"] + 2 * COLUMN + l_out + 0.27, g["x_inm"] - l_in / 2 - COLUMN - 0.27
+    upright.tap("psdm", tap_left, tap_right, 0)
+
     # vdd_tap rail, its n well and the implants, continuous along the row
-    pen.rail(g["y_tap"], 0, PITCH)
-    pen.tap("nsdm", 0, PITCH, g["y_tap"])
-    pen.box("nwell", -0.20, g["t_p_bottom"] - 0.18, PITCH + 0.20, g["y_tap"] + 0.385)
+    left = g["x_tap_p"] - l_in / 2 - COLUMN - 0.125
+    pen.rail(g["y_tap"], left, left + PITCH)
+    pen.tap("nsdm", left, left + PITCH, g["y_tap"])
+    pen.box("nwell", left - 0.20, g["t_p_bottom"] - 0.18, left + PITCH + 0.20, g["y_tap"] + 0.385)
     top_n = g["t_n_bottom"] + max(w_in_n, w_out_n)
     top_p = g["t_p_bottom"] + max(w_in_p, w_out_p)
-    pen.box("nsdm", 0.38, g["t_n_bottom"] - 0.125, PITCH + 0.38, top_n + 0.125)
-    pen.box("psdm", 0.38, g["t_p_bottom"] - 0.125, PITCH + 0.38, top_p + 0.125)
+    pen.box("nsdm", left, g["t_n_bottom"] - 0.125, tap_left - 0.125, top_n + 0.125)
+    pen.box("nsdm", tap_right + 0.125, g["t_n_bottom"] - 0.125, left + PITCH, top_n + 0.125)
+    pen.box("psdm", left, g["t_p_bottom"] - 0.125, left + PITCH, top_p + 0.125)
     return cell
 
 
@@ -375,8 +394,8 @@ def draw_driver(pen):
         device(pen, x, p_bottom, p_top, parts, "psdm")
         pen.box("poly", gate_x - length / 2, n_top, gate_x + length / 2, p_bottom)
         pen.box("li", drain - STRIP, n_bottom + 0.06, drain + STRIP, p_top - 0.06)
-        pen.box("li", source - STRIP, 0, source + STRIP, n_top - 0.06)
-        pen.up(source, 0, 1)
+        pen.up(source, n_bottom + 0.20, 1, li=False)
+        pen.box("met1", source - 0.10, 0, source + 0.10, n_bottom + 0.20)
         pen.box("li", source - STRIP, p_bottom + 0.06, source + STRIP, g["y_vdd"])
         drains[name], gates[name] = drain, gate_x
 
@@ -390,17 +409,21 @@ def draw_driver(pen):
     pen.box("met1", -5.40, y_in - 0.16, gates["ni"] - 0.26, y_in + 0.16)
     pen.box("li", drains["ni"], y_in - 0.085, gates["pi"] - 0.26, y_in + 0.085)
 
-    # pi to the driver cell's inp pad on met2, mi to its inm pad on met3
-    for name, y, top in (("pi", g["y_b"], 2), ("mi", g["y_y"], 3)):
-        pen.box("li", drains[name] - STRIP, y, drains[name] + STRIP, n_bottom + 0.10)
-        pen.up(drains[name], y, top)
-    pen.box("met2", drains["pi"], g["y_b"] - 0.07, g["x_inp"], g["y_b"] + 0.07)
-    pen.box("met3", drains["mi"], g["y_y"] - 0.15, g["x_inm"], g["y_y"] + 0.15)
+    # pi to the driver cell's inp pad, mi to its inm pad, both on li
+    for name, y in (("pi", g["y_b"]), ("mi", g["y_y"])):
+        pen.box("li", drains[name] - STRIP, y - 0.085, drains[name] + STRIP, n_bottom + 0.10)
+    pen.box("li", drains["pi"], g["y_b"] - 0.085, g["x_inp"], g["y_b"] + 0.085)
+    pen.box("li", drains["mi"], g["y_y"] - 0.085, g["x_inm"], g["y_y"] + 0.085)
 
+    # rails, taps and wells
     pen.rail(0, -6.20, 0)
     pen.rail(g["y_vdd"], -6.20, 0)
     pen.tap("psdm", -5.80, -4.90, 0)
     pen.tap("nsdm", -5.80, 0, g["y_vdd"])
+    pen.box("tap", -5.805, p_bottom, -5.395, g["y_vdd"])
+    pen.box("nsdm", -5.93, p_bottom - 0.125, -5.27, g["y_vdd"])
+    pen.contacts(-5.60, p_bottom, g["y_vdd"] - 0.60)
+    pen.box("li", -5.60 - STRIP, p_bottom + 0.06, -5.60 + STRIP, g["y_vdd"])
     pen.box("nwell", -6.20, p_bottom - 0.18, 0, g["y_vdd"] + 0.48)
     pen.box("nsdm", -4.20 - 0.49, n_bottom - 0.125, -1.80 + 0.49, n_top + 0.125)
     pen.box("psdm", -4.20 - 0.49, p_bottom - 0.125, -1.80 + 0.49, p_top + 0.125)
@@ -479,10 +502,10 @@ def build():
     y_vdd = y_lk + g["y_vdd"]
     end = ROW_SITES * SITE
 
-    # cells and tap buffers, all drawn alike
+    # cells, and the tap buffer of each cell under the column after it
     for column in range(CELLS):
         place(top, lk_cell, column * PITCH, y_lk)
-        place(top, tap_cell, column * PITCH, y_lk, True)
+        place(top, tap_cell, (column + 1) * PITCH, y_lk)
 
     # driver inverters
     driver = Pen(layout, layout.create_cell("unit_array_driver"))
@@ -497,7 +520,7 @@ def build():
     y_out = y_lk - g["y_dn"]
     clk = {}
     for bit in range(16):
-        column = bit + 1
+        column = bit + 2
         row = upper if column % 2 else lower
         x = row.add("dfxtp_1", column * 9 + FF_SITE, 16)
         d_x, d_y = row.pin(x, FF_D)
@@ -522,7 +545,7 @@ def build():
             pen.via2(x, y_bar)
             pen.box("met2", x - 0.10, min(y, y_bar), x + 0.10, max(y, y_bar))
             pen.up(x, y, 2, li=False)
-        x0 = clock_row.add("clkbuf_2", (4 * leaf + 2) * 9 + 7, 4)
+        x0 = clock_row.add("clkbuf_2", (4 * leaf + 3) * 9 + 2, 4)
         out_x, out_y = clock_row.pin(x0, LEAF_X)
         pen.up(out_x, out_y, 2, li=False)
         pen.box("met2", out_x - 0.10, out_y, out_x + 0.10, y_bar)
@@ -547,6 +570,10 @@ def build():
     for row in (clock_row, lower, upper):
         row.fill()
 
+    # the line's n well past the last column's tap
+    width = CELLS * PITCH
+    pen.box("nwell", width - 1.0, y_lk + g["p_bottom"] - 0.18, width + 0.40, y_vdd + 0.48)
+
     # supply rails and the straps that join each supply's rails
     for y in (-ROW, 0, ROW, 2 * ROW):
         pen.rail(y, 0, end + 2.40)
@@ -561,7 +588,7 @@ def build():
     pen.label("met1", "line_in", line_x, y_lk + line_y)
     pen.label("met1", "vc", 0.30, y_lk + g["y_vc"])
     pen.label("met1", "vdd_line", -5.80, y_vdd)
-    pen.label("met1", "vdd_tap", 0.30, y_lk - g["y_tap"])
+    pen.label("met1", "vdd_tap", PITCH + 0.50, y_lk - g["y_tap"])
     pen.label("met1", "vdd_samp", 0.30, ROW)
     pen.label("met1", "vss", -5.80, y_lk)
     probe_y = y_lk + (g["n_top"] + g["p_bottom"]) / 2
