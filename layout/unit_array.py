@@ -27,7 +27,7 @@ CELLS = 18                  # driver cell, 16 line cells, end dummy
 SITE = 0.46
 PITCH = 9 * SITE            # line cell and its tap buffer
 ROW = 2.72
-FF_SITE = -1                # flip-flop origin in sites from its column
+FF_SITE = -6                # flip-flop origin in sites from its column
 ROW_SITES = 170             # sites in each kit row
 LINE_Y = 2 * ROW + 4.22     # the line's vss rail above the upper flip-flop row
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
@@ -171,12 +171,13 @@ def geometry():
     g["y_vc"] = g["s_top"] + 0.36
     g["y_vdd"] = g["y_vc"] + 0.80
     g["x_inp"] = -0.35                    # inp pad, left of the cell
-    g["x_inm"] = g["right"] + width + 0.35  # inm pad, right of the cell
+    g["x_inm"] = (width + g["right"]) / 2   # inm pad, between the pair's two halves
     g["x_jog"] = PITCH + 0.16             # m changes track here, under the next cell
     g["x_ntap"] = PITCH - 0.74            # vdd_line tap between the columns
     # tap buffer under the rail, drawn with y growing downwards
     g["x_tap_p"] = -0.07                  # gate of the p inverter
-    g["x_tap_out"] = 0.57                 # left edge of the output inverter
+    g["x_tap_out"] = -1.47                # left edge of the output inverter
+    g["x_ptap"] = -2.15                   # substrate tap under the rail
     g["t_n_bottom"] = 0.15
     g["t_p_bottom"] = 1.51
     g["y_t"] = 1.15                       # output inverter's gate pad
@@ -242,8 +243,9 @@ def draw_lk(layout):
         pen.box("poly", left, y_b - 0.075, gate_right, n_bottom)
     pen.box("poly", g["x_inp"], y_b - 0.075, inp_gates[-1][1], y_b + 0.075)
     for left, gate_right in inm_gates:
-        pen.box("poly", left, y_y - 0.075, gate_right, n_bottom)
-    pen.box("poly", inm_gates[0][0], y_y - 0.075, g["x_inm"], y_y + 0.075)
+        pen.box("poly", left, y_b - 0.075, gate_right, n_bottom)
+    pen.box("poly", g["x_inm"] - 0.075, y_b - 0.075, inm_gates[-1][1], y_b + 0.075)
+    pen.box("poly", g["x_inm"] - 0.075, y_y, g["x_inm"] + 0.075, y_b)
 
     # cross-coupled gates, each contacted on its output strip
     for left, gate_right in outm_gates:
@@ -338,19 +340,19 @@ def draw_tap(layout):
     y_t = g["y_t"]
 
     # inverter on p, its gate hung from the inp tie
-    gate, _, a_x = inverter(pen, g["x_tap_p"] - l_in / 2 - COLUMN, w_in_n, w_in_p, l_in)
+    gate, _, a_x = inverter(pen, g["x_tap_p"] - l_in / 2 - COLUMN, w_in_n, w_in_p, l_in, False)
     pen.box("poly", gate - l_in / 2, -g["y_b"], gate + l_in / 2, g["t_n_bottom"])
 
     # inverter on m, straight under the inm pad
-    gate, _, _ = inverter(pen, g["x_inm"] - l_in / 2 - COLUMN, w_in_n, w_in_p, l_in, False)
+    gate, _, _ = inverter(pen, g["x_inm"] - l_in / 2 - COLUMN, w_in_n, w_in_p, l_in)
     pen.box("poly", gate - l_in / 2, -g["y_y"], gate + l_in / 2, g["t_n_bottom"])
 
-    # output inverter on a
-    gate, _, out_x = inverter(pen, g["x_tap_out"], w_out_n, w_out_p, l_out)
-    pad = gate - 0.50
-    pen.box("poly", pad, y_t - 0.075, gate, y_t + 0.075)
+    # output inverter on a, its drain on the left
+    gate, _, out_x = inverter(pen, g["x_tap_out"], w_out_n, w_out_p, l_out, False)
+    pad = a_x - 0.31
+    pen.box("poly", gate - l_out / 2, y_t - 0.075, pad, y_t + 0.075)
     pen.poly_contact(pad, y_t)
-    pen.box("li", a_x - STRIP, y_t - 0.175, pad, y_t + 0.175)
+    pen.box("li", pad, y_t - 0.175, a_x + STRIP, y_t + 0.175)
     pen.up(out_x, g["y_dn"], 2)
     g["x_out"] = out_x
 
@@ -359,19 +361,18 @@ def draw_tap(layout):
     input_pads(upright)
     upright.box("poly", g["x_inp"], g["y_b"] - 0.185, g["x_tap_p"] + l_in / 2, g["y_b"] + 0.075)
 
-    # substrate tap under the rail, between the output and m inverters
-    tap_left, tap_right = g["x_tap_out"] + 2 * COLUMN + l_out + 0.27, g["x_inm"] - l_in / 2 - COLUMN - 0.27
-    upright.tap("psdm", tap_left, tap_right, 0)
+    # substrate tap under the rail, left of the output inverter
+    x_ptap = g["x_ptap"]
+    upright.tap("psdm", x_ptap, x_ptap + 0.41, 0)
 
     # vdd_tap rail, its n well and the implants, continuous along the row
-    left = g["x_tap_p"] - l_in / 2 - COLUMN - 0.125
+    left = x_ptap - 0.125
     pen.rail(g["y_tap"], left, left + PITCH)
     pen.tap("nsdm", left, left + PITCH, g["y_tap"])
     pen.box("nwell", left - 0.20, g["t_p_bottom"] - 0.18, left + PITCH + 0.20, g["y_tap"] + 0.385)
     top_n = g["t_n_bottom"] + max(w_in_n, w_out_n)
     top_p = g["t_p_bottom"] + max(w_in_p, w_out_p)
-    pen.box("nsdm", left, g["t_n_bottom"] - 0.125, tap_left - 0.125, top_n + 0.125)
-    pen.box("nsdm", tap_right + 0.125, g["t_n_bottom"] - 0.125, left + PITCH, top_n + 0.125)
+    pen.box("nsdm", x_ptap + 0.535, g["t_n_bottom"] - 0.125, left + PITCH, top_n + 0.125)
     pen.box("psdm", left, g["t_p_bottom"] - 0.125, left + PITCH, top_p + 0.125)
     return cell
 
@@ -545,7 +546,7 @@ def build():
             pen.via2(x, y_bar)
             pen.box("met2", x - 0.10, min(y, y_bar), x + 0.10, max(y, y_bar))
             pen.up(x, y, 2, li=False)
-        x0 = clock_row.add("clkbuf_2", (4 * leaf + 3) * 9 + 2, 4)
+        x0 = clock_row.add("clkbuf_2", (4 * leaf + 3) * 9 - 3, 4)
         out_x, out_y = clock_row.pin(x0, LEAF_X)
         pen.up(out_x, out_y, 2, li=False)
         pen.box("met2", out_x - 0.10, out_y, out_x + 0.10, y_bar)
