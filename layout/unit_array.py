@@ -45,7 +45,7 @@ CONTACT = 0.17
 CONTACT_PITCH = 0.34
 COLUMN = 0.29               # source or drain strip beside one gate
 SHARED = 0.34               # strip between two gates
-STRIP = 0.115               # half width of a li strip over a contact column
+STRIP = 0.085               # half width of a li strip over a contact column
 
 
 # ------------------------------------------------------------------------------
@@ -156,9 +156,9 @@ def geometry():
     g["x_om"] = COLUMN + l_pair + SHARED / 2
     g["x_op"] = g["right"] + g["x_om"]
     g["y_y"] = 0.50                       # m track into the inm pad
-    g["y_x"] = 0.95                       # m track out of the cell
-    g["y_b"] = 1.40                       # p track
-    g["n_bottom"] = 1.70
+    g["y_x"] = 0.95                       # m track out of the cell, and the p track
+    g["y_b"] = 0.95                       # p track
+    g["n_bottom"] = 1.25
     g["n_top"] = g["n_bottom"] + w_pair / 2
     g["p_bottom"] = g["n_top"] + 1.07
     g["y_c"] = g["p_bottom"] - 0.535      # latch gates of the p side
@@ -172,7 +172,7 @@ def geometry():
     g["y_vdd"] = g["y_vc"] + 0.80
     g["x_inp"] = -0.35                    # inp pad, left of the cell
     g["x_inm"] = (width + g["right"]) / 2   # inm pad, between the pair's two halves
-    g["x_jog"] = PITCH + 0.16             # m changes track here, under the next cell
+    g["x_jog"] = 1.70                     # m changes track here, past the inm pad
     g["x_ntap"] = PITCH - 0.74            # vdd_line tap between the columns
     # tap buffer under the rail, drawn with y growing downwards
     g["x_tap_p"] = -0.07                  # gate of the p inverter
@@ -244,8 +244,8 @@ def draw_lk(layout):
     pen.box("poly", g["x_inp"], y_b - 0.075, inp_gates[-1][1], y_b + 0.075)
     for left, gate_right in inm_gates:
         pen.box("poly", left, y_b - 0.075, gate_right, n_bottom)
-    pen.box("poly", g["x_inm"] - 0.075, y_b - 0.075, inm_gates[-1][1], y_b + 0.075)
-    pen.box("poly", g["x_inm"] - 0.075, y_y, g["x_inm"] + 0.075, y_b)
+    pen.box("poly", g["x_inm"] - 0.185, y_b - 0.075, inm_gates[-1][1], y_b + 0.075)
+    pen.box("poly", g["x_inm"] - 0.185, y_y, g["x_inm"] + 0.185, y_b)
 
     # cross-coupled gates, each contacted on its output strip
     for left, gate_right in outm_gates:
