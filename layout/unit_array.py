@@ -45,6 +45,7 @@ CONTACT = 0.17
 CONTACT_PITCH = 0.34
 COLUMN = 0.29               # source or drain strip beside one gate
 SHARED = 0.34               # strip between two gates
+DRAIN = 0.28                # output strip between two gates, at the contact's minimum
 STRIP = 0.085               # half width of a li strip over a contact column
 
 
@@ -133,7 +134,7 @@ def device(pen, x, y1, y2, parts, implant):
 
 def folded(length):
     """Two fingers around a shared drain: source, gate, drain, gate, source."""
-    return [("c", COLUMN), ("g", length), ("c", SHARED), ("g", length), ("c", COLUMN)]
+    return [("c", COLUMN), ("g", length), ("c", DRAIN), ("g", length), ("c", COLUMN)]
 
 
 # ------------------------------------------------------------------------------
@@ -150,10 +151,10 @@ def geometry():
     w_pair, l_pair = SIZES["cell_pair"]
     w_latch, _ = SIZES["cell_latch"]
     w_starve, l_starve = SIZES["cell_starve"]
-    width = 2 * COLUMN + 2 * l_pair + SHARED
+    width = 2 * COLUMN + 2 * l_pair + DRAIN
     g = {"width": width}
     g["right"] = width + 0.27
-    g["x_om"] = COLUMN + l_pair + SHARED / 2
+    g["x_om"] = COLUMN + l_pair + DRAIN / 2
     g["x_op"] = g["right"] + g["x_om"]
     g["y_y"] = 0.50                       # m track into the inm pad
     g["y_x"] = 0.95                       # m track out of the cell, and the p track
@@ -172,7 +173,7 @@ def geometry():
     g["y_vdd"] = g["y_vc"] + 0.80
     g["x_inp"] = -0.35                    # inp pad, left of the cell
     g["x_inm"] = (width + g["right"]) / 2   # inm pad, between the pair's two halves
-    g["x_jog"] = 1.70                     # m changes track here, past the inm pad
+    g["x_jog"] = g["x_op"] - 0.36         # m changes track here, past the inm pad
     g["x_ntap"] = PITCH - 0.74            # vdd_line tap between the columns
     # tap buffer under the rail, drawn with y growing downwards
     g["x_tap_p"] = -0.07                  # gate of the p inverter
