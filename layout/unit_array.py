@@ -29,7 +29,7 @@ PITCH = 9 * SITE            # line cell and its tap buffer
 ROW = 2.72
 FF_SITE = -6                # flip-flop origin in sites from its column
 ROW_SITES = 170             # sites in each kit row
-LINE_Y = 2 * ROW + 4.22     # the line's vss rail above the upper flip-flop row
+LINE_Y = 2 * ROW + 3.97     # the line's vss rail above the upper flip-flop row
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT = "sky130_fd_sc_hd__"
 
@@ -179,11 +179,11 @@ def geometry():
     g["x_tap_p"] = -0.07                  # gate of the p inverter
     g["x_tap_out"] = -1.47                # left edge of the output inverter
     g["x_ptap"] = -2.15                   # substrate tap under the rail
-    g["t_n_bottom"] = 0.15
-    g["t_p_bottom"] = 1.51
-    g["y_t"] = 1.15                       # output inverter's gate pad
-    g["y_tap"] = 3.25                     # vdd_tap rail
-    g["y_dn"] = 2.05                      # tap output via, over the output pmos
+    g["t_n_bottom"] = -0.10
+    g["t_p_bottom"] = 1.26
+    g["y_t"] = 0.90                       # output inverter's gate pad
+    g["y_tap"] = 3.00                     # vdd_tap rail
+    g["y_dn"] = 1.80                      # tap output via, over the output pmos
     return g
 
 
