@@ -255,8 +255,9 @@ def draw_lk(layout):
     pen.poly_contact(x_om, y_c)
     for left, gate_right in outp_gates:
         pen.box("poly", left, p_top, gate_right, y_g3 + 0.075)
-    pen.box("poly", outp_gates[0][0], y_g3 - 0.075, x_op, y_g3 + 0.075)
-    pen.poly_contact(x_op, y_g3)
+    pen.box("poly", outp_gates[0][0], y_g3 - 0.075, outp_gates[-1][1], y_g3 + 0.075)
+    pen.poly_contact(x_om, y_g3)
+    pen.box("li", x_om, y_g3 - 0.085, x_op + STRIP, y_g3 + 0.085)
 
     # starving band: vdd | sm | vdd | sp | vdd
     parts = [("c", COLUMN)]
@@ -266,12 +267,14 @@ def draw_lk(layout):
     columns, gates, s_right = device(pen, s_left, s_bottom, s_top, parts, "psdm")
     sm_x, sp_x = columns[1], columns[3]
 
-    # latch sources up to the starving drains
+    # latch sources up to the starving drains on met1, over the li of outp
     for (a, b), drain in (((sm_a, sm_b), sm_x), ((sp_a, sp_b), sp_x)):
         for x in (a, b):
-            pen.box("li", x - STRIP, p_bottom + 0.06, x + STRIP, y_tie + 0.085)
-        pen.box("li", a - STRIP, y_tie - 0.085, b + STRIP, y_tie + 0.085)
-        pen.box("li", drain - STRIP, y_tie - 0.085, drain + STRIP, s_top - 0.06)
+            pen.up(x, p_top - 0.25, 1, li=False)
+            pen.box("met1", x - 0.10, p_top - 0.25, x + 0.10, y_tie + 0.10)
+        pen.box("met1", a - 0.10, y_tie - 0.10, b + 0.10, y_tie + 0.10)
+        pen.box("met1", drain - 0.10, y_tie - 0.10, drain + 0.10, s_bottom + 0.25)
+        pen.up(drain, s_bottom + 0.25, 1, li=False)
     for x in columns[0::2]:
         pen.box("li", x - STRIP, s_bottom + 0.06, x + STRIP, g["y_vdd"])
 
