@@ -164,7 +164,7 @@ def geometry():
     g["p_bottom"] = g["n_top"] + 1.07
     g["y_c"] = g["p_bottom"] - 0.535      # latch gates of the p side
     g["p_top"] = g["p_bottom"] + w_latch / 2
-    g["y_g3"] = g["p_top"] + 0.525        # latch gates of the m side
+    g["y_g3"] = g["p_top"] + 0.33         # latch gates of the m side
     g["y_tie"] = g["y_g3"] + 0.45         # latch sources
     g["s_bottom"] = g["y_tie"] + 0.30
     g["s_top"] = g["s_bottom"] + w_starve / 2
