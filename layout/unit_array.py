@@ -12,8 +12,8 @@ import klayout.db as db
 # Device sizes (W, L in um)
 # ------------------------------------------------------------------------------
 SIZES = {
-    "cell_pair":    (2.00, 0.15),   # nfet_01v8_lvt input pair, two fingers
-    "cell_latch":   (2.50, 0.15),   # pfet_01v8 cross-coupled latch, two fingers
+    "cell_pair":    (2.20, 0.15),   # nfet_01v8_lvt input pair, two fingers
+    "cell_latch":   (2.80, 0.15),   # pfet_01v8 cross-coupled latch, two fingers
     "cell_starve":  (25.0, 0.35),   # pfet_01v8_lvt starving devices on vc, two fingers
     "tap_in_n":     (0.42, 0.15),   # tap buffer, both phases
     "tap_in_p":     (0.55, 0.15),

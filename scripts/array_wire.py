@@ -61,6 +61,14 @@ def main():
         inner = [totals[f"{side}{index}"] for index in range(1, 17)]
         print(f"{side}1..{side}16: {min(inner):.3f} to {max(inner):.3f} fF")
 
+    # tap wires and sclk leaves, for the sampler's balance
+    for name, nets in (("d0..d15", [f"d{bit}" for bit in range(16)]),
+                       ("clk_leaf0..3", [f"clk_leaf{leaf}" for leaf in range(4)])):
+        found = [sum(coupling[net].values()) * 1e15 for net in nets if net in coupling]
+        if len(found) != len(nets):
+            sys.exit(f"array_wire: {name} not all in the netlist")
+        print(f"{name}: {min(found):.3f} to {max(found):.3f} fF")
+
     # largest nodes and where their coupling goes
     for node in sorted(NODES, key=totals.get, reverse=True)[:args.top]:
         ranked = sorted(coupling[node].items(), key=lambda item: item[1], reverse=True)
