@@ -613,7 +613,7 @@ def picture(gds, png):
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
-    view.save_image(str(png), 1600, 360)
+    view.save_image(str(png), 1200, 480)
 
 
 def main():
