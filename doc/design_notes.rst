@@ -34,11 +34,17 @@ below.
 =================  ======================  ==============  =======================================
 Devices            Model                   W/L (um)        Reason
 =================  ======================  ==============  =======================================
-Input pair         ``nfet_01v8_lvt``       2.5/0.15        sets the line's floor with the latch
-Latch              ``pfet_01v8``           2.0/0.15        a 0.35 um lvt gate loads the outputs
+Input pair         ``nfet_01v8_lvt``       2.2/0.15        sets the line's floor with the latch
+Latch              ``pfet_01v8``           2.8/0.15        a 0.35 um lvt gate loads the outputs
                                                            2.3 times as much
-Starving devices   ``pfet_01v8_lvt``       6.0/0.35        replica unit; load on ``vc`` limits it
+Starving devices   ``pfet_01v8_lvt``       25/0.35         lowers the floor at slow at almost no
+                                                           cost in power
 =================  ======================  ==============  =======================================
+
+Each device is drawn as two fingers around one drain. The pair and the latch
+were 2.0 and 2.5 um as in the Kahlin Architecture, section 10, and were
+raised to 2.2 and 2.8 um (a size of that section's table) on the drawn
+row's wire load, section 3.2.
 
 The delay line keeps the first cut's structure (single-ended to differential
 driver, driver cell, 16 cells, end dummy, a tap buffer on every cell), so
@@ -275,42 +281,135 @@ clean-clone run are in the README's results table.
 3 Drawn unit array
 ==================
 
-``layout/unit_array.py`` draws one row of exactly the schematic's 18 cells
-(driver cell, 16 line cells, end dummy) at a pitch of 8.28 um, with every
-cell and every tap buffer one instance of the same drawn cell. The three
-driver inverters sit at the input end. The kit's ``dfxtp_1`` flip-flops sit
-under the 16 line cells' buffers, with a kit tap cell in every column, and
-the ``sclk`` tree (``clkbuf_8`` root, four ``clkbuf_2`` leaves) is two
-H-trees of met3 bars and met2 drops, so each leaf reaches its four CLK pins
-over equal branches. Every tap wire leaves its buffer on met2, jogs once and
-drops onto its D pin, with the same shape in every column. The lvt devices
-are drawn under LVTN (GDS 125/44), which covers the pair and the starving
-devices and leaves 0.50 um to the ``pfet_01v8`` latch. The array measures
-157.64 by 22.64 um (``make layout``).
+3.1 Row
+-------
+
+``layout/unit_array.py`` draws exactly the schematic's 18 cells (driver
+cell, 16 line cells, end dummy) as columns at a pitch of 4.14 um (nine
+sites), every column one instance of the same drawn cell. The input pair
+stands on the vss rail, the latch above it in the ``vdd_line`` n well, and
+the starving band above the latch (vdd, ``sm``, vdd, ``sp`` and vdd columns,
+two 12.5 um fingers for each device). A ``vdd_line`` tap strip runs between
+the columns from the latch up to the rail. The three driver inverters sit at
+the input end.
+
+Each output is one li strip from the pair's drain to the latch's, and it runs
+on to the next cell on li under the pair, with no via: ``p`` to the next
+``inp`` pad left of the pair and ``m`` to the next ``inm`` pad between the
+pair's halves, changing track once to clear the ``m`` of the cell before. The
+pair's sources reach the vss rail on met1 over those tracks, and the latch's
+sources reach the starving drains on met1, so the outputs' li crosses no
+other net's li. Under the rail, the tap buffer of each cell sits in the
+column after it, and its two input inverters take their gates straight from
+that column's ``inp`` and ``inm`` ties. The dummy's tap buffer has a column
+of its own. The driver cell's inputs carry no tap buffer, as in the
+schematic.
+
+The kit's ``dfxtp_1`` flip-flops stand in two rows under the tap buffers, the
+odd columns in the upper row and the even ones in the lower, so each D pin
+lies under its own tap buffer and each tap wire is one met2 drop. The clock
+row under them holds the ``sclk`` tree. The ``clkbuf_8`` root feeds the four
+``clkbuf_2`` leaves on a met3 bar, and each leaf drives its two flip-flops in
+each row from a met3 bar of its own, drawn alike for every leaf. The lvt
+devices are drawn under LVTN (GDS 125/44). The array measures 86.80 by
+33.05 um (``make layout``).
 
 The probed nets (``pd``, ``p16``, ``d0`` to ``d15``, ``clk_leaf0`` to
 ``clk_leaf3``) are nets of ``unit_array`` itself and are labelled in the top
 cell, so the extracted netlist keeps their names.
 
-The array run (``signoff run signoff/kahlin_array.toml`` in the clean clone)
-finds no DRC error in KLayout's deck on one thread or in Magic's full rules,
-an LVS match, and 3568 um2 of layout. Its planted fault, the end dummy left
-out of the layout script, is caught by LVS. The ``array`` testbench bisects
-``vc`` (through 10 kOhm) for a 2.0 ns line on the extracted array and takes
-the DNL from each tap's arrival at its D pin less ``sclk``'s arrival at the
-same flip-flop's CLK pin. The table below gives the result.
+3.2 Wire on the outputs
+-----------------------
+
+``make array-wire`` extracts the row (``signoff extract``) and prints the
+wire capacitance of every cell output, that is its capacitance to the
+supplies and the substrate and its coupling to other nets, with the
+neighbours of the largest. The table below gives its figures for the row of
+section 3.1 (extracted layout), against the loads that the Kahlin
+Architecture, section 10, asks for.
+
+==================  =====================  ================
+Nets                Wire (fF)              Section 10 (fF)
+==================  =====================  ================
+``p1`` to ``p16``   2.106                  1.5
+``m1`` to ``m16``   2.682                  2.5
+``d0`` to ``d15``   1.526 to 2.012
+``clk_leaf0`` to 3  5.685 to 5.718
+==================  =====================  ================
+
+Every cell's outputs are equal within 1 aF, and the tap wires differ by
+the lower row's longer drop. The earlier row (outputs on met2 and met3 at a
+pitch of 8.28 um, one flip-flop under each cell) put 3.32 fF on ``p`` and
+4.05 to 4.07 fF on ``m``. Both outputs still miss section 10. Of ``p5``'s
+2.106 fF, 0.373 fF is coupling to ``m5`` of the same cell, where each folded
+device's drain strip runs between two gates of the other output, 0.376 fF
+goes to the latch's sources ``sm`` and ``sp`` beside the drain strip and
+over it on met1, 0.263 fF to ``vdd_line`` through the latch gates' poly and
+li over the n well, and 0.795 fF to vss and the substrate. Most of the last
+is poly that every output needs: the gates of the latch it drives, the next
+cell's input tie and the tap buffer's input gate, which runs from that tie
+under the rail. ``m`` carries 0.58 fF more than ``p`` because its track is
+about 3.5 um longer, under the ``inp`` half of the next pair to the pad
+between the halves.
+
+Because the outputs carry 0.6 and 0.2 fF more than the 1.5 and 2.5 fF of
+section 10, the pair and the latch were raised from 2.0 and 2.5 um to 2.2
+and 2.8 um, a size of that section's table. Section 10 puts the cost near
+0.1 mW of cell power at tt, which is the price of the wire still on ``p``.
+
+3.3 The line on the extracted row
+---------------------------------
+
+The array run (``signoff run signoff/kahlin_array.toml`` on this revision's
+working tree, one core) finds no DRC error in KLayout's deck or in Magic's
+full rules, an LVS match, and 2869 um2 of layout. Its planted fault, the end
+dummy left out of the layout script, is caught by LVS. The ``array``
+testbench bisects ``vc`` (through 10 kOhm) for a 2.0 ns line on the
+extracted array and takes the DNL from each tap's arrival at its D pin less
+``sclk``'s arrival at the same flip-flop's CLK pin. The table below gives the
+result.
 
 =======  ========  ==========  ===========  ===========
 Corner   vc (V)    Line (ns)   DNL (LSB)    CPU (s)
 =======  ========  ==========  ===========  ===========
-tt       0.665     1.999       0.0059       93
-slow     0.001     2.641       0.0080       103
-fast     1.289     1.999       0.0062       108
+tt       1.231     1.996       0.022        70
+slow     0.632     1.999       0.035        79
+fast     1.772     2.002       0.023        72
 =======  ========  ==========  ===========  ===========
 
-``array_dnl`` is met at every corner, but at slow only on the fastest line the
-array can make, so the own row ``array_line`` (1.95 to 2.05 ns) misses there
-and is listed in ``signoff/pending``.
+``array_line`` and ``array_dnl`` are met at every corner. The DNL alternates
+in sign from tap to tap, because the lower row's tap wires are 0.49 fF
+longer than the upper row's.
+
+The DAC range was run at slow, tt and fast on the extracted array with the
+rails and DAC of this revision (design runs of ``dac_range``, ``signoff
+sim``). Code 0 at slow gives 1.869 ns, inside the 1.9 ns that the Kahlin
+Architecture, section 10, asks of this cell, and ``dac_cover_low`` is met
+there. The rails' span was set for the slower earlier rows, so the line now
+leaves the range at the other end, as the table below shows (the last
+column from the array run).
+
+=======  ============  =============  ==================  ==================
+Corner   Code 0 (ns)   Code 31 (ns)   Largest step (ps)   vc for 2.0 ns (V)
+=======  ============  =============  ==================  ==================
+slow     1.869         1.943          4.8                 0.632
+tt       1.335         1.414          4.9                 1.231
+fast     1.069         1.140          5.0                 1.772
+=======  ============  =============  ==================  ==================
+
+Code 31 stays under 2.0 ns at every corner, and code 0 at fast is under the
+1.2 ns of ``dac_floor``. The span and the replica offset must therefore be
+set again for this cell (Kahlin Architecture, section 10, and design review
+R21), so that ``vc`` reaches 0.632 V at slow, 1.231 V at tt and 1.772 V at
+fast with two codes of margin.
+
+The ``swing`` bench (``benches/swing.sp``, every cell output in a 500 MHz
+pulse train at codes 0 and 31, design runs at fast and tt) finds that
+every output reaches both rails at ff, 125 C, 1.98 V (its highs are 1.982 to
+1.995 V and its lows undershoot to -0.18 to -0.22 V) and at tt (1.809 to
+1.819 V and -0.21 to -0.26 V), so ``line_swing`` is met at both with a rail
+gap of 0 %.
+
 
 4 Rows open after three attempts
 ================================
@@ -360,6 +459,10 @@ The table below lists each attempt's change and figure.
        (clean-clone signoff run of the first integration) and 2.99 mW with
        a 1.5 um latch (design run at tt)
 
+On the dense row of section 3, code 0 at slow gives 1.869 ns, so
+``dac_cover_low`` is met there, and the rails' span, set for the slower rows
+above, now misses at the other end (section 3.3).
+
 The three attempts show where the revision is held. The slow corner at
 1.62 V needs the 16 cells under 2.0 ns at the rails' lowest ``vc``, which
 asks for a strong latch and pair. The drawn wires then put about three times
@@ -407,8 +510,9 @@ Array DNL (LSB)                 0.0065       0.0061       0.0062       0.0080   
 ==============================  ===========  ===========  ===========  ===========  ===========
 
 Every block keeps working at the crossings, and at ff, 125 C, 1.62 V (R13)
-the rail slope error is 0.557 % and the phase margin 60.6 deg. Three figures
-miss where the specification's ranges cross. The rails' start-up takes
+the rail slope error is 0.557 % and the phase margin 60.6 deg. Two figures
+miss where the specification's ranges cross, and a third missed on the
+earlier drawn row. The rails' start-up takes
 638 ns at ff, 125 C, 1.98 V with high resistors and capacitors, against the
 500 ns of the ``rail_startup`` row (455 to 474 ns at the sign-off corners);
 with the port table's 1 us release delay the first decision still comes
@@ -416,9 +520,11 @@ after the rails have settled. The rail amplifiers' input common mode is
 0.411 V at ff, 125 C and 1.62 V, above the 0.35 V that the common-mode row
 holds at the slow corner's 1.62 V, although the pair keeps 218 mV of
 headroom there. The crossing ss, -40 C, 1.62 V with low resistors and
-capacitors cannot make a 2.0 ns line on the drawn array, as at slow. All
-three are listed in ``signoff/pending``. Before the start-up change the
-rails took 1673 to 2703 ns at the crossings.
+capacitors could not make a 2.0 ns line on the earlier drawn row, as at slow.
+The dense row of section 3 makes it there with ``vc`` at 0.632 V (1.999 ns,
+DNL 0.035 LSB, design run of ``array`` at that crossing), so the two
+figures above are the ones listed in ``signoff/pending``. Before the
+start-up change the rails took 1673 to 2703 ns at the crossings.
 
 ``make trim-mismatch`` (``trim`` over ten fixed-seed samples at slow and at
 fast, run folder ``build/trim_mismatch``, schematic rails and DAC with the

@@ -52,9 +52,9 @@ The blocks are listed in the following table, one subcircuit or module a file.
 
 | Block               | File                       | Contents                                                        |
 |---------------------|----------------------------|-----------------------------------------------------------------|
-| Lee-Kim cell        | `spice/lk_cell.spice`      | lvt NMOS pair 2.5/0.15, `pfet_01v8` latch 2.0/0.15, lvt starving devices 6.0/0.35 on `vc` |
+| Lee-Kim cell        | `spice/lk_cell.spice`      | lvt NMOS pair 2.2/0.15, `pfet_01v8` latch 2.8/0.15, lvt starving devices 25/0.35 on `vc` |
 | Tap buffer          | `spice/tap_buffer.spice`   | small inverter on both phases, larger inverter on the used one  |
-| Unit array (drawn)  | `spice/unit_array.spice`, `layout/unit_array.py` | driver, 16 cells and end dummy, 18 tap buffers, 16 `dfxtp_1`, `clkbuf_8` root and four `clkbuf_2` leaves |
+| Unit array (drawn)  | `spice/unit_array.spice`, `layout/unit_array.py` | driver, 16 cells and end dummy at a pitch of 4.14 um, 18 tap buffers under them, 16 `dfxtp_1` in two staggered rows, `clkbuf_8` root and four `clkbuf_2` leaves |
 | Front end           | `spice/front_end.spice`    | `mux2_1` then `dlclkp_1` on both the start and the stop path    |
 | DAC                 | `spice/dac_r2r.spice`      | 5-bit R-2R of 10 kOhm `res_high_po`, transmission gates to `vhi`, NMOS switches to `vlo` |
 | Rails               | `spice/rails.spice`        | bias, replica of 24 starving devices, two difference stages; the rail values |
@@ -69,8 +69,11 @@ The blocks are listed in the following table, one subcircuit or module a file.
 
 The table below gives every row of the Kahlin specification with the worst
 result over the corners, from `signoff run signoff/kahlin.toml` as `.ci/run`
-made it in a clean clone of 939b275, whose circuits and benches this revision
-keeps. Every row of the macro is
+made it in a clean clone of 939b275. This revision redraws the unit array
+as a dense row with a 2.2/2.8 um cell, which the table does not cover yet
+except in its last row; section 3 of `doc/design_notes.rst` gives the dense
+row's array run and design runs, and `signoff/pending` the rows that it moves.
+Every row of the macro is
 simulated with the unit array extracted from its drawn layout (capacitance
 only) and the other blocks (front end, `sclk` match, DAC, rails, logic
 buffers) from their schematics with estimated wire loads; signoff labels such
@@ -94,14 +97,15 @@ and the trim rows add both temperature ends at 1.8 V.
 | Model against transistors    | 31 ps           | 1.08 ps at most: tt 1.00 ps (both trims at code 12), slow 0.59 ps (code 0), fast 1.08 ps (code 21), trims at 1.8 V | model against extracted array | met |
 | Logic bench and reset test   | 0 failures, 0 unknown | 0 failures in 429 checks around the model, 0 unknown outputs | model | met |
 | Logic flow                   | no violation, no negative slack | 0 violations; setup slack 0.0005 ns (slow) and 1.0086 ns (fast), hold slack 0.1816 ns (slow) and 0.0922 ns (fast) | routed netlist | met |
-| Drawn array DNL (array run)  | 0.5 LSB         | 0.006 LSB (tt, fast, on a 2.0 ns line); 0.008 LSB at slow on the fastest line (2.64 ns), as no `vc` gives 2.0 ns there                                                | extracted | met |
+| Drawn array DNL (array run)  | 0.5 LSB         | 0.035 LSB at most (0.022 tt, 0.035 slow, 0.023 fast), each on a 2.0 ns line (1.996 to 2.002 ns), dense row of this revision | extracted | met |
 
 Design runs outside CI are recorded in section 5 of `doc/design_notes.rst`:
 `make crossings` (every block keeps working at the four crossings, and
-three figures miss there: the rails' start-up takes 638 ns at ff, 125 C,
-1.98 V with high resistors and capacitors, the rail amplifiers' common
-mode is 0.411 V at ff, 125 C, 1.62 V, and no `vc` gives a 2.0 ns line at
-ss, -40 C, 1.62 V with low resistors and capacitors), `make trim-mismatch` (ten samples at fast trim at codes 25 to 27
+two figures miss there: the rails' start-up takes 638 ns at ff, 125 C,
+1.98 V with high resistors and capacitors, and the rail amplifiers' common
+mode is 0.411 V at ff, 125 C, 1.62 V; the dense row makes a 2.0 ns line at
+ss, -40 C, 1.62 V with low resistors and capacitors, which the earlier row
+could not), `make trim-mismatch` (ten samples at fast trim at codes 25 to 27
 within 51 ps; at slow every sample ends at code 0) and `make
 supply-mismatch`. `make histogram` (section 7 of the notes) ran on the
 tables and tap instants of the clean-clone run of 939b275: with 10^5 hits a
@@ -127,8 +131,8 @@ release delay 441 ns (1000), rail slope 0.56 % of its G (2) and `vc` slope
 0.297 % (0.3). The last tap toggles twice in every period of the power
 window. The array run
 (`signoff run signoff/kahlin_array.toml`) finds no DRC error in KLayout's deck
-or Magic's full rules, an LVS match, and the array's own line row met except
-at slow, where no `vc` gives a 2.0 ns line.
+or Magic's full rules, an LVS match, and the array's own line row met at
+every corner (1.996 to 2.002 ns on the dense row).
 
 ## 3 Ports
 
@@ -187,6 +191,7 @@ are recorded in `doc/design_notes.rst`.
 | Target                 | Run                                                                 |
 |------------------------|---------------------------------------------------------------------|
 | `make layout`          | draws `build/gds/unit_array.gds`; `make layout-png` redraws `doc/unit_array.png` |
+| `make array-wire`      | extracts the drawn array and prints the wire capacitance of every cell output, tap wire and `sclk` leaf |
 | `make line-points`     | line delay against the replica-referred offset at the nine points   |
 | `make crossings`       | each block's shortest bench at the four crossings of the ranges     |
 | `make supply-mismatch` | `supply` at typical over five fixed-seed mismatch samples           |
@@ -207,8 +212,8 @@ Python 3 with pytest (matplotlib only for the datasheet's plots), and
 typical, slow and fast corners on the extracted array, and
 `signoff run signoff/kahlin_array.toml` judges the drawn array alone (DRC,
 LVS and its DNL). The last line of a run is its verdict, and only SIGNOFF PASS
-is signed off. This revision ends SIGNOFF OPEN on both, because the items of
-`signoff/pending` still fail.
+is signed off. The array run of this revision ends SIGNOFF PASS, and the
+macro's run SIGNOFF OPEN, because the items of `signoff/pending` still fail.
 
 ## 6 Documents
 
