@@ -410,6 +410,13 @@ every output reaches both rails at ff, 125 C, 1.98 V (its highs are 1.982 to
 1.819 V and -0.21 to -0.26 V), so ``line_swing`` is met at both with a rail
 gap of 0 %.
 
+The sampler and the front end see the new tree and driver. The ``sampler``
+bench at tt gives an ``sclk`` skew of 0.734 ps and no capture error, and
+``front_end`` gives a match of 5.694 ps (tt), 3.948 ps (slow) and 6.759 ps
+(fast) against 10 ps, somewhat more than on the earlier row because
+``line_in`` now carries 1.0 fF of the driver's pads and met1 that the
+``sclk`` match does not copy (design runs of both benches).
+
 
 4 Rows open after three attempts
 ================================
