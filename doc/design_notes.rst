@@ -413,7 +413,7 @@ gap of 0 %.
 The sampler and the front end see the new tree and driver. The ``sampler``
 bench at tt gives an ``sclk`` skew of 0.734 ps and no capture error, and
 ``front_end`` gives a match of 5.694 ps (tt), 3.948 ps (slow) and 6.759 ps
-(fast) against 10 ps, somewhat more than on the earlier row because
+(fast) against 10 ps, more than the 3.53 ps of the clean-clone run because
 ``line_in`` now carries 1.0 fF of the driver's pads and met1 that the
 ``sclk`` match does not copy (design runs of both benches).
 
