@@ -144,9 +144,10 @@ def folded(length):
 # strip from the pair's drain to the latch's. Both outputs run to the next
 # cell on li under the pair, with no via: p to the next inp pad, m to the next
 # inm pad, changing track once so that it clears the m of the cell before.
-# The pair's sources reach the vss rail on met1 over those tracks. Under the
-# rail, each column's tap buffer takes its gates straight from the input
-# ties of its own cell, so it loads the outputs of the cell before.
+# The pair's sources reach the vss rail on met1 over those tracks, and the
+# latch's sources reach the starving drains on met1. Under the rail, each
+# column's tap buffer takes its gates straight from the input ties of its
+# own cell, so it loads the outputs of the cell before.
 def geometry():
     w_pair, l_pair = SIZES["cell_pair"]
     w_latch, _ = SIZES["cell_latch"]
@@ -157,8 +158,8 @@ def geometry():
     g["x_om"] = COLUMN + l_pair + DRAIN / 2
     g["x_op"] = g["right"] + g["x_om"]
     g["y_y"] = 0.50                       # m track into the inm pad
-    g["y_x"] = 0.95                       # m track out of the cell, and the p track
-    g["y_b"] = 0.95                       # p track
+    g["y_x"] = 0.95                       # m track out of the cell
+    g["y_b"] = g["y_x"]                   # p track, clear of m's first leg
     g["n_bottom"] = 1.25
     g["n_top"] = g["n_bottom"] + w_pair / 2
     g["p_bottom"] = g["n_top"] + 1.07
