@@ -360,8 +360,8 @@ and 2.8 um, a size of that section's table. Section 10 puts the cost near
 3.3 The line on the extracted row
 ---------------------------------
 
-The array run (``signoff run signoff/kahlin_array.toml`` on this revision's
-working tree, one core) finds no DRC error in KLayout's deck or in Magic's
+The array run (``signoff run signoff/kahlin_array.toml -j 2`` on this
+revision's working tree, which ends SIGNOFF PASS) finds no DRC error in KLayout's deck or in Magic's
 full rules, an LVS match, and 2869 um2 of layout. Its planted fault, the end
 dummy left out of the layout script, is caught by LVS. The ``array``
 testbench bisects ``vc`` (through 10 kOhm) for a 2.0 ns line on the
@@ -372,9 +372,9 @@ result.
 =======  ========  ==========  ===========  ===========
 Corner   vc (V)    Line (ns)   DNL (LSB)    CPU (s)
 =======  ========  ==========  ===========  ===========
-tt       1.231     1.996       0.022        70
-slow     0.632     1.999       0.035        79
-fast     1.772     2.002       0.023        72
+tt       1.231     1.996       0.022        61
+slow     0.632     1.999       0.035        63
+fast     1.772     2.002       0.023        65
 =======  ========  ==========  ===========  ===========
 
 ``array_line`` and ``array_dnl`` are met at every corner. The DNL alternates
