@@ -361,8 +361,9 @@ and 2.8 um, a size of that section's table. Section 10 puts the cost near
 ---------------------------------
 
 The array run (``signoff run signoff/kahlin_array.toml -j 2`` on this
-revision's working tree, which ends SIGNOFF PASS) finds no DRC error in KLayout's deck or in Magic's
-full rules, an LVS match, and 2869 um2 of layout. Its planted fault, the end
+revision's working tree, which ends SIGNOFF PASS) finds no DRC error in
+KLayout's deck or in Magic's full rules, an LVS match, and 2869 um2 of
+layout. Its planted fault, the end
 dummy left out of the layout script, is caught by LVS. The ``array``
 testbench bisects ``vc`` (through 10 kOhm) for a 2.0 ns line on the
 extracted array and takes the DNL from each tap's arrival at its D pin less
@@ -413,9 +414,10 @@ gap of 0 %.
 The sampler and the front end see the new tree and driver. The ``sampler``
 bench at tt gives an ``sclk`` skew of 0.734 ps and no capture error, and
 ``front_end`` gives a match of 5.694 ps (tt), 3.948 ps (slow) and 6.759 ps
-(fast) against 10 ps, more than the 3.53 ps of the clean-clone run because
-``line_in`` now carries 1.0 fF of the driver's pads and met1 that the
-``sclk`` match does not copy (design runs of both benches).
+(fast) against 10 ps (design runs of both benches). That is more than the
+3.53 ps of the clean-clone run, and ``line_in`` now carries 1.0 fF of wire
+in the extracted row (the driver's pads and met1), which the ``sclk`` match
+does not copy.
 
 
 4 Rows open after three attempts
