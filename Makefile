@@ -17,7 +17,7 @@ include mk/flow.mk
 include mk/histogram.mk
 
 .PHONY: all sim test unit signoff line-points slope-points supply-codes bin-edges crossings
-.PHONY: supply-mismatch trim-mismatch supply-ramp power-after-trim clean
+.PHONY: supply-mismatch trim-mismatch supply-ramp power-after-trim array-wire clean
 
 all: logic-build logic-cells
 
@@ -90,6 +90,10 @@ supply-ramp: logic-build layout
 # the routed trim logic through a whole trim at transistor level, about an hour
 power-after-trim: logic-routed
 	$(SIGNOFF) sim $(DESIGN) power_logic_trim --corner tt --out build/power_logic_trim
+# wire capacitance on every cell output of the extracted row
+array-wire: layout
+	$(SIGNOFF) extract signoff/kahlin_array.toml unit_array
+	$(PYTHON) scripts/array_wire.py build/extracted/unit_array.spice
 
 clean:
 	rm -rf build

@@ -3,7 +3,6 @@
 # unit_array.py: drawn delay line, tap buffers and sampler
 # ------------------------------------------------------------------------------
 import argparse
-import math
 import os
 from pathlib import Path
 
@@ -13,9 +12,9 @@ import klayout.db as db
 # Device sizes (W, L in um)
 # ------------------------------------------------------------------------------
 SIZES = {
-    "cell_pair":    (2.50, 0.15),   # nfet_01v8_lvt input pair
-    "cell_latch":   (2.00, 0.15),   # pfet_01v8 cross-coupled latch
-    "cell_starve":  (6.00, 0.35),   # pfet_01v8_lvt starving devices on vc
+    "cell_pair":    (2.20, 0.15),   # nfet_01v8_lvt input pair, two fingers
+    "cell_latch":   (2.80, 0.15),   # pfet_01v8 cross-coupled latch, two fingers
+    "cell_starve":  (25.0, 0.35),   # pfet_01v8_lvt starving devices on vc, two fingers
     "tap_in_n":     (0.42, 0.15),   # tap buffer, both phases
     "tap_in_p":     (0.55, 0.15),
     "tap_out_n":    (0.64, 0.15),   # tap buffer, used phase into the D pin
@@ -26,8 +25,11 @@ SIZES = {
 
 CELLS = 18                  # driver cell, 16 line cells, end dummy
 SITE = 0.46
-PITCH = 18 * SITE           # the flip-flop, a tap and a fill; widened by pitch()
+PITCH = 9 * SITE            # line cell and its tap buffer
 ROW = 2.72
+FF_SITE = -6                # flip-flop origin in sites from its column
+ROW_SITES = 170             # sites in each kit row
+LINE_Y = 2 * ROW + 3.97     # the line's vss rail above the upper flip-flop row
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT = "sky130_fd_sc_hd__"
 
@@ -42,10 +44,9 @@ TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 CONTACT = 0.17
 CONTACT_PITCH = 0.34
 COLUMN = 0.29               # source or drain strip beside one gate
-SHARED = 0.34               # source strip between two gates
-STRIP = 0.115               # half width of a li strip over a contact column
-FINGER_MAX = 5.0            # tallest finger of a starving device
-LVT_GAP = 0.50              # latch to starving diffusion, room for the LVTN edge
+SHARED = 0.34               # strip between two gates
+DRAIN = 0.28                # output strip between two gates, at the contact's minimum
+STRIP = 0.085               # half width of a li strip over a contact column
 
 
 # ------------------------------------------------------------------------------
@@ -68,7 +69,7 @@ class Pen:
     def contacts(self, x, y1, y2):
         """A column of licons over diffusion from y1 to y2, with its li strip."""
         count = max(1, int((y2 - y1 - 0.12 - CONTACT) / CONTACT_PITCH) + 1)
-        start = (y1 + y2) / 2 - ((count - 1) * CONTACT_PITCH) / 2
+        start = round(((y1 + y2) / 2 - ((count - 1) * CONTACT_PITCH) / 2) / 0.005) * 0.005
         for n in range(count):
             self.square("licon", x, start + n * CONTACT_PITCH, CONTACT / 2)
         self.box("li", x - STRIP, start - 0.165, x + STRIP, start + (count - 1) * CONTACT_PITCH + 0.165)
@@ -89,20 +90,12 @@ class Pen:
             self.square("via", x, y, 0.075)
             self.square("met2", x, y, 0.16)
         if top >= 3:
-            self.square("via2", x, y, 0.10)
-            self.square("met2", x, y, 0.185)
-            self.square("met3", x, y, 0.185)
+            self.via2(x, y)
 
     def via2(self, x, y):
         self.square("via2", x, y, 0.10)
         self.square("met2", x, y, 0.185)
         self.square("met3", x, y, 0.185)
-
-    def drop(self, x, y1, y2):
-        """A met2 drop between two met3 bars, with a via2 at each end."""
-        self.via2(x, y1)
-        self.box("met2", x - 0.10, min(y1, y2), x + 0.10, max(y1, y2))
-        self.via2(x, y2)
 
     def rail(self, y, x1, x2):
         self.box("met1", x1, y - 0.24, x2, y + 0.24)
@@ -139,293 +132,307 @@ def device(pen, x, y1, y2, parts, implant):
     return columns, gates, cursor
 
 
-def single(length):
-    return [("c", COLUMN), ("g", length), ("c", COLUMN)]
+def folded(length):
+    """Two fingers around a shared drain: source, gate, drain, gate, source."""
+    return [("c", COLUMN), ("g", length), ("c", DRAIN), ("g", length), ("c", COLUMN)]
 
 
 # ------------------------------------------------------------------------------
-# Lee-Kim cell (local origin on the vss rail)
+# Cell geometry (local origin on the vss rail at the pair's left edge)
 # ------------------------------------------------------------------------------
-def starve_fingers():
-    return 2 * math.ceil(SIZES["cell_starve"][0] / (2 * FINGER_MAX))
+# Each device is two fingers around one drain, so an output is one short li
+# strip from the pair's drain to the latch's. Both outputs run to the next
+# cell on li under the pair, with no via: p to the next inp pad, m to the next
+# inm pad, changing track once so that it clears the m of the cell before.
+# The pair's sources reach the vss rail on met1 over those tracks, and the
+# latch's sources reach the starving drains on met1. Under the rail, each
+# column's tap buffer takes its gates straight from the input ties of its
+# own cell, so it loads the outputs of the cell before.
+def geometry():
+    w_pair, l_pair = SIZES["cell_pair"]
+    w_latch, _ = SIZES["cell_latch"]
+    w_starve, l_starve = SIZES["cell_starve"]
+    width = 2 * COLUMN + 2 * l_pair + DRAIN
+    g = {"width": width}
+    g["right"] = width + 0.27
+    g["x_om"] = COLUMN + l_pair + DRAIN / 2
+    g["x_op"] = g["right"] + g["x_om"]
+    g["y_y"] = 0.50                       # m track into the inm pad
+    g["y_x"] = 0.95                       # m track out of the cell
+    g["y_b"] = g["y_x"]                   # p track, clear of m's first leg
+    g["n_bottom"] = 1.25
+    g["n_top"] = g["n_bottom"] + w_pair / 2
+    g["p_bottom"] = g["n_top"] + 1.07
+    g["y_c"] = g["p_bottom"] - 0.535      # latch gates of the p side
+    g["p_top"] = g["p_bottom"] + w_latch / 2
+    g["y_g3"] = g["p_top"] + 0.33         # latch gates of the m side
+    g["y_tie"] = g["y_g3"] + 0.45         # latch sources
+    g["s_bottom"] = g["y_tie"] + 0.30
+    g["s_top"] = g["s_bottom"] + w_starve / 2
+    g["s_left"] = g["x_om"] - COLUMN - l_starve - SHARED / 2
+    g["y_vc"] = g["s_top"] + 0.36
+    g["y_vdd"] = g["y_vc"] + 0.80
+    g["x_inp"] = -0.35                    # inp pad, left of the cell
+    g["x_inm"] = (width + g["right"]) / 2   # inm pad, between the pair's two halves
+    g["x_jog"] = g["x_op"] - 0.36         # m changes track here, past the inm pad
+    g["x_ntap"] = PITCH - 0.74            # vdd_line tap between the columns
+    # tap buffer under the rail, drawn with y growing downwards
+    g["x_tap_p"] = -0.07                  # gate of the p inverter
+    g["x_tap_out"] = -1.47                # left edge of the output inverter
+    g["x_ptap"] = -2.15                   # substrate tap under the rail
+    g["t_n_bottom"] = -0.10
+    g["t_p_bottom"] = 1.26
+    g["y_t"] = 0.90                       # output inverter's gate pad
+    g["y_tap"] = 3.00                     # vdd_tap rail
+    g["y_dn"] = 1.80                      # tap output via, over the output pmos
+    return g
 
 
-def pitch():
-    """The least whole number of sites, 18 or more, that holds one cell."""
+G = geometry()
+
+
+class Flipped(Pen):
+    """A pen that draws with y growing downwards."""
+
+    def box(self, layer, x1, y1, x2, y2):
+        super().box(layer, x1, -y1, x2, -y2)
+
+    def label(self, layer, text, x, y):
+        super().label(layer, text, x, -y)
+
+
+def input_pads(pen):
+    """The inp and inm pads of a column, which every cell and tap buffer share."""
+    g = G
+    pen.poly_contact(g["x_inp"], g["y_b"])
+    pen.poly_contact(g["x_inm"], g["y_y"])
+
+
+# ------------------------------------------------------------------------------
+# Lee-Kim cell with its outputs to the next cell
+# ------------------------------------------------------------------------------
+def draw_lk(layout):
+    cell = layout.create_cell("unit_array_lk")
+    pen, g = Pen(layout, cell), G
     _, l_pair = SIZES["cell_pair"]
     _, l_latch = SIZES["cell_latch"]
     _, l_starve = SIZES["cell_starve"]
-    fingers = starve_fingers()
-    starving = 2 * COLUMN + fingers * l_starve + (fingers - 1) * SHARED
-    width = 1.00 + l_pair + 2 * l_latch + 2 * starving + 2 * LVT_GAP + 0.27 + 5 * COLUMN
-    return round(SITE * max(18, math.ceil((width + 0.20) / SITE)), 2)
-
-
-def lk_geometry():
-    w_pair, l_pair = SIZES["cell_pair"]
-    w_latch, _ = SIZES["cell_latch"]
-    w_starve, _ = SIZES["cell_starve"]
-    g = {"pad_x": 0.40, "y_m": 0.75, "y_q": 1.25, "y_p": 1.75, "n_bottom": 2.10}
-    g["n_top"] = g["n_bottom"] + max(w_pair, SIZES["driver_n"][0])
-    g["y_a"] = g["n_top"] + 0.30
-    g["y_b"] = g["y_a"] + 0.90
-    g["p_bottom"] = g["y_b"] + 0.40
-    g["p_top"] = g["p_bottom"] + max(w_latch, w_starve / starve_fingers(), SIZES["driver_p"][0])
-    g["y_vc"] = g["p_top"] + 0.36
-    g["y_vdd"] = g["y_vc"] + 0.80
-    g["x_om"] = 1.00 + COLUMN + l_pair + COLUMN / 2
-    return g
-
-
-def draw_lk(layout):
-    cell = layout.create_cell("unit_array_lk")
-    pen, g = Pen(layout, cell), lk_geometry()
-    w_pair, l_pair = SIZES["cell_pair"]
-    w_latch, l_latch = SIZES["cell_latch"]
-    w_starve, l_starve = SIZES["cell_starve"]
     n_bottom, n_top, p_bottom, p_top = g["n_bottom"], g["n_top"], g["p_bottom"], g["p_top"]
-    y_a, y_b, y_m, y_q, y_p = g["y_a"], g["y_b"], g["y_m"], g["y_q"], g["y_p"]
-    y_vc, y_vdd, pad_x = g["y_vc"], g["y_vdd"], g["pad_x"]
+    x_om, x_op, right, width = g["x_om"], g["x_op"], g["right"], g["width"]
+    y_x, y_b, y_y, y_c, y_g3, y_tie = g["y_x"], g["y_b"], g["y_y"], g["y_c"], g["y_g3"], g["y_tie"]
 
-    pair_top, latch_bottom, latch_top = n_bottom + w_pair, p_bottom, p_bottom + w_latch
+    # input pair: vss | inp | outm | inp | vss, vss | inm | outp | inm | vss
+    (vss_a, _, vss_b), inp_gates, _ = device(pen, 0, n_bottom, n_top, folded(l_pair), "nsdm")
+    (vss_c, _, vss_d), inm_gates, _ = device(pen, right, n_bottom, n_top, folded(l_pair), "nsdm")
 
-    # input pair
-    (n1_vss, x_om), ((g1_left, g1_right),), _ = device(pen, 1.00, n_bottom, pair_top, single(l_pair), "nsdm")
+    # latch: sm | outp | outm | outp | sm, sp | outm | outp | outm | sp
+    (sm_a, _, sm_b), outp_gates, _ = device(pen, 0, p_bottom, p_top, folded(l_latch), "psdm")
+    (sp_a, _, sp_b), outm_gates, _ = device(pen, right, p_bottom, p_top, folded(l_latch), "psdm")
 
-    # latch and starving devices
-    p3_left = x_om - COLUMN / 2
-    (_, p3_source), ((g3_left, g3_right),), p3_right = device(pen, p3_left, latch_bottom, latch_top, single(l_latch), "psdm")
-    # Each starving device is drawn as an even number of fingers, so that its
-    # drain lies on both outer columns and a wide device keeps to the row.
-    fingers = starve_fingers()
-    starve_bottom, starve_top = p_bottom, p_bottom + w_starve / fingers
+    # output strips, drain to drain and down to the tracks
+    pen.box("li", x_om - STRIP, y_x - 0.085, x_om + STRIP, p_top - 0.06)
+    pen.box("li", x_op - STRIP, y_b - 0.085, x_op + STRIP, y_g3)
+
+    # pair sources to the vss rail on met1, over the tracks
+    y_source = n_bottom + 0.20
+    for x in (vss_a, vss_b, vss_c, vss_d):
+        pen.up(x, y_source, 1, li=False)
+        pen.box("met1", x - 0.10, 0, x + 0.10, y_source)
+
+    # inp gates tied below the pair, inm gates lower down
+    input_pads(pen)
+    for left, gate_right in inp_gates:
+        pen.box("poly", left, y_b - 0.075, gate_right, n_bottom)
+    pen.box("poly", g["x_inp"], y_b - 0.075, inp_gates[-1][1], y_b + 0.075)
+    for left, gate_right in inm_gates:
+        pen.box("poly", left, y_b - 0.075, gate_right, n_bottom)
+    pen.box("poly", g["x_inm"] - 0.185, y_b - 0.075, inm_gates[-1][1], y_b + 0.075)
+    pen.box("poly", g["x_inm"] - 0.185, y_y, g["x_inm"] + 0.185, y_b)
+
+    # cross-coupled gates, each contacted on its output strip
+    for left, gate_right in outm_gates:
+        pen.box("poly", left, y_c - 0.075, gate_right, p_bottom)
+    pen.box("poly", x_om, y_c - 0.075, outm_gates[-1][1], y_c + 0.075)
+    pen.poly_contact(x_om, y_c)
+    for left, gate_right in outp_gates:
+        pen.box("poly", left, p_top, gate_right, y_g3 + 0.075)
+    pen.box("poly", outp_gates[0][0], y_g3 - 0.075, outp_gates[-1][1], y_g3 + 0.075)
+    pen.poly_contact(x_om, y_g3)
+    pen.box("li", x_om, y_g3 - 0.085, x_op + STRIP, y_g3 + 0.085)
+
+    # starving band: vdd | sm | vdd | sp | vdd
     parts = [("c", COLUMN)]
-    for finger in range(fingers):
-        parts += [("g", l_starve), ("c", COLUMN if finger == fingers - 1 else SHARED)]
-    starving, x = [], p3_right + LVT_GAP
-    for gap in (0.27, LVT_GAP):
-        columns, gates, right = device(pen, x, starve_bottom, starve_top, parts, "psdm")
-        starving.append((columns[0::2], columns[1::2], gates, x, right))
-        x = right + gap
-    (p4_source, x_op), ((g4_left, g4_right),), p4_right = device(pen, x, latch_bottom, latch_top, single(l_latch), "psdm")
-    (n2_vss, _), ((g2_left, g2_right),), n2_right = device(pen, x_op - 1.5 * COLUMN - l_pair, n_bottom, pair_top, single(l_pair), "nsdm")
-    if n2_right > PITCH + 0.10:
-        raise SystemExit(f"the cell reaches {n2_right:.2f} um, into the next cell at a pitch of {PITCH} um")
+    for finger in range(4):
+        parts += [("g", l_starve), ("c", COLUMN if finger == 3 else SHARED)]
+    s_left, s_bottom, s_top = g["s_left"], g["s_bottom"], g["s_top"]
+    columns, gates, s_right = device(pen, s_left, s_bottom, s_top, parts, "psdm")
+    sm_x, sp_x = columns[1], columns[3]
 
-    pen.box("psdm", p3_left - 0.125, p_bottom - 0.125, p4_right + 0.125, max(latch_top, starve_top) + 0.125)
+    # latch sources up to the starving drains on met1, over the li of outp
+    for (a, b), drain in (((sm_a, sm_b), sm_x), ((sp_a, sp_b), sp_x)):
+        for x in (a, b):
+            pen.up(x, p_top - 0.25, 1, li=False)
+            pen.box("met1", x - 0.10, p_top - 0.25, x + 0.10, y_tie + 0.10)
+        pen.box("met1", a - 0.10, y_tie - 0.10, b + 0.10, y_tie + 0.10)
+        pen.box("met1", drain - 0.10, y_tie - 0.10, drain + 0.10, s_bottom + 0.25)
+        pen.up(drain, s_bottom + 0.25, 1, li=False)
+    for x in columns[0::2]:
+        pen.box("li", x - STRIP, s_bottom + 0.06, x + STRIP, g["y_vdd"])
 
-    # drain fingers tied below the diffusion, sources up to the vdd rail
-    y_tie = starve_bottom - 0.30
-    for drains, supplies, _, _, _ in starving:
-        for column in drains:
-            pen.box("li", column - STRIP, y_tie - 0.085, column + STRIP, starve_top - 0.06)
-        pen.box("li", drains[0] - STRIP, y_tie - 0.085, drains[-1] + STRIP, y_tie + 0.085)
-        for column in supplies:
-            pen.box("li", column - STRIP, starve_bottom + 0.06, column + STRIP, y_vdd)
-    left_drain, right_drain = starving[0][0][0], starving[1][0][-1]
-
-    # starving drains to the latch sources
-    for left, right in ((p3_source, left_drain), (right_drain, p4_source)):
-        pen.box("li", left - STRIP, p_bottom + 0.06, right + STRIP, min(starve_top, latch_top) - 0.06)
-
-    # output strips, from the latch down past the vss rail into the tap buffer
-    tap_pad = -(TAP["y_vss"] - TAP["y_in"])
-    for x in (x_om, x_op):
-        pen.box("li", x - STRIP, tap_pad, x + STRIP, latch_top - 0.06)
-
-    # cross-coupled gates through the channel
-    # A latch shorter than 0.35 um keeps its contact pads where a 0.35 um
-    # gate puts them, clear of the output strips, on a poly bridge.
-    reach = max(l_latch, 0.35) - l_latch
-    pad_a, pad_b = g3_right + 0.03 + reach, g4_left - 0.03 - reach
-    pen.box("poly", g3_left, y_a, g3_right, latch_bottom)
-    pen.box("poly", g3_left, y_a - 0.185, pad_a, y_a + 0.185)
-    pen.poly_contact(pad_a, y_a)
-    pen.box("poly", g4_left, y_b, g4_right, latch_bottom)
-    pen.box("poly", pad_b, y_b - 0.185, g4_right, y_b + 0.185)
-    pen.poly_contact(pad_b, y_b)
-    pen.up(pad_a, y_a, 1)
-    pen.up(x_op, y_a, 1)
-    pen.box("met1", pad_a, y_a - 0.16, x_op, y_a + 0.16)
-    pen.up(x_om, y_b, 1)
-    pen.up(pad_b, y_b, 1)
-    pen.box("met1", x_om, y_b - 0.16, pad_b, y_b + 0.16)
-
-    # inp gate, brought left to a pad at the cell's edge
-    pen.box("poly", g1_left, y_p - 0.10, g1_right, n_bottom)
-    pen.box("poly", pad_x, y_p - 0.10, g1_right, y_p + 0.10)
-    pen.poly_contact(pad_x, y_p)
-    pen.up(pad_x, y_p, 1)
-
-    # inm gate, reached from the cell's edge in met1 one level above the
-    # outgoing m track, so that the two never run over each other
-    pad_m = g2_left - 0.68
-    pen.box("poly", g2_left, y_q - 0.10, g2_right, n_bottom)
-    pen.box("poly", pad_m, y_q - 0.10, g2_right, y_q + 0.10)
-    pen.poly_contact(pad_m, y_q)
-    pen.up(pad_m, y_q, 1)
-    pen.box("met1", pad_x - 0.07, y_m, pad_x + 0.07, y_q)
-    pen.box("met1", pad_x - 0.07, y_q - 0.07, pad_m, y_q + 0.07)
-
-    # outputs to the next cell, one pitch on
-    pen.up(x_op, y_p, 1)
-    pen.box("met1", x_op, y_p - 0.07, PITCH + pad_x, y_p + 0.07)
-    pen.up(x_om, y_m, 1)
-    pen.box("met1", x_om, y_m - 0.07, PITCH + pad_x + 0.07, y_m + 0.07)
-
-    # sources of the pair to the vss rail
-    for x in (n1_vss, n2_vss):
-        pen.box("li", x - STRIP, 0, x + STRIP, pair_top - 0.06)
-        pen.up(x, 0, 1)
-
-    # vc on both starving gates
-    vc_x = left_drain
-    last_gate = starving[1][2][-1][1]
-    pen.box("poly", vc_x - 0.185, y_vc - 0.155, last_gate, y_vc + 0.045)
-    for _, _, gates, _, _ in starving:
-        for left, right in gates:
-            pen.box("poly", left, starve_top, right, y_vc)
-    pen.poly_contact(vc_x, y_vc)
-    pen.up(vc_x, y_vc, 1)
+    # vc on every starving gate
+    y_vc = g["y_vc"]
+    for left, gate_right in gates:
+        pen.box("poly", left, s_top, gate_right, y_vc + 0.075)
+    pen.box("poly", gates[0][0], y_vc - 0.075, gates[-1][1], y_vc + 0.075)
+    pen.poly_contact(sm_x, y_vc)
+    pen.up(sm_x, y_vc, 1)
     pen.box("met1", 0, y_vc - 0.16, PITCH, y_vc + 0.16)
 
-    # supply
+    # p on li to the next cell's inp pad
+    pen.box("li", x_op, y_b - 0.085, PITCH + g["x_inp"], y_b + 0.085)
+
+    # m on li to the next cell's inm pad
+    x_jog = g["x_jog"]
+    pen.box("li", x_om, y_x - 0.085, x_jog + 0.085, y_x + 0.085)
+    pen.box("li", x_jog - 0.085, y_y - 0.085, x_jog + 0.085, y_x + 0.085)
+    pen.box("li", x_jog - 0.085, y_y - 0.085, PITCH + g["x_inm"], y_y + 0.085)
+
+    # vdd_line tap between the columns, from the latch up to the rail
+    x_tap = g["x_ntap"]
+    pen.box("tap", x_tap - 0.205, p_bottom, x_tap + 0.205, s_top)
+    pen.box("nsdm", x_tap - 0.325, p_bottom - 0.125, x_tap + 0.325, s_top + 0.125)
+    pen.contacts(x_tap, p_bottom, s_top)
+    pen.box("li", x_tap - STRIP, p_bottom + 0.06, x_tap + STRIP, g["y_vdd"])
+
+    # rails, wells and implants
     pen.rail(0, 0, PITCH)
-    pen.rail(y_vdd, 0, PITCH)
-    pen.tap("nsdm", 0, PITCH, y_vdd)
-    pen.tap("psdm", x_om + 0.45, x_om + 1.45, 0)
-    pen.box("nwell", 0, p_bottom - 0.28, PITCH, y_vdd + 0.48)
-    pen.box("lvtn", 1.00 - 0.18, n_bottom - 0.18, n2_right + 0.18, pair_top + 0.18)
-    pen.box("lvtn", starving[0][3] - 0.18, starve_bottom - 0.18, starving[1][4] + 0.18, starve_top + 0.18)
-    g.update(x_op=x_op, x_om=x_om, vss_x=(n1_vss, n2_vss))
-    return cell, g
+    pen.rail(g["y_vdd"], 0, PITCH)
+    pen.tap("nsdm", 0, PITCH, g["y_vdd"])
+    pen.box("nwell", s_left - 0.20, p_bottom - 0.18, PITCH, g["y_vdd"] + 0.48)
+    pen.box("nsdm", -0.125, n_bottom - 0.125, right + width + 0.125, n_top + 0.125)
+    pen.box("psdm", -0.125, p_bottom - 0.125, right + width + 0.125, p_top + 0.125)
+    pen.box("lvtn", -0.18, n_bottom - 0.18, right + width + 0.18, n_top + 0.18)
+    pen.box("lvtn", s_left - 0.18, s_bottom - 0.18, s_right + 0.18, s_top + 0.18)
+    return cell
 
 
 # ------------------------------------------------------------------------------
-# Tap buffer (local origin on the VPWR rail it shares with the flip-flops)
+# Tap buffer (under the rail of its column, on vdd_tap)
 # ------------------------------------------------------------------------------
-def tap_geometry():
-    w_in_n, _ = SIZES["tap_in_n"]
-    w_in_p, _ = SIZES["tap_in_p"]
-    w_out_n, _ = SIZES["tap_out_n"]
-    w_out_p, _ = SIZES["tap_out_p"]
-    g = {"p_bottom": 0.75}
-    g["p_top"] = g["p_bottom"] + max(w_in_p, w_out_p)
-    g["y_a"] = g["p_top"] + 0.30
-    g["n_bottom"] = g["y_a"] + 0.34
-    g["n_top"] = g["n_bottom"] + max(w_in_n, w_out_n)
-    g["y_in"] = g["n_top"] + 0.35
-    g["y_vss"] = g["y_in"] + 0.90
-    g["y_jog"] = 0.40
-    return g
+def inverter(pen, x, w_n, w_p, length, source_left=True):
+    """One inverter under the rail. Returns gate, source and drain x."""
+    g = G
+    n_bottom, p_bottom = g["t_n_bottom"], g["t_p_bottom"]
+    parts = [("c", COLUMN), ("g", length), ("c", COLUMN)]
+    (left_x, right_x), ((left, right),), _ = device(pen, x, n_bottom, n_bottom + w_n, parts, "nsdm")
+    device(pen, x, p_bottom, p_bottom + w_p, parts, "psdm")
+    source, drain = (left_x, right_x) if source_left else (right_x, left_x)
+    pen.box("poly", left, n_bottom + w_n, right, p_bottom)
+    pen.box("li", drain - STRIP, n_bottom + 0.06, drain + STRIP, p_bottom + w_p - 0.06)
+    pen.box("li", source - STRIP, 0, source + STRIP, n_bottom + w_n - 0.06)
+    pen.up(source, 0, 1)
+    pen.box("li", source - STRIP, p_bottom + 0.06, source + STRIP, g["y_tap"])
+    return (left + right) / 2, source, drain
 
 
-TAP = tap_geometry()
-
-
-def inverter(pen, gate_x, length, w_n, w_p, drain_left, shared=()):
-    """One inverter: n from the tap's n row, p from its p row, drains joined."""
-    x = gate_x - length / 2 - COLUMN
-    (left_n, right_n), _, _ = device(pen, x, TAP["n_bottom"], TAP["n_bottom"] + w_n, single(length), "nsdm")
-    (left_p, right_p), _, _ = device(pen, x, TAP["p_bottom"], TAP["p_bottom"] + w_p, single(length), "psdm")
-    pen.box("poly", gate_x - length / 2, TAP["p_bottom"] + w_p, gate_x + length / 2, TAP["n_bottom"])
-    drain, source = (left_n, right_n) if drain_left else (right_n, left_n)
-    pen.box("li", drain - STRIP, TAP["p_bottom"] + 0.06, drain + STRIP, TAP["n_bottom"] + w_n - 0.06)
-    # a source under the cell's own vss contact joins it in li
-    pen.box("li", source - STRIP, TAP["n_bottom"] + 0.06, source + STRIP, TAP["y_vss"])
-    if all(abs(source - x) > 0.40 for x in shared):
-        pen.up(source, TAP["y_vss"], 1)
-    pen.box("li", source - STRIP, -0.085, source + STRIP, TAP["p_bottom"] + w_p - 0.06)
-    return drain
-
-
-def draw_tap(layout, lk):
+def draw_tap(layout):
     cell = layout.create_cell("unit_array_tap")
-    pen, g = Pen(layout, cell), TAP
+    pen, g = Flipped(layout, cell), G
     w_in_n, l_in = SIZES["tap_in_n"]
     w_in_p, _ = SIZES["tap_in_p"]
     w_out_n, l_out = SIZES["tap_out_n"]
     w_out_p, _ = SIZES["tap_out_p"]
+    y_t = g["y_t"]
 
-    # one small inverter on each phase
-    for pad_x, offset, drain_left in ((lk["x_om"], -0.20, False), (lk["x_op"], 0.20, True)):
-        gate_x = pad_x + offset
-        drain = inverter(pen, gate_x, l_in, w_in_n, w_in_p, drain_left, lk["vss_x"])
-        pen.box("poly", gate_x - l_in / 2, g["n_bottom"] + min(w_in_n, w_out_n), gate_x + l_in / 2, g["y_in"])
-        pen.poly_contact(pad_x, g["y_in"])
-        if drain_left:
-            a_x = drain
+    # inverter on p, its gate hung from the inp tie
+    gate, _, a_x = inverter(pen, g["x_tap_p"] - l_in / 2 - COLUMN, w_in_n, w_in_p, l_in, False)
+    pen.box("poly", gate - l_in / 2, -g["y_b"], gate + l_in / 2, g["t_n_bottom"])
 
-    # output inverter on the p phase
-    out_gate = (lk["x_om"] + lk["x_op"]) / 2
-    out_x = inverter(pen, out_gate, l_out, w_out_n, w_out_p, True, lk["vss_x"])
-    # its gate contact sits beyond the source strips, which reach into the channel
-    pad_x = out_gate + 0.60
-    pen.box("poly", out_gate - l_out / 2, g["y_a"] - 0.10, pad_x, g["y_a"] + 0.10)
-    pen.poly_contact(pad_x, g["y_a"])
-    pen.box("li", pad_x, g["y_a"] - 0.085, a_x, g["y_a"] + 0.085)
+    # inverter on m, straight under the inm pad
+    gate, _, _ = inverter(pen, g["x_inm"] - l_in / 2 - COLUMN, w_in_n, w_in_p, l_in)
+    pen.box("poly", gate - l_in / 2, -g["y_y"], gate + l_in / 2, g["t_n_bottom"])
 
-    # tap wire: up to met2, jog, then down to the D pin
-    d_x = SITE + FF_D[0]
-    pen.up(out_x, g["y_a"], 2)
-    pen.box("met2", out_x - 0.10, g["y_jog"] - 0.10, out_x + 0.10, g["y_a"])
-    pen.box("met2", d_x - 0.10, g["y_jog"] - 0.10, out_x + 0.10, g["y_jog"] + 0.10)
-    pen.box("met2", d_x - 0.10, -ROW + FF_D[1], d_x + 0.10, g["y_jog"] + 0.10)
-    pen.square("met2", d_x, -ROW + FF_D[1], 0.16)
+    # output inverter on a, its drain on the left
+    gate, _, out_x = inverter(pen, g["x_tap_out"], w_out_n, w_out_p, l_out, False)
+    pad = a_x - 0.31
+    pen.box("poly", gate - l_out / 2, y_t - 0.075, pad, y_t + 0.075)
+    pen.poly_contact(pad, y_t)
+    pen.box("li", pad, y_t - 0.175, a_x + STRIP, y_t + 0.175)
+    pen.up(out_x, g["y_dn"], 2)
+    g["x_out"] = out_x
 
-    # n well over the p row, joined to the flip-flops' well below
-    tie_x = lk["x_om"] + 1.40
-    pen.box("nwell", -0.19, -0.30, PITCH + 0.19, g["p_top"] + 0.18)
-    pen.box("tap", tie_x - 0.50, 0.95, tie_x + 0.50, 1.36)
-    pen.box("nsdm", tie_x - 0.625, 0.825, tie_x + 0.625, 1.485)
-    pen.box("li", tie_x - 0.15, -0.085, tie_x + 0.15, 1.28)
-    for x in (tie_x - 0.25, tie_x + 0.25):
-        pen.square("licon", x, 1.155, CONTACT / 2)
-    pen.box("li", tie_x - 0.50, 1.07, tie_x + 0.50, 1.24)
+    # the column's input pads and the inp tie, also drawn here for the end column
+    upright = Pen(layout, cell)
+    input_pads(upright)
+    upright.box("poly", g["x_inp"], g["y_b"] - 0.185, g["x_tap_p"] + l_in / 2, g["y_b"] + 0.075)
+
+    # substrate tap under the rail, left of the output inverter
+    x_ptap = g["x_ptap"]
+    upright.tap("psdm", x_ptap, x_ptap + 0.41, 0)
+
+    # vdd_tap rail, its n well and the implants, continuous along the row
+    left = x_ptap - 0.125
+    pen.rail(g["y_tap"], left, left + PITCH)
+    pen.tap("nsdm", left, left + PITCH, g["y_tap"])
+    pen.box("nwell", left - 0.20, g["t_p_bottom"] - 0.18, left + PITCH + 0.20, g["y_tap"] + 0.385)
+    top_n = g["t_n_bottom"] + max(w_in_n, w_out_n)
+    top_p = g["t_p_bottom"] + max(w_in_p, w_out_p)
+    pen.box("nsdm", x_ptap + 0.535, g["t_n_bottom"] - 0.125, left + PITCH, top_n + 0.125)
+    pen.box("psdm", left, g["t_p_bottom"] - 0.125, left + PITCH, top_p + 0.125)
     return cell
 
 
 # ------------------------------------------------------------------------------
 # Driver inverters (left of the driver cell, in the cells' rows)
 # ------------------------------------------------------------------------------
-def draw_driver(pen, lk):
+def draw_driver(pen):
+    g = G
     w_n, length = SIZES["driver_n"]
     w_p, _ = SIZES["driver_p"]
-    n_bottom, p_bottom = lk["n_bottom"], lk["p_bottom"]
+    n_bottom, p_bottom = g["n_bottom"], g["p_bottom"]
     n_top, p_top = n_bottom + w_n, p_bottom + w_p
-    y_in, y_link = n_top + 0.55, p_bottom - 0.60
+    y_in = (n_top + p_bottom) / 2
+    parts = [("c", COLUMN), ("g", length), ("c", COLUMN)]
     drains, gates = {}, {}
-    pen.box("nsdm", -4.20 - 0.49, n_bottom - 0.125, -1.80 + 0.49, n_top + 0.125)
-    pen.box("psdm", -4.20 - 0.49, p_bottom - 0.125, -1.80 + 0.49, p_top + 0.125)
     for name, gate_x in (("mi", -4.20), ("ni", -3.00), ("pi", -1.80)):
         x = gate_x - length / 2 - COLUMN
-        (source, drain), _, _ = device(pen, x, n_bottom, n_top, single(length), "nsdm")
-        device(pen, x, p_bottom, p_top, single(length), "psdm")
+        (source, drain), _, _ = device(pen, x, n_bottom, n_top, parts, "nsdm")
+        device(pen, x, p_bottom, p_top, parts, "psdm")
         pen.box("poly", gate_x - length / 2, n_top, gate_x + length / 2, p_bottom)
         pen.box("li", drain - STRIP, n_bottom + 0.06, drain + STRIP, p_top - 0.06)
-        pen.box("li", source - STRIP, 0, source + STRIP, n_top - 0.06)
-        pen.up(source, 0, 1)
-        pen.box("li", source - STRIP, p_bottom + 0.06, source + STRIP, lk["y_vdd"])
+        pen.up(source, n_bottom + 0.20, 1, li=False)
+        pen.box("met1", source - 0.10, 0, source + 0.10, n_bottom + 0.20)
+        pen.box("li", source - STRIP, p_bottom + 0.06, source + STRIP, g["y_vdd"])
         drains[name], gates[name] = drain, gate_x
 
-    # line_in on the first two gates
-    for name in ("mi", "ni"):
-        pen.poly_contact(gates[name] - 0.20, y_in)
-        pen.up(gates[name] - 0.20, y_in, 1)
-    pen.box("met1", -5.40, y_in - 0.16, gates["ni"] - 0.04, y_in + 0.16)
+    # line_in on the first two gates, ni into the third
+    for name in ("mi", "ni", "pi"):
+        pad = gates[name] - 0.26
+        pen.box("poly", pad, y_in - 0.075, gates[name], y_in + 0.075)
+        pen.poly_contact(pad, y_in)
+        if name != "pi":
+            pen.up(pad, y_in, 1)
+    pen.box("met1", -5.40, y_in - 0.16, gates["ni"] - 0.26, y_in + 0.16)
+    pen.box("li", drains["ni"], y_in - 0.085, gates["pi"] - 0.26, y_in + 0.085)
 
-    # ni into the third
-    pen.poly_contact(gates["pi"] - 0.20, y_link)
-    pen.box("li", drains["ni"], y_link - 0.085, gates["pi"] - 0.20, y_link + 0.085)
+    # pi to the driver cell's inp pad, mi to its inm pad, both on li
+    for name, y in (("pi", g["y_b"]), ("mi", g["y_y"])):
+        pen.box("li", drains[name] - STRIP, y - 0.085, drains[name] + STRIP, n_bottom + 0.10)
+    pen.box("li", drains["pi"], g["y_b"] - 0.085, g["x_inp"], g["y_b"] + 0.085)
+    pen.box("li", drains["mi"], g["y_y"] - 0.085, g["x_inm"], g["y_y"] + 0.085)
 
-    # pi and mi into the driver cell's pads
-    for name, y in (("pi", lk["y_p"]), ("mi", lk["y_m"])):
-        pen.box("li", drains[name] - STRIP, y - 0.16, drains[name] + STRIP, n_bottom + 0.10)
-        pen.up(drains[name], y, 1)
-        pen.box("met1", drains[name], y - 0.16, lk["pad_x"], y + 0.16)
-
+    # rails, taps and wells
+    pen.rail(0, -6.20, 0)
+    pen.rail(g["y_vdd"], -6.20, 0)
     pen.tap("psdm", -5.80, -4.90, 0)
-    pen.tap("nsdm", -5.80, 0, lk["y_vdd"])
+    pen.tap("nsdm", -5.80, 0, g["y_vdd"])
+    pen.box("tap", -5.805, p_bottom, -5.395, g["y_vdd"])
+    pen.box("nsdm", -5.93, p_bottom - 0.125, -5.27, g["y_vdd"])
+    pen.contacts(-5.60, p_bottom, g["y_vdd"] - 0.60)
+    pen.box("li", -5.60 - STRIP, p_bottom + 0.06, -5.60 + STRIP, g["y_vdd"])
+    pen.box("nwell", -6.20, p_bottom - 0.18, 0, g["y_vdd"] + 0.48)
+    pen.box("nsdm", -4.20 - 0.49, n_bottom - 0.125, -1.80 + 0.49, n_top + 0.125)
+    pen.box("psdm", -4.20 - 0.49, p_bottom - 0.125, -1.80 + 0.49, p_top + 0.125)
     return -5.30, y_in
 
 
@@ -453,119 +460,131 @@ def place(top, cell, x, y, flipped=False):
     top.insert(db.DCellInstArray(cell.cell_index(), turn))
 
 
-def clock_buffer(top, pen, cell, site, pin, bar_y):
-    """Places a flipped kit clock buffer at a site and takes its output on
-    met2 to a met3 bar at bar_y. Returns its origin and output pin."""
-    x0 = site * SITE
-    place(top, cell, x0, 0, True)
-    out_x, out_y = x0 + pin[0], -pin[1]
-    pen.up(out_x, out_y, 2, li=False)
-    pen.box("met2", out_x - 0.10, min(out_y, bar_y), out_x + 0.10, max(out_y, bar_y))
-    pen.via2(out_x, bar_y)
-    return x0, out_x, out_y
+class Row:
+    """A row of kit cells with its origin on its vss rail, flipped when its
+    vdd_samp rail lies below that."""
 
+    def __init__(self, top, kit, y, flipped):
+        self.top, self.kit, self.y, self.flipped = top, kit, y, flipped
+        self.taken = set()
 
-def fill_row(top, kit, taken, y, flipped):
-    """Fill every free site of a row, with a tap at the start of every pitch."""
-    for site in range(round(CELLS * PITCH / SITE)):
-        if site in taken:
-            continue
-        name = "tapvpwrvgnd_1" if site % round(PITCH / SITE) == 0 else "fill_1"
-        place(top, kit[name], site * SITE, y, flipped)
+    def pin(self, x0, pin):
+        return x0 + pin[0], self.y - pin[1] if self.flipped else self.y + pin[1]
+
+    def add(self, name, site, sites):
+        place(self.top, self.kit[name], site * SITE, self.y, self.flipped)
+        self.taken |= set(range(site, site + sites))
+        return site * SITE
+
+    def fill(self):
+        """Fill every free site, with a tap at most nine sites after the last."""
+        last = -99
+        for site in range(ROW_SITES):
+            if site in self.taken:
+                continue
+            name = "fill_1"
+            if site - last >= 9:
+                name, last = "tapvpwrvgnd_1", site
+            place(self.top, self.kit[name], site * SITE, self.y, self.flipped)
 
 
 # ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------
+# From the bottom: the sclk tree's row, two staggered rows of flip-flops
+# (odd columns in the upper one), then the tap buffers mirrored under the
+# line cells. Each flip-flop's D pin lies under its own tap buffer.
 def build():
-    global PITCH
-    PITCH = pitch()
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("unit_array")
     pen = Pen(layout, top)
     kit = kit_cells(layout)
-    lk_cell, lk = draw_lk(layout)
-    tap_cell = draw_tap(layout, lk)
+    lk_cell = draw_lk(layout)
+    tap_cell = draw_tap(layout)
+    g = G
 
-    y_tap = ROW
-    y_lk = y_tap + TAP["y_vss"]
-    y_vdd = y_lk + lk["y_vdd"]
-    width = CELLS * PITCH
-    cells_per_pitch = round(PITCH / SITE)
+    y_lk = LINE_Y
+    y_vdd = y_lk + g["y_vdd"]
+    end = ROW_SITES * SITE
 
-    # cells and tap buffers, all drawn alike
+    # cells, and the tap buffer of each cell under the column after it
     for column in range(CELLS):
         place(top, lk_cell, column * PITCH, y_lk)
-        place(top, tap_cell, column * PITCH, y_tap)
+        place(top, tap_cell, (column + 1) * PITCH, y_lk)
 
     # driver inverters
     driver = Pen(layout, layout.create_cell("unit_array_driver"))
-    line_x, line_y = draw_driver(driver, lk)
+    line_x, line_y = draw_driver(driver)
     place(top, driver.cell, 0, y_lk)
-    pen.rail(y_lk, -6.20, 0)
-    pen.rail(y_vdd, -6.20, 0)
-    pen.box("nwell", -6.20, y_lk + lk["p_bottom"] - 0.28, 0, y_vdd + 0.48)
 
-    # flip-flops under the sixteen line cells
-    taken = set()
+    # flip-flops, each D pin fed straight down from its tap buffer
+    clock_row = Row(top, kit, 0, True)
+    lower = Row(top, kit, 0, False)
+    upper = Row(top, kit, 2 * ROW, True)
+    x_out = g["x_out"]
+    y_out = y_lk - g["y_dn"]
+    clk = {}
     for bit in range(16):
-        x = (bit + 1) * PITCH + SITE
-        place(top, kit["dfxtp_1"], x, 0)
-        first = (bit + 1) * cells_per_pitch + 1
-        taken |= set(range(first, first + 16))
-        pen.up(x + FF_CLK[0], FF_CLK[1], 2, li=False)
-        pen.up(x + FF_D[0], FF_D[1], 2, li=False)
-        pen.up(x + FF_Q[0], FF_Q[1], 1, li=False)
-        pen.label("met1", f"q{bit}", x + FF_Q[0], FF_Q[1])
-        pen.label("met2", f"d{bit}", x + FF_D[0], FF_D[1] + 0.50)
-    fill_row(top, kit, taken, 0, False)
+        column = bit + 2
+        row = upper if column % 2 else lower
+        x = row.add("dfxtp_1", column * 9 + FF_SITE, 16)
+        d_x, d_y = row.pin(x, FF_D)
+        drop = column * PITCH + x_out
+        pen.box("met2", drop - 0.10, d_y, drop + 0.10, y_out)
+        pen.box("met2", d_x - 0.10, d_y - 0.10, drop + 0.10, d_y + 0.10)
+        pen.up(d_x, d_y, 2, li=False)
+        pen.label("met2", f"d{bit}", drop, d_y + 0.60)
+        q_x, q_y = row.pin(x, FF_Q)
+        pen.up(q_x, q_y, 1, li=False)
+        pen.label("met1", f"q{bit}", q_x, q_y)
+        clk[bit] = row.pin(x, FF_CLK)
 
-    # sclk tree: root, four leaves of four flip-flops, equal branches throughout
-    clk_x = [(bit + 1) * PITCH + SITE + FF_CLK[0] for bit in range(16)]
-    y_leaf_bar, y_clk_bar = 0.55, FF_CLK[1]
-    taken, leaf_a = set(), []
+    # sclk leaves: one bar each in the lower row, to two pins of each row
+    y_bar = FF_CLK[1]
+    leaf_a = []
     for leaf in range(4):
-        first = clk_x[4 * leaf]
-        centre = first + 1.5 * PITCH
-        site = round((centre - LEAF_X[0]) / SITE)
-        taken |= set(range(site, site + 4))
-        x0, out_x, out_y = clock_buffer(top, pen, kit["clkbuf_2"], site, LEAF_X, y_leaf_bar)
+        bits = range(4 * leaf, 4 * leaf + 4)
+        pen.box("met3", clk[bits[0]][0] - 0.185, y_bar - 0.17, clk[bits[-1]][0] + 0.185, y_bar + 0.17)
+        for bit in bits:
+            x, y = clk[bit]
+            pen.via2(x, y_bar)
+            pen.box("met2", x - 0.10, min(y, y_bar), x + 0.10, max(y, y_bar))
+            pen.up(x, y, 2, li=False)
+        x0 = clock_row.add("clkbuf_2", (4 * leaf + 3) * 9 - 3, 4)
+        out_x, out_y = clock_row.pin(x0, LEAF_X)
+        pen.up(out_x, out_y, 2, li=False)
+        pen.box("met2", out_x - 0.10, out_y, out_x + 0.10, y_bar)
+        pen.via2(out_x, y_bar)
         pen.label("met2", f"clk_leaf{leaf}", out_x, out_y + 0.60)
-        pen.box("met3", min(out_x, first + 0.5 * PITCH), y_leaf_bar - 0.17, first + 2.5 * PITCH, y_leaf_bar + 0.17)
-        for branch in (first + 0.5 * PITCH, first + 2.5 * PITCH):
-            pen.drop(branch, y_leaf_bar, y_clk_bar)
-            pen.box("met3", branch - 0.5 * PITCH, y_clk_bar - 0.17, branch + 0.5 * PITCH, y_clk_bar + 0.17)
-            for end in (branch - 0.5 * PITCH, branch + 0.5 * PITCH):
-                pen.via2(end, y_clk_bar)
-        a_x = x0 + LEAF_A[0]
-        pen.up(a_x, -LEAF_A[1], 2, li=False)
-        leaf_a.append(a_x)
+        a_x, a_y = clock_row.pin(x0, LEAF_A)
+        pen.up(a_x, a_y, 2, li=False)
+        leaf_a.append((a_x, a_y))
 
-    y_root_bar, y_leaf_feed = -4.35, -3.55
-    centre = (leaf_a[0] + leaf_a[3]) / 2
-    site = round((centre - ROOT_X[0]) / SITE)
-    taken |= set(range(site, site + 11))
-    x0, root_x, root_y = clock_buffer(top, pen, kit["clkbuf_8"], site, ROOT_X, y_root_bar)
-    left, right = (leaf_a[0] + leaf_a[1]) / 2, (leaf_a[2] + leaf_a[3]) / 2
-    pen.box("met3", min(left, root_x), y_root_bar - 0.17, max(right, root_x), y_root_bar + 0.17)
-    for branch, pair in ((left, leaf_a[:2]), (right, leaf_a[2:])):
-        pen.drop(branch, y_root_bar, y_leaf_feed)
-        pen.box("met3", pair[0], y_leaf_feed - 0.17, pair[1], y_leaf_feed + 0.17)
-        for a_x in pair:
-            pen.via2(a_x, y_leaf_feed)
-            pen.box("met2", a_x - 0.10, y_leaf_feed, a_x + 0.10, -LEAF_A[1])
-    sclk_x, sclk_y = x0 + ROOT_A[0], -ROOT_A[1]
+    # sclk root under the clock row, feeding the four leaves on a met3 bar
+    y_root = -ROW - 0.70
+    x0 = clock_row.add("clkbuf_8", 75, 11)
+    root_x, root_y = clock_row.pin(x0, ROOT_X)
+    pen.up(root_x, root_y, 2, li=False)
+    for x, y in leaf_a + [(root_x, root_y)]:
+        pen.box("met2", x - 0.10, y_root, x + 0.10, y)
+        pen.via2(x, y_root)
+    pen.box("met3", leaf_a[0][0] - 0.185, y_root - 0.17, leaf_a[-1][0] + 0.185, y_root + 0.17)
+    sclk_x, sclk_y = clock_row.pin(x0, ROOT_A)
     pen.up(sclk_x, sclk_y, 1, li=False)
     pen.label("met1", "sclk", sclk_x, sclk_y)
-    fill_row(top, kit, taken, 0, True)
+    for row in (clock_row, lower, upper):
+        row.fill()
 
-    # supply rails and straps at the far end
-    end = width + 2.40
-    for y in (-ROW, 0, ROW, y_lk, y_vdd):
-        pen.rail(y, 0, end)
-    pen.box("nwell", width, y_lk + lk["p_bottom"] - 0.28, width + 0.40, y_vdd + 0.48)
-    for x, rails in ((width + 0.70, (-ROW, ROW, y_vdd)), (width + 1.70, (0, y_lk))):
+    # the line's n well past the last column's tap
+    width = CELLS * PITCH
+    pen.box("nwell", width - 1.0, y_lk + g["p_bottom"] - 0.18, width + 0.40, y_vdd + 0.48)
+
+    # supply rails and the straps that join each supply's rails
+    for y in (-ROW, 0, ROW, 2 * ROW):
+        pen.rail(y, 0, end + 2.40)
+    pen.rail(y_lk, 0, end + 2.40)
+    for x, rails in ((end + 0.90, (0, 2 * ROW, y_lk)), (end + 1.90, (-ROW, ROW))):
         pen.box("met2", x - 0.35, min(rails) - 0.24, x + 0.35, max(rails) + 0.24)
         for y in rails:
             for dx in (-0.16, 0.16):
@@ -573,18 +592,17 @@ def build():
 
     # ports and probed nets
     pen.label("met1", "line_in", line_x, y_lk + line_y)
-    pen.label("met1", "vc", 0.30, y_lk + lk["y_vc"])
-    pen.label("met1", "vdd", -5.80, y_vdd)
+    pen.label("met1", "vc", 0.30, y_lk + g["y_vc"])
+    pen.label("met1", "vdd_line", -5.80, y_vdd)
+    pen.label("met1", "vdd_tap", PITCH + 0.50, y_lk - g["y_tap"])
+    pen.label("met1", "vdd_samp", 0.30, ROW)
     pen.label("met1", "vss", -5.80, y_lk)
-    probe_y = y_lk + (lk["n_top"] + lk["p_bottom"]) / 2
-    pen.label("li", "pd", lk["x_op"], probe_y)
-    pen.label("li", "p16", 16 * PITCH + lk["x_op"], probe_y)
+    probe_y = y_lk + (g["n_top"] + g["p_bottom"]) / 2
+    pen.label("li", "pd", g["x_op"], probe_y)
+    pen.label("li", "p16", 16 * PITCH + g["x_op"], probe_y)
     return layout, top
 
 
-# ------------------------------------------------------------------------------
-# Picture
-# ------------------------------------------------------------------------------
 def picture(gds, png):
     import klayout.lay as lay
 
@@ -596,7 +614,7 @@ def picture(gds, png):
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
-    view.save_image(str(png), 1600, 360)
+    view.save_image(str(png), 1200, 480)
 
 
 def main():
@@ -611,7 +629,7 @@ def main():
     options.write_context_info = False
     layout.write(str(gds), options)
     box = top.dbbox()
-    print(f"unit_array: {box.width():.2f} x {box.height():.2f} um, pitch {PITCH} um, {CELLS} cells")
+    print(f"unit_array: {box.width():.2f} x {box.height():.2f} um, pitch {PITCH:.2f} um, {CELLS} cells")
     if args.png:
         picture(gds, args.png)
 
