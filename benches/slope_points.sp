@@ -27,7 +27,7 @@ cwhi    vhi 0 13f
 cwlo    vlo 0 13f
 
 * line with its tap buffers and flip-flops
-xdut line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0
+xdut line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdd vdd 0
 + unit_array
 
 .save v(vdd) v(vc) v(temp) v(vhi) v(vlo) v(xrails.vrep) v(xdut.pd) v(xdut.p16)
