@@ -1,18 +1,34 @@
 * ------------------------------------------------------------------------------
 * rail_amp.spice: PMOS-input two-stage Miller op-amp
 * ------------------------------------------------------------------------------
-.subckt rail_amp inp inm out vbn vdd vss wout=5 ccside=12.5
+.subckt rail_amp inp inm out vbn vdd vss wout=5 lout=0.5 wdiode=3.75 ccside=12.5
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* half a unit of the bias input: 1.25 uA
+* half a unit of the bias input each: 1.25 uA
 xnba pb   vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbo pbo  vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * lvt at 0.25 uA/um, so that xnba keeps Vds above 0.5 V at ss, -40 C, 1.62 V
-* (a pfet_01v8 diode left it 0.27 V), and the output devices keep their
-* current with vhi 0.26 V below VDD at fast
-xpb pb    pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* (a pfet_01v8 diode left it 0.27 V)
+xpb  pb   pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* The output devices have a diode of their own at 0.17 uA/um and L = 0.5, so
+* that they stay saturated with vhi 0.15 V below VDD at ff, 125 C, 1.98 V,
+* where the 0.25 uA/um devices at L = 2 needed 0.19 V and lost the loop's gain.
+xpbo pbo  pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wdiode} l={lout} ad={wdiode * 0.29} as={wdiode * 0.29} pd={2 * wdiode + 0.58} ps={2 * wdiode + 0.58}
+
+* Start-up. After a supply ramp the 1.25 uA diodes alone take about 500 ns to
+* pull the bias gates down. xsd and xsdo pull them down while xss, a small
+* copy of an output device, carries less than xsn, and let go once the bias
+* is up.
+xss  kick pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wdiode / 1.875} l={lout} ad={0.29 * wdiode / 1.875} as={0.29 * wdiode / 1.875} pd={2 * wdiode / 1.875 + 0.58} ps={2 * wdiode / 1.875 + 0.58}
+xsn  kick vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip  pull kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin  pull kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd  pb   pull vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdo pbo  pull vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail, two units: 5 uA
 xpt1 tail pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
@@ -26,8 +42,8 @@ xpt2 tail pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 p
 * 20/2: its gate and the dividers' own capacitance set the time constant of
 * inp behind about 1 MOhm; a 12/2 pair left inp no quicker at tt and adds
 * offset. L = 2 held the slope of vc within 0.3 % with the earlier rails.
-xp1 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
-xp2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
+xp1 d1 inm tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
+xp2 o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 
 xn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xn2 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -35,15 +51,15 @@ xn2 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* eight units of wout x 0.25 uA/um
-xpo1 out pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l=2 ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
-xpo2 out pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l=2 ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
-xpo3 out pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l=2 ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
-xpo4 out pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l=2 ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
-xpo5 out pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l=2 ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
-xpo6 out pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l=2 ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
-xpo7 out pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l=2 ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
-xpo8 out pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l=2 ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
+* eight units of wout / 0.5 at 0.17 uA/um: wout x 1.33 uA in all
+xpo1 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
+xpo2 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
+xpo3 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
+xpo4 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
+xpo5 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
+xpo6 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
+xpo7 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
+xpo8 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
 
 * L = 1 keeps the gate capacitance on o1 small. At 96/2 the second pole fell
 * to the loop's bandwidth and a code change took 50 ns to leave the rails.

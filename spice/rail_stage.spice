@@ -4,7 +4,7 @@
 * vout = vrep + (gain - 1) (VDD - 2 vref) - (1.8 V - vsg0 - v0) vref / 0.9
 * v0 must stay below 1.8 V - vsg0.
 .subckt rail_stage vref vrep vout vbn vdd vss
-+ gain=1.22 v0=1.2 vsg0=0.394 share=0.25 rin=900e3 tap=0.12 wout=5 ccside=12.5
++ gain=1.22 v0=1.2 vsg0=0.394 share=0.25 rin=900e3 wout=5 lout=0.5 wdiode=3.75 ccside=12.5
 
 * ------------------------------------------------------------------------------
 * Network
@@ -19,6 +19,7 @@
 * inm's network is three times lower in resistance than inp's, which loads
 * vrep, so that inm recovers quickly from the supply ramp.
 .param slope  = {gain - 1}
+.param tap    = {slope * share / (1 - share)}
 .param offset = {(1.8 - vsg0 - v0) / 0.9}
 .param tapm   = {tap * (2 * slope + offset) / slope}
 .param ndp    = 0.14
@@ -27,14 +28,15 @@
 * branch weights, with rin the Thevenin resistance of inp
 .param rrep  = {rin / share}
 .param rtap  = {tap * rin / (share * slope)}
-.param rgnd  = {rin / (1 - share * (1 + slope / tap))}
-.param scale = 3
+.param scale = 6
 
 * Both dividers have the same Thevenin resistance, 5 % of the VDD branch and
 * 15 % of the vref branch. It keeps the nd junctions on vtapp quick (15 %
 * there took 1.5 us to settle) and the vref current near 2 uA a stage.
-.param rthp  = {0.05 * rtap}
+.param thp   = 0.05
+.param rthp  = {thp * rtap}
 .param rthm  = {0.05 * rtap}
+.param ndu   = {0.8 * (0.05 * scale - thp)}
 
 * res_high_po 0.35 um at tt, heads included: R = 995 Ohm/um (l + 0.97 um).
 * res_generic_nd 0.42 um: R = 275 Ohm/um at 27 C.
@@ -43,15 +45,14 @@
 .param rlnd  = 275
 
 xrr  vrep  inp   vss sky130_fd_pr__res_high_po_0p35 l={rrep / rlen - lend}
-xru  vtapp inp   vss sky130_fd_pr__res_high_po_0p35 l={0.95 * rtap / rlen - lend}
-xrgp inp   vss   vss sky130_fd_pr__res_high_po_0p35 l={rgnd / rlen - lend}
+xrun vtapp vru   vss sky130_fd_pr__res_generic_nd w=0.42 l={ndu * rtap / rlnd}
+xru  vru   inp   vss sky130_fd_pr__res_high_po_0p35 l={(1 - thp - ndu) * rtap / rlen - lend}
 xrdp vdd   vmidp vss sky130_fd_pr__res_high_po_0p35 l={(1 - ndp) * rthp / tap / rlen - lend}
 xrnp vmidp vtapp vss sky130_fd_pr__res_generic_nd w=0.42 l={ndp * rthp / tap / rlnd}
 xrsp vtapp vss   vss sky130_fd_pr__res_generic_nd w=0.42 l={rthp / (1 - tap) / rlnd}
 
 xrf  vout  inm   vss sky130_fd_pr__res_high_po_0p35 l={rrep / scale / rlen - lend}
 xrv  vtapm inm   vss sky130_fd_pr__res_high_po_0p35 l={(rtap / scale - rthm) / rlen - lend}
-xrgm inm   vss   vss sky130_fd_pr__res_high_po_0p35 l={rgnd / scale / rlen - lend}
 xrdm vref  vmidm vss sky130_fd_pr__res_high_po_0p35 l={(1 - ndm) * rthm / tapm / rlen - lend}
 xrnm vmidm vtapm vss sky130_fd_pr__res_generic_nd w=0.42 l={ndm * rthm / tapm / rlnd}
 xrsm vtapm vss   vss sky130_fd_pr__res_generic_nd w=0.42 l={rthm / (1 - tapm) / rlnd}
@@ -67,6 +68,6 @@ xcf vout inm sky130_fd_pr__cap_mim_m3_1 w={cside * 1e6} l={cside * 1e6}
 * ------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------
-xamp inp inm vout vbn vdd vss rail_amp wout={wout} ccside={ccside}
+xamp inp inm vout vbn vdd vss rail_amp wout={wout} lout={lout} wdiode={wdiode} ccside={ccside}
 
 .ends rail_stage

@@ -67,7 +67,7 @@ xrep24 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=
 * output carries 15 uA, which sets how fast the rails rise at power-up. Its
 * Miller capacitor is 0.45 pF for the phase margin at code 0 (54 deg with
 * 0.31 pF on the 3.6 kOhm ladder).
-xhi vref vrep vhi vbn vdd vss rail_stage gain={ghi} v0={v0hi} vsg0={vsg0} share={share} rin={rin} wout=20
-xlo vref vrep vlo vbn vdd vss rail_stage gain={glo} v0={v0lo} vsg0={vsg0} share={share} rin={rin} wout=7.5 ccside=15
+xhi vref vrep vhi vbn vdd vss rail_stage gain={ghi} v0={v0hi} vsg0={vsg0} share={share} rin={rin} wout=36
+xlo vref vrep vlo vbn vdd vss rail_stage gain={glo} v0={v0lo} vsg0={vsg0} share={share} rin={rin} wout=6.5 ccside=15
 
 .ends rails
