@@ -87,7 +87,7 @@ the high-code end (offset 0.40 V) and 2.6 to 3.3 at the low-code end
 (0.96 V, from 1.80 to 1.98 V only, because no offset at 1.62 V reaches the
 1.8 V delay there). A stage with the rails' input share of 0.25 and the
 0.35 V common-mode bound forms G up to about 1.18, so these slopes cannot be
-built (section 2.2).
+built (section 2.1).
 
 1.3 The line on the drawn array
 -------------------------------
@@ -165,48 +165,134 @@ ss, -40 C, 411 mV at tt, -40 C, 284 mV at tt, 27 C, 123 mV at tt, 125 C and
 
 ``rails`` holds the ``ibias`` input, the replica and two difference stages.
 Each rail is V0 + G (VDD - 1.8 V) - (Vsg - Vsg0), where Vsg is the replica's
-source-gate voltage and Vsg0 its value at tt, 27 C and 1.8 V (0.284 V). The
-replica's gate sits at ``vrep`` = VDD - Vsg, so each stage forms
-``vrep`` + (G - 1) VDD less a multiple of ``vref``, with the multiple set by
-resistor ratios. V0hi, V0lo, Ghi, Glo and Vsg0 are written only in
-``spice/rails.spice``. The values in force are listed below.
+source-gate voltage and Vsg0 its value at tt, 27 C and 1.8 V. The replica's
+gate sits at ``vrep`` = VDD - Vsg, so each stage forms ``vrep`` + (G - 1) VDD
+less a multiple of ``vref``, with the multiple set by resistor ratios. The
+values in force are written only in ``spice/rails.spice`` and are listed
+below.
 
-=========  =======  ================================================
-Value      Setting  Reason
-=========  =======  ================================================
-V0lo       0.55 V   the lowest that keeps ``vlo`` regulating at slow
-                    (0.134 V there)
-V0hi       0.95 V   a 0.40 V span: 0.55 V stepped by 144 ps at tt,
-                    0.35 V left ff, -40 C short of 2.0 ns at code 31
-Glo, Ghi   1.05     the cell's slopes are out of reach (section 1.2)
-=========  =======  ================================================
+=========  ============  ===================================================
+Value      Setting       Reason
+=========  ============  ===================================================
+V0hi       1.368 V       ff, 125 C trims near the top code, with ``vc`` about
+                         80 mV below ``vrep``
+V0lo       1.188 V       a 0.18 V span, for steps under 56 ps
+Ghi, Glo   1.22 at 27 C  the tt and ff trim points; G rises by about 0.0001
+                         per kelvin through the taps' ``res_generic_nd``
+Vsg0       0.394 V       the replica at tt, 27 C and 1.8 V (``rail_op``)
+NG         4             inputs 277 to 387 mV inside the pair's range
+rin        900 kOhm      the dividers' pull on ``vrep``, under 5 %
+=========  ============  ===================================================
 
-The replica is 24 diode-connected copies of the starving device fed 1:2 from
-``ibias`` by a self-biased wide-swing cascode. A resistor from VDD injects
-the dividers' rising pull on ``vrep`` into the cascode's source, so the
-replica's own current moves by 0.03 to 0.06 % from 1.62 to 1.98 V. Each
-stage divides ``vrep`` and a small VDD tap into the non-inverting input and
-the rail and ``vref`` into the inverting one, which keeps the inputs under
-0.30 V at 1.62 V. The amplifier is a two-stage Miller op-amp with an lvt
-40/4 input pair, 40 uA on the ``vhi`` output and 20 uA on ``vlo``.
+The replica is 24 units of ``pfet_01v8_lvt`` 0.42/0.35 at 15 uA, fed 2:3
+from ``ibias`` by a self-biased wide-swing cascode. A resistor from VDD
+injects the dividers' rising pull on ``vrep`` into the cascode's source, so
+the replica's own current stays flat with VDD.
 
-In a 30-sample mismatch run of the rails with the DAC at code 16 (run
-``build/helper_rails/mc10``, schematic, R = 20 kOhm ladder), one sigma of
-``vlo`` is 7.3 mV, of ``vc`` 5.4 mV and of the replica's Vsg 1.6 mV. Three
-sigma of ``vlo`` is 22 mV, against two codes of 25 mV on the 0.40 V span.
+Each stage's non-inverting input ``inp`` takes ``vrep`` through 3.6 MOhm and
+a VDD tap through 1.2 MOhm, with no branch to ground, so the share of
+``vrep`` is 0.25 and ``inp`` sits behind 900 kOhm. The tap divides VDD by
+0.073 with ``res_generic_nd`` at its foot, which makes G - 1 rise with
+temperature. The inverting input ``inm`` takes the rail through 600 kOhm and
+a ``vref`` tap through 200 kOhm, the same ratios six times lower, so that it
+recovers quickly from the supply ramp. 60 kOhm of those 200 kOhm are the
+``vref`` tap's own Thevenin resistance, mostly ``res_generic_nd``, so a fifth
+of the VDD tap's 1.2 MOhm branch is ``res_generic_nd`` as well. The two shares
+then move together with temperature. Without it the stage passed ``vrep``
+with a gain that fell with temperature, and the rails' slope left G by 1 %
+at ff, 125 C.
 
-2.2 DAC
+The amplifier is a two-stage Miller op-amp. Its devices are listed below.
+
+=================  ======================  ======================  ========================================
+Devices            Model                   W/L (um)                Note
+=================  ======================  ======================  ========================================
+Input pair         ``pfet_01v8_lvt``       20/2                    bulk on the tail
+Mirror load        ``nfet_01v8_lvt``       8/4
+Tail               ``pfet_01v8_lvt``       2 x 10/2                5 uA
+Output sources     ``pfet_01v8_lvt``       8 x 36/0.5 (``vhi``),   own diode 3.75/0.5 at 0.63 uA, so that
+                                           8 x 6.5/0.5 (``vlo``)   they stay saturated with ``vhi`` 0.15 V
+                                                                   below VDD at ff, 125 C and 1.98 V
+Output sink        ``nfet_01v8_lvt``       48/1
+Miller capacitor   ``cap_mim_m3_1``        0.31 pF (``vhi``),      40 kOhm in series
+                                           0.45 pF (``vlo``)
+=================  ======================  ======================  ========================================
+
+With the pair's bulk on VDD, the ramp coupled both inputs up through the
+gate-to-well capacitance. On the tail, the inputs see the tail instead,
+which follows them once the pair conducts, and the pair keeps 277 mV of
+headroom at ff, 125 C, where its inputs sit at 0.6 V. A start-up circuit in
+each amplifier pulls both bias gates down after a supply ramp, which the
+1.25 uA diodes alone took about 500 ns to do. It lets go once a small copy of
+an output device carries more than 0.13 uA, and draws no current after.
+
+The table below gives the rails' rows at the three corners (runs
+``build/final2/rails`` of ``rail_op``, ``startup`` and ``amp_loop``, and
+``build/final2/rail_slope``, schematic rails and DAC).
+
+=====================================  =======  =======  =======  ============
+Figure                                 tt       slow     fast     Limit
+=====================================  =======  =======  =======  ============
+``vhi`` (V)                            1.369    0.922    1.813
+``vlo`` (V)                            1.189    0.737    1.649
+Common-mode margin (mV)                349      387      277      50
+Pair and tail headroom (mV)            349      387      277      50
+``vref`` current (uA)                  4.11     4.35     3.69     5
+Pull on ``vrep`` (%)                   4.01     3.24     4.85     5
+Replica current move (%)               0.039    0.052    0.035    0.2
+Rails power (mW)                       0.145    0.121    0.194    0.15 at tt
+Phase margin (deg)                     55.3     69.5     65.6     55
+Rails start-up (ns)                    570      542      670      500
+Least ``rst_n`` release delay (ns)     621      816      746      1000
+``vc`` slope error, both ends (%)      0.120    0.097    0.297    0.3
+=====================================  =======  =======  =======  ============
+
+2.2 Trim points at three supplies
+---------------------------------
+
+``slope_points`` finds the ``vc`` that gives a 2.0 ns line at 1.62, 1.8 and
+1.98 V at each trim point, with the rails block beside the schematic line,
+and converts it into a code on the rails in force (run
+``build/final2/slope_points``, schematic). The table below gives the codes
+and the largest step at each point.
+
+==============  =====================================  ==============
+Trim point      Code at 1.62 / 1.8 / 1.98 V            Step (ps)
+==============  =====================================  ==============
+tt, -40 C       9.2 / 10.8 / 9.6                       29 to 47
+tt, 125 C       11.3 / 15.0 / 15.0                     17 to 26
+ff, -40 C       13.8 / 13.1 / 11.3                     41 to 49
+ff, 125 C       27.1 / 27.3 / 26.1                     26 to 29
+ss, -40 C       -7.2 / 9.1 / 9.1                       7 to 45
+ss, 125 C       -35 / 5.6 / 8.5                        2 to 23
+==============  =====================================  ==============
+
+The tt and ff points keep two codes of margin at every supply with steps
+under 56 ps. At ss and 1.62 V the line trims within 5 to 15 % of its floor
+and moves only 0.4 to 1.2 ps/mV, so ``vc`` must sit 43 mV (-40 C) and 205 mV
+(125 C) below ``vlo``. A span that reaches ss, -40 C there with two codes of
+margin, about 0.235 V, steps by up to 64 ps, and Glo above Ghi is held to
+0.25 by design review R21, which still leaves that point near code 0.
+
+2.3 DAC
 -------
 
-The ladder is 5-bit R-2R of ``res_high_po`` with R = 10 kOhm. Every switch to
-``vhi`` is a transmission gate (``pfet_01v8_lvt`` 32/0.35 with its well on
-``vhi``, ``nfet_01v8_lvt`` 16/0.15), because ``vhi`` runs from about 0.5 V at
-slow to 1.3 V at fast. The ``vlo`` switches are ``nfet_01v8_lvt`` 16/0.15. A
-half-width dummy on ``vhi`` in antiphase takes up the channel charge of each
-PMOS half, and each rail pin carries 2.1 pF of MIM. ``vc`` has no MIM of its
-own: the 36 starving gates (0.64 pF) hold it, and with a 20 kOhm ladder they
-set a time constant of 14 to 18 ns against 8 ns. R was halved and the
-switches widened 1.6 times to hold 2R/64.
+The ladder is 5-bit R-2R with a unit R of 3.6 kOhm (``res_high_po_1p41``,
+every R and 2R built of whole units). Both rails follow the replica, from
+about 0.7 V at slow to 1.8 V at fast, so every leg switch is a transmission
+gate (``pfet_01v8_lvt`` 160/0.35 with its well on ``vhi``,
+``nfet_01v8_lvt`` 80/0.15), to ``vhi`` and to ``vlo`` alike. A half-width
+dummy in antiphase takes up the channel charge of each PMOS half, and each
+rail pin carries 2.1 pF of MIM. ``vc`` has no MIM of its own: the starving
+gates (about 3 pF) hold it. In ``dac_switch`` (run
+``build/final2/dac_switch``, schematic) the worst switch is 92 Ohm (slow,
+1.62 V) against 2R/64 = 112 Ohm, the ``vc`` time constant after the 15 to 16
+step is 6.50 ns at tt and 8.01 ns at slow, and ``vc`` stands 0.46 of a code
+(tt), 0.23 (slow) and 0.07 (fast) from its final value at the first sample
+after that step, and 0.59 at tt, 1.98 V.
+
+The paragraph below is from the clean-clone signoff run of 939b275, with the
+earlier cell and rails.
 
 ``dac_range`` prints the line at every code and every step (design review
 R11). The line's delay falls as a power of the gate drive, so the steps grow
@@ -217,60 +303,54 @@ code 0 to 3.168 ns at code 31, and steps 28 to 31 are 27.0, 27.4, 31.3 and
 30 to 31. At slow the latch and the pair set most of the delay (section
 1.3), so a code moves the line least there.
 
-2.3 Start-up
+2.4 Start-up
 ------------
 
-``benches/startup.sp`` ramps VDD and ``ibias`` from zero in 100 ns with the
-DAC at code 16 and finds when ``vc`` stays within half a code of its final
-value. The trim logic sets trim[4] at the fifth ``clk`` edge after ``rst_n``
-is released and takes its first sample 56 ns after the release, so the least
-release delay is the settling time less 56 ns.
+``rail_op`` ramps VDD from zero in 100 ns and finds when both rails stay
+within 5 mV of their final values. ``benches/startup.sp`` ramps VDD and
+``ibias`` together with the DAC at code 16 and finds when ``vc`` stays within
+half a code. The trim logic takes its first sample 56 ns after ``rst_n`` is
+released, so the least release delay is that settling time less 56 ns.
 
-The first integration's rails took 1.8 to 2.5 us (clean-clone signoff run
-of that revision): the supply ramp couples each stage's non-inverting input,
-which sits behind about 1 MOhm (``vrep`` may lend each stage only about
-0.5 uA), up to near ``vrep``, and the gate capacitance of the 40/4 input pair
-(about 0.3 pF effective) with the res_high_po dividers' substrate capacitance
-set a time constant near 365 ns. A rail within 5 mV asks ``inp`` within
-1.25 mV, because the rail moves by 1 / share of it. The rails were then
-changed as follows, each step a design run of ``rail_op`` (``signoff sim``),
-at slow where one figure is given and over tt, slow and fast where a range
-is given; the other rows' figures are from ``amp_loop`` and ``rail_slope``
-in the same steps.
+A rail within 5 mV asks ``inp`` within 1.25 mV, and ``inp`` sits behind
+900 kOhm, which the 5 % pull on ``vrep`` sets with 15 uA in the replica. The
+changes below were each run as ``rail_op`` over tt, slow and fast
+(``signoff sim``, schematic).
 
-=================================================  ==============  ===========================
-Change                                             Start-up (ns)   Other rows
-=================================================  ==============  ===========================
-40/4 pair, res_high_po dividers (before)           2477
-20/2 pair                                          1068            phase margin 42.6 deg
-res_xhigh_po on ``inp`` (40/4 pair)                2027            phase margin 70.9 deg
-res_xhigh_po and 20/2 pair, cin 0.12 pF            505             phase margin 50.6 deg (fast)
-same, ``rrep`` 3.2 MOhm                            329 to 361      pull on ``vrep`` 5.15 % (fast)
-same with 10/4 pair                                622 to 695
-same with 16/2 pair, cin 0.25 pF                   385 to 451      ``vc`` slope 0.41 % (ff, 125 C)
-20/2 pair, cin 0.12 pF, Miller cap 0.31 pF         455 to 474      phase margin 60.0 deg,
-                                                                   ``vc`` slope 0.297 %
-=================================================  ==============  ===========================
+==========================================================  ==============  ============================
+Change                                                      Start-up (ns)   Run
+==========================================================  ==============  ============================
+Rails of the previous revision                              1038 to 1237    ``build/r2/rail_op_base``,
+                                                                            ``build/r2/rail_op_base_tf``
+Start-up pull-down on the bias gates, pair bulk on the      645 to 743      ``build/r2/rail_op_a``
+tail, ``inm`` network six times lower
+``inp`` without its ground branch, 0.16 pF Miller           631 to 695      ``build/r2/rail_op_c``
+capacitor on ``vhi``
+Output devices on their own diode, ``inm`` network three    565 to 762      ``build/r2/op_i``
+times lower
+``inm`` six times lower with the matching nd share on       542 to 670      ``build/final2/rails``
+``inp``, 0.31 pF on ``vhi`` (in force)
+==========================================================  ==============  ============================
 
-The last line is taken: the two resistors on ``inp`` are res_xhigh_po, whose
-substrate capacitance is a sixth of a res_high_po's of the same value, the
-pair is 20/2 (L = 2 still holds the ``vc`` slope; 16/2 does not), and the
-Miller capacitor grows from 0.23 to 0.31 pF for the phase margin at fast.
-The ``startup`` bench then gives a least ``rst_n`` release delay of 441 ns at
-slow (design run), and the port table states 1 us.
+The 0.16 pF Miller capacitor left 51 deg of phase margin at slow once the
+``inm`` network was three times lower (``build/r2/final_loop``) and was not
+kept. In the design in force the slowest part at slow is the ``vlo`` loop,
+which settles with a time constant near 150 ns. At tt and fast ``inp`` ends
+the ramp 0.1 to 0.25 V short of its value, and the rails follow it up with
+its own time constant of 100 to 130 ns (900 kOhm and about 0.12 pF). Three further changes were tried on design decks in
+``build/r2/scratch`` and not kept: a capacitor from ``vrep`` to ``inp``
+(0.15 to 0.5 of the feedback capacitor: 464 to 992 ns over fast, tt, slow
+and the fast crossing with high resistors and capacitors, worst at slow,
+where the gate kick adds to it), a pull-up boost driven from the pair's
+``d1`` side (no change, because the output current is not what limits the
+climb), and a self-timed precharge of ``inp`` from a 0.6 MOhm divider
+(its switch's channel charge moved ``inp`` by 48 mV at slow).
 
-Known traps on this machine (section ngspice) advises ``res_high_po``,
-because ngspice drops ``res_xhigh_po``'s temperature coefficient and its
-model can give a false operating point. The two ``res_xhigh_po`` resistors
-form the inputs' share with each other, so their own coefficient cancels in
-it; against the tap divider, whose Thevenin resistance is 0.7 % of theirs,
-the kit's coefficients (-2.47e-3/K for ``res_xhigh_po``, +0.51e-3/K for
-``res_high_po``) leave about 2 mV on each rail alike from 27 to 125 C, a
-sixth of a code (hand estimate), which no run here can show. ``rail_op``
-stops with an error when a rail is out of regulation at its operating point,
-so a false operating point does not pass that bench silently; the other
-benches have no such check. The figures of the
-clean-clone run are in the README's results table.
+Before this revision the ``inp`` resistors were ``res_xhigh_po``, whose
+substrate capacitance is a sixth of ``res_high_po``'s, which gave 455 to
+474 ns. The library that signoff loads gives ``res_xhigh_po`` no temperature
+dependence, so the rail stage uses ``res_high_po`` with ``res_generic_nd``
+only where a gain term must rise with temperature (design review R22).
 
 3 Drawn unit array
 ==================
@@ -371,14 +451,89 @@ slope that a rail stage can form cancels it. A reference whose offset rises
 with temperature, and a cell whose latch and pair are not in the delay path
 at the trimmed code, are the directions these runs point to.
 
+The rails' own rows that stay open after the rails were rebuilt for the
+cell of the Kahlin Architecture, section 10, have three further attempts,
+listed in the table below. Every figure is from ``signoff sim`` on the
+schematic rails and DAC, in the run folder named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Row
+     - Attempt 4
+     - Attempt 5
+     - Attempt 6
+   * - ``rail_startup``
+     - start-up pull-down on the amplifiers' bias gates, pair bulk on its
+       tail, ``inm`` network six times lower: 645 to 743 ns
+       (``build/r2/rail_op_a``)
+     - ``inp`` without its ground branch, output devices on their own
+       diode, a res_generic_nd share on ``inp`` matching ``inm``'s: 542 to
+       670 ns, 418 to 993 ns at the crossings (``build/final2/rails``,
+       ``build/final2/crossings``)
+     - not kept: a capacitor from ``vrep`` to ``inp``, a pull-up boost and a
+       self-timed precharge of ``inp`` (section 2.4), and a 0.5 pF tail
+       capacitor to either supply rail (685 to 1000 ns over fast, tt, slow
+       and the fast crossing with high resistors and capacitors; design
+       decks in ``build/r2/scratch``)
+   * - ``rail_stage_offset``
+     - the rails of attempt 5 (NG 4, 20/2 pair): 3 sigma of
+       ``vhi`` - ``vrep`` 32 to 35 mV, of ``vlo`` - ``vrep`` 46 to 51 mV, of
+       ``vc`` 18 to 20 mV (``build/final2/rail_mismatch``)
+     - NG 2: the ``vref`` tap needs a negative res_generic_nd share to hold
+       V0 over temperature, and the network cannot be built
+       (``build/r2/op_u`` does not converge)
+     - not run: a larger pair adds capacitance on ``inp``
+   * - ``slope_temperature``
+     - one res_iso_pw unit (2.65/10, body on ``vref``) at the foot of each
+       tap with G = 1.285: the rails' slope rose from 1.267 to 1.298 at tt
+       (0.00019 per kelvin), but ``vc`` left G by 0.35 to 1.08 %
+       (``build/r2/slope_v``)
+     - res_iso_pw units in the ``inp`` tap branch too, to match the shares:
+       ``vc`` 9 to 24 % off G and runs that fail, since the library's
+       res_iso_pw units in series do not add up (``build/r2/slope_w``)
+     - res_generic_nd alone (kept): 0.0001 per kelvin, G 1.212 to 1.227 at
+       tt (``build/final2/rail_slope``)
+   * - ``supply_shift_typical_fast``
+     - the rails of attempt 5 at G = 1.22: 56.1 and 75.7 ps at tt, -40 C and
+       125 C, 109.1 and 25.0 ps at ff, -40 C and 125 C
+       (``build/final2/supply``)
+     -
+     -
+
+The supply delays of attempt 4 ask for a slope near 1.255 at tt, 125 C and
+near 1.205 at ff, -40 C, where the rails give 1.227 at both. The rise of
+``slope_temperature`` would be needed to reach them.
+
 5 Crossings, mismatch and start-up runs
 =======================================
+
+The rails of section 2.1 were run at the four crossings of the
+specification's ranges (``rail_op`` and ``startup``, run folder
+``build/final2/crossings``, schematic). The table below lists the figures.
+
+==============================  ===========  ===========  ===========  ===========  ===========
+Figure                          ss, -40 C,   ff, 125 C,   ff, 125 C,   ss, -40 C,   Limit
+                                1.98 V       1.62 V       1.98 V, RC   1.62 V, RC
+                                                          high         low
+==============================  ===========  ===========  ===========  ===========  ===========
+Common-mode margin (mV)         491          162          260          396          50
+``vref`` current (uA)           4.17         3.94         2.93         5.59         5
+Rails start-up (ns)             626          635          993          418          500
+Least release delay (ns)        784          517          675          450          1000
+==============================  ===========  ===========  ===========  ===========  ===========
+
+The start-up misses at three crossings, worst with high resistors and
+capacitors at ff, 125 C, and the ``vref`` current misses with low resistors
+at ss, -40 C. Both are listed in ``signoff/pending``. The ``make crossings``
+run below is from an earlier revision of the cell and the rails.
 
 ``make crossings`` runs each block's shortest bench (``front_end``,
 ``sampler``, ``dac_switch``, ``rail_op``, ``rail_slope``, ``amp_loop`` and the
 drawn array's ``array``) once at the four crossings of the specification's
 ranges, with the unit array extracted. It was run again after the rails'
-start-up change of section 2.3 (run folder ``build/crossings``, three
+start-up change of section 2.4 (run folder ``build/crossings``, three
 workers beside ``make trim-mismatch``). The table below lists the figures;
 rows that carry their own supply or temperature points (``vc_slope`` at the
 trim points, ``dac_switch_r`` at both supply ends) were run at those points
@@ -453,7 +608,7 @@ gates' NMOS halves less gate drive. That is a reading of the figures, not a
 run of the switches alone. V0hi stays at 0.95 V.
 
 ``make supply-mismatch`` (``supply`` at tt over five fixed-seed samples, run
-once with the rails of section 2.3 and the extracted array, run folder
+once with the rails of section 2.4 and the extracted array, run folder
 ``build/supply_mismatch``) gives a supply shift of 588 to 602 ps, the same as
 the nominal run's, so resistor mismatch in the slopes is not what holds the
 row; the cell's own supply dependence is (section 4). ``make supply-codes``
@@ -695,7 +850,7 @@ Each failure met is listed with its cause and fix.
        its final value during the ramp. A buffered ``vrep`` has no headroom
        at fast, where it lies 0.06 V below VDD.
      - res_xhigh_po resistors on ``inp``, a 20/2 pair and a 0.31 pF Miller
-       capacitor (section 2.3): 455 to 474 ns in design runs; the port
+       capacitor (section 2.4): 455 to 474 ns in design runs; the port
        table states a 1 us ``rst_n`` release delay.
    * - The synthesised trim logic never began a trim at transistor level
      - Without a clock tree the gated clock of its 38 registers arrives after
@@ -761,3 +916,24 @@ Each failure met is listed with its cause and fix.
      - Listing ``rail_stage``, ``rail_amp`` and ``bias_mirror`` beside
        ``rails`` in the bench's cells put them twice in signoff's netlist.
      - The bench lists ``rails`` alone.
+   * - The rails' bias gates took about 500 ns to come down after a supply
+       ramp (``rail_op``, ``build/r2/rail_op_base``)
+     - The 1.25 uA diode alone discharges the gates of the tail and the
+       eight output devices.
+     - A start-up pull-down on both bias gates that lets go once a copy of
+       an output device conducts (section 2.1).
+   * - ``vc``'s slope left its target by 1.29 % at ff, 125 C
+       (``rail_slope``, ``build/r2/rail_slope_base``)
+     - ``vhi`` sits 0.15 V below VDD there, and the output devices at
+       0.25 uA/um and L = 2 need 0.19 V, so the loop lost its gain while
+       sourcing the ladder's current.
+     - The output devices run on their own diode at 0.17 uA/um and
+       L = 0.5. With the res_generic_nd share of the next entry the worst
+       trim point is at 0.297 % (``build/final2/rail_slope``).
+   * - The rails' slope fell up to 3 % below G at 125 C once ``inm``'s
+       network was six times lower (``build/r2/rail_slope_d``)
+     - The ``vref`` tap's Thevenin resistance, mostly res_generic_nd, became
+       a larger share of ``inm``'s branch than the VDD tap's of ``inp``'s, so
+       the two inputs' shares parted with temperature.
+     - A res_generic_nd share in ``inp``'s tap branch that matches it
+       (section 2.1).

@@ -37,11 +37,11 @@ xpt2 tail pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 p
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-* Bulk on vdd. With bulk on the tail, |Vt| of an ff pair at 125 C falls to
-* 0.15 V, the tail sinks and the pair's drains enter triode.
+* Bulk on the tail. On VDD the supply ramp coupled both gates up through the
+* well, and inp then took several hundred nanoseconds to come back behind
+* about 1 MOhm. The pair keeps 0.28 V of headroom at ff, 125 C.
 * 20/2: its gate and the dividers' own capacitance set the time constant of
-* inp behind about 1 MOhm; a 12/2 pair left inp no quicker at tt and adds
-* offset. L = 2 held the slope of vc within 0.3 % with the earlier rails.
+* inp; a smaller pair adds offset.
 xp1 d1 inm tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 xp2 o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 

@@ -10,13 +10,13 @@
 * Network
 * ------------------------------------------------------------------------------
 * The two input networks are alike: on inp vrep and a VDD tap, on inm vout
-* and a vref tap, each through the same weights to a ground branch. vrep then
+* and a vref tap, with the same weights and no branch to ground. vrep then
 * passes with a gain of one, the noise gain is 1 / share, and both shares move
 * together over process and temperature. The taps have res_generic_nd at the
 * bottom, so tap rises with temperature and with it gain - 1. The vref tap is
 * set to cancel the VDD tap at 1.8 V apart from the level term, and enough of
 * its top is res_generic_nd too that V0 stays put over temperature.
-* inm's network is three times lower in resistance than inp's, which loads
+* inm's network is six times lower in resistance than inp's, which loads
 * vrep, so that inm recovers quickly from the supply ramp.
 .param slope  = {gain - 1}
 .param tap    = {slope * share / (1 - share)}
@@ -31,8 +31,11 @@
 .param scale = 6
 
 * Both dividers have the same Thevenin resistance, 5 % of the VDD branch and
-* 15 % of the vref branch. It keeps the nd junctions on vtapp quick (15 %
-* there took 1.5 us to settle) and the vref current near 2 uA a stage.
+* 30 % of the vref branch. It keeps the nd junctions on the taps quick and the
+* vref current near 2 uA a stage. Because the vref tap's Thevenin resistance
+* is mostly res_generic_nd, ndu of the VDD branch is res_generic_nd as well,
+* so that the two shares move together over temperature. The Thevenin
+* resistances are partly res_high_po, so ndu is 0.8 of their difference.
 .param thp   = 0.05
 .param rthp  = {thp * rtap}
 .param rthm  = {0.05 * rtap}

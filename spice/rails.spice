@@ -62,11 +62,10 @@ xrep24 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=
 * ------------------------------------------------------------------------------
 * Difference stages
 * ------------------------------------------------------------------------------
-* The vhi amplifier sources the ladder's current, 26 to 35 uA at code 31,
-* so its output carries 40 uA. The ladder's current flows into vlo, whose
-* output carries 15 uA, which sets how fast the rails rise at power-up. Its
-* Miller capacitor is 0.45 pF for the phase margin at code 0 (54 deg with
-* 0.31 pF on the 3.6 kOhm ladder).
+* The vhi amplifier sources the ladder's current, up to 25 uA at code 31 at
+* fast, so its output carries 38 uA at tt and 46 uA at fast. The ladder's
+* current flows into vlo, whose output carries 8 uA. Its Miller capacitor is
+* 0.45 pF for the phase margin at code 0.
 xhi vref vrep vhi vbn vdd vss rail_stage gain={ghi} v0={v0hi} vsg0={vsg0} share={share} rin={rin} wout=36
 xlo vref vrep vlo vbn vdd vss rail_stage gain={glo} v0={v0lo} vsg0={vsg0} share={share} rin={rin} wout=6.5 ccside=15
 
