@@ -210,7 +210,7 @@ Devices            Model                   W/L (um)                Note
 Input pair         ``pfet_01v8_lvt``       20/2                    bulk on the tail
 Mirror load        ``nfet_01v8_lvt``       8/4
 Tail               ``pfet_01v8_lvt``       2 x 10/2                5 uA
-Output sources     ``pfet_01v8_lvt``       8 x 36/0.5 (``vhi``),   own diode 3.75/0.5 at 0.63 uA, so that
+Output sources     ``pfet_01v8_lvt``       8 x 36/0.5 (``vhi``),   own diode 3.75/0.5 at 0.68 uA, so that
                                            8 x 6.5/0.5 (``vlo``)   they stay saturated with ``vhi`` 0.15 V
                                                                    below VDD at ff, 125 C and 1.98 V
 Output sink        ``nfet_01v8_lvt``       48/1
@@ -224,7 +224,8 @@ which follows them once the pair conducts, and the pair keeps 277 mV of
 headroom at ff, 125 C, where its inputs sit at 0.6 V. A start-up circuit in
 each amplifier pulls both bias gates down after a supply ramp, which the
 1.25 uA diodes alone took about 500 ns to do. It lets go once a small copy of
-an output device carries more than 0.13 uA, and draws no current after.
+an output device carries more than about 0.15 uA, and draws no current
+after.
 
 The table below gives the rails' rows at the three corners (runs
 ``build/final2/rails`` of ``rail_op``, ``startup`` and ``amp_loop``, and
@@ -335,7 +336,8 @@ times lower
 The 0.16 pF Miller capacitor left 51 deg of phase margin at slow once the
 ``inm`` network was three times lower (``build/r2/final_loop``) and was not
 kept. In the design in force the slowest part at slow is the ``vlo`` loop,
-which settles with a time constant near 150 ns. At tt and fast ``inp`` ends
+which settles with a time constant near 150 ns (design decks in
+``build/r2/scratch``). At tt and fast ``inp`` ends
 the ramp 0.1 to 0.25 V short of its value, and the rails follow it up with
 its own time constant of 100 to 130 ns (900 kOhm and about 0.12 pF). Three further changes were tried on design decks in
 ``build/r2/scratch`` and not kept: a capacitor from ``vrep`` to ``inp``
@@ -480,19 +482,25 @@ schematic rails and DAC, in the run folder named.
    * - ``rail_stage_offset``
      - the rails of attempt 5 (NG 4, 20/2 pair): 3 sigma of
        ``vhi`` - ``vrep`` 32 to 35 mV, of ``vlo`` - ``vrep`` 46 to 51 mV, of
-       ``vc`` 18 to 20 mV (``build/final2/rail_mismatch``)
+       ``vc`` 18 to 20 mV (``build/final2/rail_mismatch``,
+       ``build/final2/rail_mismatch_sigma``)
      - NG 2: the ``vref`` tap needs a negative res_generic_nd share to hold
        V0 over temperature, and the network cannot be built
        (``build/r2/op_u`` does not converge)
-     - not run: a larger pair adds capacitance on ``inp``
+     - a mirror load of four times the area (16/8): 3 sigma of 29 and
+       45 mV at slow, with the start-up 130 ns slower there
+       (``build/r2/mm_load``); 0.69 um resistors on ``inm`` changed nothing
+       (``build/r2/mm_w69``)
    * - ``slope_temperature``
      - one res_iso_pw unit (2.65/10, body on ``vref``) at the foot of each
        tap with G = 1.285: the rails' slope rose from 1.267 to 1.298 at tt
        (0.00019 per kelvin), but ``vc`` left G by 0.35 to 1.08 %
        (``build/r2/slope_v``)
      - res_iso_pw units in the ``inp`` tap branch too, to match the shares:
-       ``vc`` 9 to 24 % off G and runs that fail, since the library's
-       res_iso_pw units in series do not add up (``build/r2/slope_w``)
+       ``vc`` 9 to 24 % off G and runs that fail (``build/r2/slope_w``). In
+       the library a 2.65/20 unit reads 2.4 times a 2.65/10 one at 27 C and
+       rises by 2 % instead of 41 % to 125 C (single-resistor runs), so
+       its units cannot be combined
      - res_generic_nd alone (kept): 0.0001 per kelvin, G 1.212 to 1.227 at
        tt (``build/final2/rail_slope``)
    * - ``supply_shift_typical_fast``
