@@ -530,11 +530,22 @@ Common-mode margin (mV)         491          162          260          396      
 ``vref`` current (uA)           4.17         3.94         2.93         5.59         5
 Rails start-up (ns)             626          635          993          418          500
 Least release delay (ns)        784          517          675          450          1000
+Phase margin (deg)              64.0         55.0         82.1         51.3         55
+``vc`` slope error (%)          0.097        0.297        0.451        0.114        0.3
 ==============================  ===========  ===========  ===========  ===========  ===========
 
-The start-up misses at three crossings, worst with high resistors and
-capacitors at ff, 125 C, and the ``vref`` current misses with low resistors
-at ss, -40 C. Both are listed in ``signoff/pending``. The ``make crossings``
+The phase margin and the ``vc`` slope come from ``amp_loop`` and
+``rail_slope`` in ``build/final2/crossings_loop``, the slope at both
+temperature ends within each crossing. The start-up misses at three
+crossings, worst with high resistors and capacitors at ff, 125 C, the
+``vref`` current and the phase margin of the ``vlo`` loop at code 0 with low
+resistors at ss, -40 C, and the ``vc`` slope with high resistors at ff,
+125 C. All are listed in ``signoff/pending``. Two changes of the ``vlo``
+amplifier raised the phase margin there and were not kept: 8 x 8/0.5 output
+devices (55.4 deg, start-up 479 to 670 ns, but the ``vc`` slope at ff, 125 C
+went to 0.301 %, ``build/r2/loop_lo8`` and ``build/r2/slope_lo8``) and a
+0.58 pF Miller capacitor (57.2 deg, start-up 570 to 780 ns,
+``build/r2/loop_cc17`` and ``build/r2/op_cc17``). The ``make crossings``
 run below is from an earlier revision of the cell and the rails.
 
 ``make crossings`` runs each block's shortest bench (``front_end``,
