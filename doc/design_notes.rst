@@ -530,7 +530,7 @@ Common-mode margin (mV)         491          162          260          396      
 ``vref`` current (uA)           4.17         3.94         2.93         5.59         5
 Rails start-up (ns)             626          635          993          418          500
 Least release delay (ns)        784          517          675          450          1000
-Phase margin (deg)              64.0         55.0         82.1         51.3         55
+Phase margin (deg)              64.0         54.99        82.1         51.3         55
 ``vc`` slope error (%)          0.097        0.297        0.451        0.114        0.3
 ==============================  ===========  ===========  ===========  ===========  ===========
 
