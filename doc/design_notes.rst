@@ -199,8 +199,8 @@ recovers quickly from the supply ramp. 60 kOhm of those 200 kOhm are the
 ``vref`` tap's own Thevenin resistance, mostly ``res_generic_nd``, so a fifth
 of the VDD tap's 1.2 MOhm branch is ``res_generic_nd`` as well. The two shares
 then move together with temperature. Without it the stage passed ``vrep``
-with a gain that fell with temperature, and the rails' slope left G by 1 %
-at ff, 125 C.
+with a gain that fell with temperature, and ``vc``'s slope left G by up to
+3 % at ff, 125 C (``build/r2/rail_slope_d``).
 
 The amplifier is a two-stage Miller op-amp. Its devices are listed below.
 
@@ -271,9 +271,10 @@ ss, 125 C       -35 / 5.6 / 8.5                        2 to 23
 The tt and ff points keep two codes of margin at every supply with steps
 under 56 ps. At ss and 1.62 V the line trims within 5 to 15 % of its floor
 and moves only 0.4 to 1.2 ps/mV, so ``vc`` must sit 43 mV (-40 C) and 205 mV
-(125 C) below ``vlo``. A span that reaches ss, -40 C there with two codes of
-margin, about 0.235 V, steps by up to 64 ps, and Glo above Ghi is held to
-0.25 by design review R21, which still leaves that point near code 0.
+(125 C) below ``vlo``. By estimate from the table, a span that reaches
+ss, -40 C there with two codes of margin, about 0.235 V, steps by up to
+64 ps, and Glo above Ghi, which design review R21 holds to 0.25, still leaves
+that point near code 0.
 
 2.3 DAC
 -------
@@ -337,16 +338,16 @@ The 0.16 pF Miller capacitor left 51 deg of phase margin at slow once the
 ``inm`` network was three times lower (``build/r2/final_loop``) and was not
 kept. In the design in force the slowest part at slow is the ``vlo`` loop,
 which settles with a time constant near 150 ns (design decks in
-``build/r2/scratch``). At tt and fast ``inp`` ends
-the ramp 0.1 to 0.25 V short of its value, and the rails follow it up with
-its own time constant of 100 to 130 ns (900 kOhm and about 0.12 pF). Three further changes were tried on design decks in
-``build/r2/scratch`` and not kept: a capacitor from ``vrep`` to ``inp``
-(0.15 to 0.5 of the feedback capacitor: 464 to 992 ns over fast, tt, slow
-and the fast crossing with high resistors and capacitors, worst at slow,
-where the gate kick adds to it), a pull-up boost driven from the pair's
-``d1`` side (no change, because the output current is not what limits the
-climb), and a self-timed precharge of ``inp`` from a 0.6 MOhm divider
-(its switch's channel charge moved ``inp`` by 48 mV at slow).
+``build/r2/scratch``). At tt and fast ``inp`` ends the ramp 0.1 to 0.25 V
+short of its value, and the rails follow it up with its own time constant of
+100 to 130 ns (900 kOhm and about 0.12 pF). Three further changes were tried
+on design decks in ``build/r2/scratch`` and not kept: a capacitor from
+``vrep`` to ``inp`` (0.15 to 0.5 of the feedback capacitor: 464 to 992 ns
+over fast, tt, slow and the fast crossing with high resistors and
+capacitors, worst at slow, where the gate kick adds to it), a pull-up boost
+driven from the pair's ``d1`` side (no change, because the output current is
+not what limits the climb), and a self-timed precharge of ``inp`` from a 0.6
+MOhm divider (its switch's channel charge moved ``inp`` by 48 mV at slow).
 
 Before this revision the ``inp`` resistors were ``res_xhigh_po``, whose
 substrate capacitance is a sixth of ``res_high_po``'s, which gave 455 to
