@@ -475,11 +475,15 @@ schematic rails and DAC, in the run folder named.
        diode, a res_generic_nd share on ``inp`` matching ``inm``'s: 542 to
        670 ns, 418 to 993 ns at the crossings (``build/final2/rails``,
        ``build/final2/crossings``)
-     - not kept: a capacitor from ``vrep`` to ``inp``, a pull-up boost and a
-       self-timed precharge of ``inp`` (section 2.4), and a 0.5 pF tail
-       capacitor to either supply rail (685 to 1000 ns over fast, tt, slow
-       and the fast crossing with high resistors and capacitors; design
-       decks in ``build/r2/scratch``)
+     - not kept: one input network shared by both stages, which may then
+       draw both stages' pull at half the resistance (479 to 785 ns with the
+       20/2 pair, ``build/r2/op_sh``; 376 to 543 ns with 10/2 pairs, but the
+       ``vc`` slope at ff, 125 C went to 0.65 %, ``build/r2/rails_p10`` and
+       ``build/r2/slope_p10``); a capacitor from ``vrep`` to ``inp``, a
+       pull-up boost and a self-timed precharge of ``inp`` (section 2.4),
+       and a 0.5 pF tail capacitor to either supply rail (685 to 1000 ns
+       over fast, tt, slow and the fast crossing with high resistors and
+       capacitors; design decks in ``build/r2/scratch``)
    * - ``rail_stage_offset``
      - the rails of attempt 5 (NG 4, 20/2 pair): 3 sigma of
        ``vhi`` - ``vrep`` 32 to 35 mV, of ``vlo`` - ``vrep`` 46 to 51 mV, of
