@@ -52,117 +52,6 @@ every cell drives one cell and one tap buffer. It is written out inside
 ``unit_array``, the drawn block, together with the 16 tap buffers and the
 sampler.
 
-1.2 Nine points on the schematic, lvt latch
--------------------------------------------
-
-The first sizing of the revision kept every PMOS of the cell lvt: pair
-``nfet_01v8_lvt`` 1.26/0.15, latch ``pfet_01v8_lvt`` 1.0/0.35, starving
-devices 6.0/0.35. It was run on the schematic line with a tap buffer and a
-``dfxtp_1`` D pin on every tap (``benches/line_points.sp`` in its first
-form, runs ``build/helper_cell/run1_own``, ``run1_trim`` and
-``run2_supply``). ``vc`` was set to the replica's ``vrep`` less an offset, the
-replica being 24 copies of the starving device at 20 uA, so that the starving
-gate drive is the replica's Vsg plus the offset at every point. The table
-below gives the line delay (``pd`` to ``p16``) in ns.
-
-==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-Offset (V)  tt 27   slow    fast    tt -40  tt 125  ss -40  ss 125  ff -40  ff 125  r
-==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-0.20        5.622   5.981   4.299   4.880   5.926   5.468   7.013   4.317   4.536   1.63
-0.40        2.640   2.744   2.392   2.215   3.040   2.472   3.474   1.995   2.524   1.74
-0.60        1.984   2.335   1.783   1.732   2.287   2.029   2.652   1.502   1.935   1.77
-0.80        1.826   2.228   1.590   1.624   2.076   1.931   2.438   1.386   1.753   1.76
-1.00        1.759   2.182   1.511   1.579   1.985   1.889   2.343   1.338   1.672   1.75
-1.50        1.696   2.146   1.427   1.542   1.888   1.858   2.248   1.295   1.582   1.74
-==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-
-The spread r at one offset is 1.63 to 1.77 against a budget of 1.5, ss,
-125 C being the slowest point at every offset. A replica unit carries
-0.83 uA while a starving device carries 150 to 250 uA in an edge, so the
-replica cancels the threshold but not the mobility, and at one offset the
-starving current alone falls by 1.4 to 1.6 from -40 to 125 C. Slow and
-ss, 125 C stay above 2.0 ns at every offset. No 32-code span covers the nine
-points, and the best span over seven of them steps by 152 ps.
-
-With VDD - ``vc`` held, the delay still moves by 15.2 % (ff, -40 C) to
-25.4 % (ss, -40 C) from 1.62 to 1.98 V at the 2.0 ns offsets, against 1.6 to
-4.2 % in the probe lines of the Kahlin Architecture, section 9. The latch and
-the pair see VDD through their gate drive, and their share of the delay grows
-with the offset. The slope s that holds the 1.8 V delay is 1.18 to 1.33 at
-the high-code end (offset 0.40 V) and 2.6 to 3.3 at the low-code end
-(0.96 V, from 1.80 to 1.98 V only, because no offset at 1.62 V reaches the
-1.8 V delay there). A stage with the rails' input share of 0.25 and the
-0.35 V common-mode bound forms G up to about 1.18, so these slopes cannot be
-built (section 2.1).
-
-1.3 The line on the drawn array
--------------------------------
-
-Drawn and extracted, the lvt-latch cell was slower than on the schematic by
-35 to 55 % of node capacitance: the wires put 2.95 fF on each ``p`` output,
-4.75 fF on each ``m`` output and 1.91 fF on each tap wire, against about 9 fF
-of the cell's own. The table below gives the extracted line at ``vc`` = 0 V
-(the fastest it can be) and at 0.6 V for several cell sizes, each drawn by
-``layout/unit_array.py`` and simulated by a ``vc`` sweep of the extracted
-array (design runs in a copy of the tree, ``signoff sim`` with the array's
-layout key).
-
-===============================================  ============  ============  ============
-Pair / latch / starving (W in um)                tt 0 / 0.6 V  slow 0 V      fast 0 V
-===============================================  ============  ============  ============
-1.26 / 1.0 lvt / 6.0 (first sizing)              2.56 / 2.70   3.39          2.07
-3.0 / 3.0 lvt / 8.0                              2.00 / 2.23   2.47          1.73
-4.0 / 4.0 lvt / 10.0                             1.88 / 2.11   2.30          1.65
-6.0 / 3.0 lvt / 10.0                             1.94 / 2.14   2.50          1.64
-3.0 / 2.0 ``pfet_01v8`` / 6.0                    1.76 / 1.98   2.71          1.34
-4.0 / 2.0 ``pfet_01v8`` / 6.0                    1.82 / 2.07   2.86          1.38
-2.0 / 1.5 ``pfet_01v8`` / 6.0                    1.85 / 2.02   2.82          1.41
-===============================================  ============  ============  ============
-
-Every lvt latch leaves the tt line near 2.0 ns with ``vc`` at 0 V, where the
-rails cannot reach (section 2), because its 0.35 um minimum length loads both
-outputs. A ``pfet_01v8`` latch at 0.15 um gives the tt line a floor of about
-1.8 ns, and it is taken with a 2.5/0.15 pair. With V0hi = 0.90 V and the
-extracted array, a 3.0 um pair trimmed tt, 27 C at code 6 (design run of
-``trim``) and drew 3.20 mW in all (clean-clone signoff run of the first
-integration), 2.5 um trimmed at code 14 and drew 3.12 mW, and 2.5 um with a
-1.5 um latch trimmed at code 5 and drew 2.99 mW (design runs of ``trim`` and
-``power`` at tt). The smaller
-pair loads the previous cell less, so the starved edge is faster at one
-``vc``. The
-first sizing gave r = 1.49 to 1.58 with a ``pfet_01v8`` latch on the
-schematic, but raised the supply dependence with VDD - ``vc`` held to 25 %
-(tt) and 37 % (ss, -40 C). No size reaches 2.0 ns at slow: the floor there
-is 2.3 ns with four times the devices, and the line power grows faster than
-the floor falls.
-
-1.4 Nine points on the drawn array
-----------------------------------
-
-``make line-points`` runs ``benches/line_points.sp`` on the extracted array
-with the final cell and the rails block's own replica (24 starving devices at
-20 uA), with ``vc`` set to ``vrep`` less an offset. It was run once on this
-revision. The three runs at -40 C and 1.8 V reached the 10-minute limit the
-bench then had, under the load of a parallel sign-off run, after the offsets
-up to 0.90 V, which the table holds. The table below gives the line delay in
-ns.
-
-==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-Offset (V)  tt 27   slow    fast    tt -40  tt 125  ss -40  ss 125  ff -40  ff 125  r
-==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-0.60        2.490   3.147   2.128   2.251   2.743   2.571   3.138   1.973   2.291   1.60
-0.70        2.221   2.948   1.886   2.055   2.426   2.375   2.782   1.785   2.049   1.65
-0.80        2.063   2.825   1.725   1.941   2.227   2.262   2.565   1.676   1.892   1.69
-0.90        1.964   2.743   1.618   1.868   2.099   2.189   2.427   1.607   1.789   1.71
-==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-
-The spread r is 1.60 to 1.71 against the budget of 1.5, with slow the
-slowest and ff, -40 C the fastest point. The 2.0 ns offsets are 0.86 V at
-tt, 27 C and 0.65 V at fast. At slow the line stays at 2.58 ns even at an
-offset of 1.5 V, and ss, 125 C at 2.12 ns. The replica's Vsg is 509 mV at
-ss, -40 C, 411 mV at tt, -40 C, 284 mV at tt, 27 C, 123 mV at tt, 125 C and
-56 mV at ff, 125 C.
-
 2 Rails and DAC
 ===============
 
@@ -509,8 +398,8 @@ does not copy.
 The attempts on the rows that stay open are listed below. Attempt 1 is the
 first cut (``pfet_01v8`` 3.0/0.15 starving devices with bleed devices, rails
 at one slope from ``vss``), attempt 2 the all-lvt revision on the schematic
-(section 1.2), and attempt 3 the revision with the ``pfet_01v8`` latch on the
-drawn array (section 1.3), as run by signoff run.
+(section 8), and attempt 3 the revision with the ``pfet_01v8`` latch on the
+drawn array (section 8), as run by signoff run.
 
 The table below lists each attempt's change and figure.
 
@@ -536,7 +425,7 @@ The table below lists each attempt's change and figure.
    * - ``dac_cover_low``
      - code 0 at 2.23 ns at slow
      - slow floor 2.146 ns at the largest offset
-     - code 0 at 2.70 ns at slow; no size of section 1.3 falls below
+     - code 0 at 2.70 ns at slow; no size then drawn (section 8) falls below
        2.3 ns there
    * - ``function``
      - one error at slow and at fast (trim at code 0 and 31)
@@ -912,6 +801,37 @@ Each failure met is listed with its cause and fix.
    * - Failure
      - Cause
      - Fix
+   * - The earlier all-lvt cell (pair ``nfet_01v8_lvt`` 1.26/0.15, latch
+       ``pfet_01v8_lvt`` 1.0/0.35, starving devices 6.0/0.35) spread by
+       r = 1.63 to 1.77 over the nine points on the schematic line, against
+       1.5, and slow and ss, 125 C stayed above 2.0 ns at every offset
+       (2.146 and 2.248 ns at 1.5 V; runs ``build/helper_cell/run1_own`` and
+       ``run1_trim``). With VDD - ``vc`` held its delay still moved by 15.2
+       to 25.4 % from 1.62 to 1.98 V.
+     - The replica at 0.83 uA a unit cancels the starving devices' threshold
+       but not their mobility, and the latch and the pair, which see VDD
+       through their gate drive, hold a share of the delay that grows as
+       the cell is starved. The slopes the low codes then ask for (2.6 to
+       3.3) put a rail stage's inputs outside its pair's range.
+     - The latch became ``pfet_01v8`` at 0.15 um, and later the starving
+       device 25 um wide (section 1.1); the supply row at the ss points is
+       out of reach (section 4).
+   * - Drawn and extracted, the earlier cells were 35 to 55 % slower than
+       on the schematic: the row at a pitch of one flip-flop put 2.95 fF of
+       wire on each ``p`` output and 4.75 fF on each ``m`` output. Every lvt
+       latch left tt near 2.0 ns at ``vc`` = 0 V, and no size reached 2.0 ns
+       at slow: 3.0/3.0 lvt/8.0 gave 2.47 ns there, 4.0/4.0 lvt/10 2.30 ns,
+       and a ``pfet_01v8`` 2.0/0.15 latch with a 2.0 to 4.0 um pair 2.71 to
+       2.86 ns (``vc`` sweeps of the extracted array, design runs). With a
+       2.5 um pair the macro drew 3.12 mW (clean-clone signoff run of
+       5f10502), and ``make line-points`` gave r = 1.60 to 1.71 on the
+       extracted array.
+     - The wires of a row whose pitch is one flip-flop, and starving devices
+       6 um wide, which set a floor that only a stronger latch and pair could
+       lower, at a power over the budget.
+     - The dense row at a pitch of nine sites with the flip-flops in two rows
+       (section 3), and the wide starving device of the Kahlin Architecture,
+       section 10 (section 1.1).
    * - Every tap read 84 ps early in measurement mode at tt (first cut)
      - Two inverters and a tap buffer on ``sclk`` were meant to copy the
        line's driver, but the ``sclk`` tree alone already matched the driver
@@ -949,7 +869,7 @@ Each failure met is listed with its cause and fix.
        several times more than the probe lines' 3 fF.
      - Starving devices widened to 6.0 um.
    * - The spread r was 1.63 to 1.77 against 1.5 with every lvt sizing
-       (section 1.2)
+       (section 8)
      - The replica runs in weak inversion and cancels the threshold, not the
        mobility.
      - None in the cell. A reference whose offset rises with temperature
@@ -960,7 +880,7 @@ Each failure met is listed with its cause and fix.
        (array run of the first sizing: 2.56 ns at tt)
      - The drawn wires add 35 to 55 % to the outputs' capacitance, and the
        latch and pair, not the starving devices, set the floor.
-     - Pair 3.0/0.15 and a ``pfet_01v8`` 2.0/0.15 latch (section 1.3).
+     - Pair 3.0/0.15 and a ``pfet_01v8`` 2.0/0.15 latch (section 8).
    * - The rails' proposed slopes (Glo = 2.77) could not be built (run
        ``build/helper_rails/run6_proposed``)
      - Glo = 2.77 puts the non-inverting input at 0.99 to 1.36 V, outside the
@@ -1014,7 +934,7 @@ Each failure met is listed with its cause and fix.
      - The 0.40 V span reaches 2.0 ns at ff, -40 C only at code 31
        (2.003 ns), and at tt, 125 C code 0 already gives 2.027 ns: the
        spread r of the line over the trim points exceeds what the span
-       covers with two codes of margin (section 1.4).
+       covers with two codes of margin (section 8).
      - None taken: V0hi = 1.00 V moved ff, -40 C to code 27 but put the
        ``vc`` slope at code 29 at 0.329 % at ff, 125 C, over the 0.3 % row
        (section 5). Both trims stay within 37 ps. Open

@@ -41,7 +41,7 @@ The findings are listed in the table below. Severity is that of the review.
        forced codes 2 to 29 (within 40 ps).
      - Open. signoff run: 379 to 877 ps at the six trim points. The cell's delay moves 15 to 25 %
        with VDD - ``vc`` held, and the slopes it asks for are beyond what a
-       rail stage forms (design notes, section 1.2). make supply-codes at tt
+       rail stage forms (design notes, section 8). make supply-codes at tt
        (design run): 540 to 599 ps at forced codes 2 to 29 (design notes,
        section 5).
    * - R2
@@ -133,7 +133,7 @@ The findings are listed in the table below. Severity is that of the review.
        starving device alone meant to set the delay.
      - The line at one code over the nine points, r printed (``make
        line-points``); ``dac_range`` at every corner, every step printed.
-     - Open. make line-points: r = 1.60 to 1.71 (design notes, section 1.4). signoff run: steps under 60 ps at every corner, but slow cannot reach 2.0 ns.
+     - Open. make line-points: r = 1.60 to 1.71 (design notes, section 8). signoff run: steps under 60 ps at every corner, but slow cannot reach 2.0 ns.
    * - R12
      - Two difference stages at 120 kOhm from ``vref`` draw 9.2 uA.
      - minor
