@@ -20,58 +20,91 @@ module kahlin_trim (
     // Free-running clock domain
     // =========================================================================
 
-    logic       reset_meta;
-    logic       reset_n;
-    logic       cal_start_meta;
-    logic       cal_start_sync;
-    logic       cal_start_last;
-    logic       start;
-    logic       running;
-    logic [4:0] decide;
-
-    // reset synchroniser
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {reset_n, reset_meta} <= 2'b00;
-        else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
+    logic cal_start_meta;
+    logic cal_start_sync;
+    logic cal_start_last;
+    logic power_up;
 
     // cal_start synchroniser and edge detector
-    // cal_start_last resets low and the rest high, so the release of rst_n
-    // reads as one rising edge and starts the power-up trim. A cal_start held
-    // high through reset gives no second edge.
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            cal_start_meta <= 1'b1;
-            cal_start_sync <= 1'b1;
+    // power_up holds the input high from the release of rst_n until
+    // cal_start_sync rises, so the release reads as one rising edge and starts
+    // the power-up trim. A cal_start held high through reset gives no second
+    // edge.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            cal_start_meta <= 1'b0;
+            cal_start_sync <= 1'b0;
             cal_start_last <= 1'b0;
         end else begin
-            cal_start_meta <= cal_start;
+            cal_start_meta <= cal_start | (power_up & ~cal_start_sync);
             cal_start_sync <= cal_start_meta;
             cal_start_last <= cal_start_sync;
         end
 
+    // =========================================================================
+    // Start clock domain
+    // =========================================================================
+
+    logic       start_clk;
+    logic       start_request;
+    logic       start;
+    logic       initialise;
+    logic       running;
+    logic       final_decision;
+    logic       final_decision_seen;
+    logic [4:0] decide;
+
+    assign start_request = cal_start_sync & ~cal_start_last;
+
+    // This clock runs in a trim and in the cycle of a start request. In every
+    // other cycle the registers below would load the values they hold,
+    // except power_up, which waits for the first edge.
+    kahlin_trim_clock_gate start_gate (
+        .clk         (clk),
+        .enable      (start_request),
+        .enable_slow (running),
+        .gated_clk   (start_clk)
+    );
+
     // trim start and clock enable
-    // running drives the gate directly, because an enable launched by the
-    // gated clock would lose the gate's own insertion delay. start holds it
-    // for a restart that lands on the last cycle of a trim.
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            start   <= 1'b0;
-            running <= 1'b0;
+    // Both gated clocks stay stopped in reset and for two clk edges after the
+    // release of rst_n, so their registers take rst_n without a reset
+    // synchroniser. start holds running for a restart that lands on the last
+    // cycle of a trim.
+    //
+    // This clock lands well before the trim tree at the slow corner, so the
+    // registers here give the trim logic early inputs. initialise, which
+    // clears the trim counters, sits here for that reason. running falls one
+    // edge after decide[0], as decide[0] & ~start would clear it, and
+    // final_decision gives decide[0] a cycle early from the trim tree, so
+    // that it crosses here as a plain register copy.
+    always_ff @(posedge start_clk or negedge rst_n)
+        if (!rst_n) begin
+            power_up            <= 1'b1;
+            start               <= 1'b0;
+            initialise          <= 1'b0;
+            final_decision_seen <= 1'b0;
+            running             <= 1'b0;
         end else begin
-            start   <= cal_start_sync & ~cal_start_last;
-            running <= (cal_start_sync & ~cal_start_last) | start | (running & ~decide[0]);
+            power_up            <= 1'b0;
+            start               <= start_request;
+            initialise          <= start;
+            final_decision_seen <= final_decision;
+            running             <= start_request | start
+                                   | (running & ~(final_decision_seen & ~initialise));
         end
 
     // =========================================================================
-    // Gated clock domain
+    // Trim clock domain
     // =========================================================================
 
-    logic gated_clk;
+    logic trim_clk;
 
-    kahlin_trim_clock_gate clock_gate (
-        .clk       (clk),
-        .enable    (running),
-        .gated_clk (gated_clk)
+    kahlin_trim_clock_gate trim_gate (
+        .clk         (clk),
+        .enable      (running),
+        .enable_slow (1'b0),
+        .gated_clk   (trim_clk)
     );
 
     // A bit takes 56 cycles, counted by a one-hot phase ring (cycle mod 4)
@@ -86,11 +119,15 @@ module kahlin_trim (
     // cycle  27 + 4j    vote register holds the captured q15
     // cycle  55         last vote counted, decision and next trial bit
     //
+    // slot_end marks the cycle before a decision (phase[2] in slot state 13).
+    // It is registered a cycle ahead from phase[1], because the logic in
+    // front of decide holds the slow corner's longest paths. final_decision
+    // is the same a cycle earlier again, for trim[0] alone.
+    //
     // The first stop edge comes 24 cycles after the code change. The samples
     // sit two cycles early within the bit, so the last one has passed both
     // q15 registers when the bit is decided.
 
-    logic       initialise;
     logic [3:0] phase;
     logic [6:0] slot;
     logic [4:0] bit_select;
@@ -102,66 +139,70 @@ module kahlin_trim (
     logic       slot_end;
     logic       keep;
 
-    assign slot_end = phase[2] & slot[6] & ~slot[5];
+    logic       vote_next;
+    logic [4:0] highs_next;
 
-    // five or more highs of eight keep the bit
-    assign keep = highs[4] | (highs[3] & vote_high);
+    // vote count
+    // keep is registered from the next count, five or more highs of eight,
+    // because the last vote into trim was the slow corner's longest path.
+    assign vote_next  = ~initialise & capture_cycle & q15_capture;
+    assign highs_next = (initialise | last_cycle) ? 5'b00000
+                      : vote_high                 ? {highs[3:0], 1'b1}
+                      :                             highs;
 
-    always_ff @(posedge gated_clk or negedge reset_n)
-        if (!reset_n) begin
-            initialise    <= 1'b0;
-            phase         <= 4'b0000;
-            slot          <= 7'b0000000;
-            bit_select    <= 5'b00000;
-            decide        <= 5'b00000;
-            last_cycle    <= 1'b0;
-            capture_cycle <= 1'b0;
-            q15_capture   <= 1'b0;
-            vote_high     <= 1'b0;
-            highs         <= 5'b00000;
-            trim          <= 5'b00000;
-            cal           <= 1'b0;
-            cal_done      <= 1'b0;
-            launch        <= 1'b0;
-            sample        <= 1'b0;
+    always_ff @(posedge trim_clk or negedge rst_n)
+        if (!rst_n) begin
+            phase          <= 4'b0000;
+            slot           <= 7'b0000000;
+            slot_end       <= 1'b0;
+            final_decision <= 1'b0;
+            bit_select     <= 5'b00000;
+            decide         <= 5'b00000;
+            last_cycle     <= 1'b0;
+            capture_cycle  <= 1'b0;
+            q15_capture    <= 1'b0;
+            vote_high      <= 1'b0;
+            highs          <= 5'b00000;
+            keep           <= 1'b0;
+            trim           <= 5'b00000;
+            cal            <= 1'b0;
+            cal_done       <= 1'b0;
+            launch         <= 1'b0;
+            sample         <= 1'b0;
         end else begin
 
-            // q15 read path
+            // q15 read path and vote count
             q15_capture <= q15;
-            vote_high   <= ~initialise & capture_cycle & q15_capture;
-
-            // trim start, one cycle after start
-            initialise <= start;
+            vote_high   <= vote_next;
+            highs       <= highs_next;
+            keep        <= highs_next[4] | (highs_next[3] & vote_next);
 
             if (initialise) begin
-                phase         <= 4'b0001;
-                slot          <= 7'b0000000;
-                bit_select    <= 5'b10000;
-                decide        <= 5'b00000;
-                last_cycle    <= 1'b0;
-                capture_cycle <= 1'b0;
-                highs         <= 5'b00000;
-                trim          <= 5'b10000;
+                phase          <= 4'b0001;
+                slot           <= 7'b0000000;
+                slot_end       <= 1'b0;
+                final_decision <= 1'b0;
+                bit_select     <= 5'b10000;
+                decide         <= 5'b00000;
+                last_cycle     <= 1'b0;
+                capture_cycle  <= 1'b0;
+                trim           <= 5'b10000;
             end else begin
 
                 // counters
                 phase <= {phase[2:0], phase[3]};
                 if (phase[3])
                     slot <= {slot[5:0], ~slot[6]};
-                capture_cycle <= phase[1] & (slot[5] | slot[6]);
-                last_cycle    <= slot_end;
+                capture_cycle  <= phase[1] & (slot[5] | slot[6]);
+                slot_end       <= phase[1] & slot[6] & ~slot[5];
+                final_decision <= phase[1] & slot[6] & ~slot[5] & bit_select[0] & ~start;
+                last_cycle     <= slot_end;
                 if (last_cycle)
                     bit_select <= bit_select >> 1;
 
                 // A start clears decide, so that running holds through the
                 // cycle of initialise.
                 decide <= (slot_end & ~start) ? bit_select : 5'b00000;
-
-                // vote count
-                if (last_cycle)
-                    highs <= 5'b00000;
-                else if (vote_high)
-                    highs <= {highs[3:0], 1'b1};
 
                 // decision and next trial bit
                 for (int i = 0; i < 5; i++)
@@ -175,18 +216,18 @@ module kahlin_trim (
             // extra line pulse and one extra sclk edge.
             if (start) begin
                 cal_done <= 1'b0;
-                launch   <= 1'b0;
-                sample   <= 1'b0;
+                launch         <= 1'b0;
+                sample         <= 1'b0;
             end else if (initialise) begin
-                cal      <= 1'b1;
-                launch   <= 1'b0;
-                sample   <= 1'b0;
+                cal            <= 1'b1;
+                launch         <= 1'b0;
+                sample         <= 1'b0;
             end else begin
                 // both gates held open after the trim
                 launch <= decide[0] | (phase[1] & (slot[4] | slot[5]));
                 sample <= decide[0] | launch;
                 if (decide[0]) begin
-                    cal      <= 1'b0;
+                    cal            <= 1'b0;
                     cal_done <= 1'b1;
                 end
             end
@@ -201,23 +242,28 @@ endmodule
 module kahlin_trim_clock_gate (
     input  logic clk,
     input  logic enable,
+    input  logic enable_slow,
     output logic gated_clk
 );
 
-    // Synthesis places the kit's dlclkp, because Yosys does not map a latch
-    // and an AND onto an integrated clock gate. Simulation uses the same
-    // function: a latch open while clk is low, then an AND.
+    // Synthesis places the kit's sdlclkp, because Yosys does not map a latch
+    // and an AND onto an integrated clock gate. Its own OR of GATE and SCE
+    // keeps an OR cell, slow at the slow corner, off the enable paths. SCE
+    // has the longer setup time and takes a register output direct.
+    // Simulation uses the same function: a latch open while clk is low, then
+    // an AND.
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 gate (
+    sky130_fd_sc_hd__sdlclkp_1 gate (
         .CLK  (clk),
         .GATE (enable),
+        .SCE  (enable_slow),
         .GCLK (gated_clk)
     );
 `else
     logic enable_latched;
 
     always_latch
-        if (!clk) enable_latched = enable;
+        if (!clk) enable_latched = enable | enable_slow;
 
     assign gated_clk = clk & enable_latched;
 `endif

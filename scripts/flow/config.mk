@@ -27,22 +27,33 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Synthesis maps against the slow corner, where OR cells are several times
+# slower than NAND cells and the setup margin is smallest. The platform sets
+# LIB_FILES after this file, hence the override.
+override export LIB_FILES = $(SLOW_LIB_FILES)
+
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 
 # ------------------------------------------------------------------------------
 # Clock tree
 # ------------------------------------------------------------------------------
 
-# Plain buffers build the tree instead of clkbuf cells. CTS balances the
-# ungated registers against the gated ones, so the enable from running loses the
-# clock gate's delay and the whole tree behind it, and at the slow corner a
-# buf_8 stage is about 60 ps faster than a clkbuf_8 stage.
+# Plain buffers build the tree instead of clkbuf cells, because at the slow
+# corner a buf_8 stage is about 60 ps faster than a clkbuf_8 stage.
 export CTS_BUF_LIST = sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__buf_16
+
+# Only the trim clock gets a tree. clk reaches its two synchroniser registers
+# and both clock gates unbuffered, and no delay buffer matches it to the trim
+# tree, because those are the cells that switch after the trim.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list {$(CTS_BUF_LIST)} \
+                  -clk_nets trim_clk \
+                  -no_insertion_delay -dont_use_dummy_load
 
 # ------------------------------------------------------------------------------
 # Timing repair
