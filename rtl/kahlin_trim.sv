@@ -51,7 +51,7 @@ module kahlin_trim (
     logic       initialise;
     logic       running;
     logic       final_decision;
-    logic       final_decision_seen;
+    logic       finish;
     logic [4:0] decide;
 
     assign start_request = cal_start_sync & ~cal_start_last;
@@ -74,24 +74,23 @@ module kahlin_trim (
     //
     // This clock lands well before the trim tree at the slow corner, so the
     // registers here give the trim logic early inputs. initialise, which
-    // clears the trim counters, sits here for that reason. running falls one
-    // edge after decide[0], as decide[0] & ~start would clear it, and
-    // final_decision gives decide[0] a cycle early from the trim tree, so
-    // that it crosses here as a plain register copy.
+    // loads the trim counters, sits here for that reason. finish copies
+    // decide[0], and running falls one edge after it. final_decision gives
+    // decide[0] a cycle early from the trim tree, so that the late trim
+    // clock does not eat into the path to running.
     always_ff @(posedge start_clk or negedge rst_n)
         if (!rst_n) begin
             power_up            <= 1'b1;
             start               <= 1'b0;
             initialise          <= 1'b0;
-            final_decision_seen <= 1'b0;
+            finish              <= 1'b0;
             running             <= 1'b0;
         end else begin
             power_up            <= 1'b0;
             start               <= start_request;
             initialise          <= start;
-            final_decision_seen <= final_decision;
-            running             <= start_request | start
-                                   | (running & ~(final_decision_seen & ~initialise));
+            finish              <= final_decision & ~start;
+            running             <= start_request | start | (running & ~finish);
         end
 
     // =========================================================================
@@ -150,55 +149,52 @@ module kahlin_trim (
                       : vote_high                 ? {highs[3:0], 1'b1}
                       :                             highs;
 
-    always_ff @(posedge trim_clk or negedge rst_n)
-        if (!rst_n) begin
-            phase          <= 4'b0000;
+    // counters and vote
+    // These registers take no reset. The edge with initialise high loads them
+    // before any output reads them, and a register without reset is the
+    // faster one at the slow corner.
+    always_ff @(posedge trim_clk) begin
+        q15_capture <= q15;
+        vote_high   <= vote_next;
+        highs       <= highs_next;
+        keep        <= highs_next[4] | (highs_next[3] & vote_next);
+
+        if (initialise) begin
+            phase          <= 4'b0001;
             slot           <= 7'b0000000;
             slot_end       <= 1'b0;
             final_decision <= 1'b0;
-            bit_select     <= 5'b00000;
-            decide         <= 5'b00000;
+            bit_select     <= 5'b10000;
             last_cycle     <= 1'b0;
             capture_cycle  <= 1'b0;
-            q15_capture    <= 1'b0;
-            vote_high      <= 1'b0;
-            highs          <= 5'b00000;
-            keep           <= 1'b0;
-            trim           <= 5'b00000;
-            cal            <= 1'b0;
-            cal_done       <= 1'b0;
-            launch         <= 1'b0;
-            sample         <= 1'b0;
+        end else begin
+            phase          <= {phase[2:0], phase[3]};
+            if (phase[3])
+                slot       <= {slot[5:0], ~slot[6]};
+            capture_cycle  <= phase[1] & (slot[5] | slot[6]);
+            slot_end       <= phase[1] & slot[6] & ~slot[5];
+            final_decision <= phase[1] & slot[6] & ~slot[5] & bit_select[0] & ~start;
+            last_cycle     <= slot_end;
+            if (last_cycle)
+                bit_select <= bit_select >> 1;
+        end
+    end
+
+    // decisions and outputs
+    always_ff @(posedge trim_clk or negedge rst_n)
+        if (!rst_n) begin
+            decide   <= 5'b00000;
+            trim     <= 5'b00000;
+            cal      <= 1'b0;
+            cal_done <= 1'b0;
+            launch   <= 1'b0;
+            sample   <= 1'b0;
         end else begin
 
-            // q15 read path and vote count
-            q15_capture <= q15;
-            vote_high   <= vote_next;
-            highs       <= highs_next;
-            keep        <= highs_next[4] | (highs_next[3] & vote_next);
-
             if (initialise) begin
-                phase          <= 4'b0001;
-                slot           <= 7'b0000000;
-                slot_end       <= 1'b0;
-                final_decision <= 1'b0;
-                bit_select     <= 5'b10000;
-                decide         <= 5'b00000;
-                last_cycle     <= 1'b0;
-                capture_cycle  <= 1'b0;
-                trim           <= 5'b10000;
+                decide <= 5'b00000;
+                trim   <= 5'b10000;
             end else begin
-
-                // counters
-                phase <= {phase[2:0], phase[3]};
-                if (phase[3])
-                    slot <= {slot[5:0], ~slot[6]};
-                capture_cycle  <= phase[1] & (slot[5] | slot[6]);
-                slot_end       <= phase[1] & slot[6] & ~slot[5];
-                final_decision <= phase[1] & slot[6] & ~slot[5] & bit_select[0] & ~start;
-                last_cycle     <= slot_end;
-                if (last_cycle)
-                    bit_select <= bit_select >> 1;
 
                 // A start clears decide, so that running holds through the
                 // cycle of initialise.
@@ -216,18 +212,18 @@ module kahlin_trim (
             // extra line pulse and one extra sclk edge.
             if (start) begin
                 cal_done <= 1'b0;
-                launch         <= 1'b0;
-                sample         <= 1'b0;
+                launch   <= 1'b0;
+                sample   <= 1'b0;
             end else if (initialise) begin
-                cal            <= 1'b1;
-                launch         <= 1'b0;
-                sample         <= 1'b0;
+                cal      <= 1'b1;
+                launch   <= 1'b0;
+                sample   <= 1'b0;
             end else begin
                 // both gates held open after the trim
                 launch <= decide[0] | (phase[1] & (slot[4] | slot[5]));
                 sample <= decide[0] | launch;
                 if (decide[0]) begin
-                    cal            <= 1'b0;
+                    cal      <= 1'b0;
                     cal_done <= 1'b1;
                 end
             end
