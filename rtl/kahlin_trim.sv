@@ -80,17 +80,17 @@ module kahlin_trim (
     // clock does not eat into the path to running.
     always_ff @(posedge start_clk or negedge rst_n)
         if (!rst_n) begin
-            power_up            <= 1'b1;
-            start               <= 1'b0;
-            initialise          <= 1'b0;
-            finish              <= 1'b0;
-            running             <= 1'b0;
+            power_up   <= 1'b1;
+            start      <= 1'b0;
+            initialise <= 1'b0;
+            finish     <= 1'b0;
+            running    <= 1'b0;
         end else begin
-            power_up            <= 1'b0;
-            start               <= start_request;
-            initialise          <= start;
-            finish              <= final_decision & ~start;
-            running             <= start_request | start | (running & ~finish);
+            power_up   <= 1'b0;
+            start      <= start_request;
+            initialise <= start;
+            finish     <= final_decision & ~start;
+            running    <= start_request | start | (running & ~finish);
         end
 
     // =========================================================================
