@@ -196,6 +196,8 @@ are recorded in `doc/design_notes.rst`.
 | `make histogram`       | code density on the model at every corner and for the 20 mismatch samples, from the tables and tap instants of a signoff run (`RUN`, default `build/signoff/kahlin`) |
 | `make flow`            | the kit's OpenROAD flow on `kahlin_trim` at the slow and fast corners, into `build/flow` |
 | `make logic-test`      | the trim logic's testbenches around the model                       |
+| `make logic-compare`   | the trim logic's outputs against those of an earlier revision's RTL (`REVISION`), cycle for cycle |
+| `make power-after-trim` | the routed trim logic through a whole trim at transistor level, and its power after `cal_done` |
 
 The project needs these tools, as installed on the build machine: ngspice 45
 with the XSPICE `ivlng` code model, Icarus Verilog, Yosys, Magic, Netgen,
