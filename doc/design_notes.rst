@@ -506,6 +506,18 @@ ngspice's ``.if`` makes ngspice evaluate every model of the kit's resistor
 and capacitor files, and some of their parameters are undefined at the
 typical corner, so the run stops.
 
+``power`` now runs the macro and the routed logic in two decks, so the
+logic is no longer in the trim search. At tt on the schematic array
+(build/power_tt5, shared machine) the macro deck took 56.7 s and the logic
+deck 12.8 s elapsed, 70 s for the bench. ``dac_range`` at tt on the schematic
+array took 158 s (build/dac_range_tt), 4.8 s a code. A copy of its run deck
+timed by ``rusage`` over the first four codes spent 1.4 to 1.9 s of each code
+on the operating point and 3.3 s on the transient (272 timepoints at about
+four iterations each). The extracted array cannot be simulated on this
+branch, because the drawn array does not yet carry the three supply pins
+(``unit_array_pins`` in ``signoff/pending``), and its last figure remains
+322 s from the clean-clone run.
+
 7 Real-number model, logic bench and flow
 ==========================================
 
@@ -587,24 +599,106 @@ corners, and is the ``flow`` bench. The constraints are a 2.0 ns clock, a 5 %
 derate on cells and nets (early 0.95, late 1.05), q15 arriving one
 ``dfxtp_1`` clock-to-Q after the edge (0.75 ns slow, 0.20 ns fast), and
 ``rst_n`` and ``cal_start`` held to one period with no hold check, because
-both enter two-register synchronisers. The clock tree is built of
-``buf_8`` and ``buf_16``, the tree step repairs no timing, and a script after
-the tree reads the constraints again and repairs setup and hold with 30 and
-50 ps of margin. The bench then loads the routed design with its extracted
-parasitics and reports each corner on its own.
+both enter two-register synchronisers. Synthesis maps against the slow
+Liberty, where an OR cell is several times slower than a NAND cell. Only the
+trim clock gets a tree, of ``buf_8`` and ``buf_16``. ``clk`` reaches its
+three registers and both clock gates without a buffer, and the tree builder
+adds no delay buffer or dummy load to match them to the trim tree. The tree
+step repairs no timing, and a script after the tree reads the constraints
+again and repairs setup and hold with 30 and 50 ps of margin. The bench then
+loads the routed design with its extracted parasitics and reports each
+corner on its own.
 
 ``violations`` counts the routing DRC markers of a new check of the final
 design, the nets with antenna violations, and the pins over their slew,
-capacitance or fanout limit at either corner. A design run (``make flow``,
-build/flow) routed with no violation, a setup slack of 0.0005 ns at slow and
-1.0086 ns at fast, and a hold slack of 0.1816 ns at slow and 0.0922 ns at
-fast, in 117 s of CPU on one thread. The slow corner's setup margin is
-nothing more than that: about 20 variants of utilisation, density, margins,
-mapping target and tree cells ended between -0.12 and +0.0006 ns, and the
-paths that limit it (``initialise`` and ``slot[5]`` into ``decide``,
-``initialise`` into ``phase[0]``, ``decide[0]`` into ``running``) need a
-flip-flop's clock-to-Q of about 0.9 ns and two gates at slow. The flow
-gives the same netlist from run to run.
+capacitance or fanout limit at either corner. The results of the design run
+of this revision (``make logic-routed``, build/flow, 128 s elapsed on one
+thread) are given in the table below, beside those of the previous revision,
+whose tree balanced seven free-running registers against the gated ones.
+
+=====================  ==============  =====================
+Figure                 This revision   Previous revision
+=====================  ==============  =====================
+Setup slack, slow      0.0394 ns       0.0005 ns
+Setup slack, fast      1.0225 ns       1.0086 ns
+Hold slack, slow       0.4041 ns       0.1816 ns
+Hold slack, fast       0.1113 ns       0.0922 ns
+Violations             0               0
+Cells in the netlist   168             175
+=====================  ==============  =====================
+
+The flow gives the same netlist from run to run, and the ``flow`` and
+``logic`` benches run by ``signoff sim`` (build/logic_flow_sim) gave the same
+slacks with no logic failure and no unknown output.
+
+7.4 Clocks and power of the trim logic
+--------------------------------------
+
+The trim logic's registers sit on three clocks, all taken from ``clk``. Only
+the ``cal_start`` synchroniser sees every edge. The two gated clocks come
+from kit ``sdlclkp_1`` cells, whose enables are outputs of registers on
+``clk`` or on the start clock, so every enable is synchronous to ``clk``. The
+table below lists the registers of each clock.
+
+===========  ===================================  ==================================================
+Clock        Runs                                 Registers
+===========  ===================================  ==================================================
+clk          always                               ``cal_start_meta``, ``cal_start_sync``,
+                                                  ``cal_start_last``
+start_clk    in a trim and for a start request    ``power_up``, ``start``, ``initialise``,
+                                                  ``finish``, ``running``
+trim_clk     in a trim (``running``)              the 42 registers of the search and the outputs
+===========  ===================================  ==================================================
+
+A gated register would load the value it holds in every cycle in which its
+clock is stopped, except ``power_up``, which holds until the first start. The
+outputs are therefore those of the previous revision cycle for cycle.
+``make logic-compare`` runs this RTL beside that of 27e8489
+(``tests/logic/tb_compare.sv``) with random ``cal_start`` pulses, resets,
+stopped ``clk`` and q15, and compares every output after every change and
+every ``clk`` edge. Over its eight seeds (5.65 million ``clk`` cycles, 6249
+trims) the outputs never differed, while the majority fault of the logic
+bench differed 622242 times at the first seed. The logic bench passes
+unchanged, and the majority fault still fails it (27 failures).
+
+There is no reset synchroniser. Both gated clocks are stopped in reset and for
+the first two ``clk`` edges after its release, so every register takes
+``rst_n`` directly, and only the free-running registers see the release.
+``cal_start_meta`` may go metastable there, as a synchroniser's first stage
+may. ``power_up`` holds the synchroniser's input high from the release until
+the first start, so the release reads as one rising edge of ``cal_start``,
+with the previous revision's latency. The counters and the vote take no reset,
+because the edge with ``initialise`` high loads them before any output reads
+them, and a register without reset is the faster one at the slow corner.
+
+The start clock lands about 0.4 ns before the trim tree at the slow corner,
+which helps the paths into the trim logic and hurts those out of it.
+``initialise``, which loads the counters, therefore sits on the start clock.
+The end of a trim crosses back as ``final_decision``, registered on the trim
+clock one cycle ahead of ``decide[0]``, so that ``finish`` on the start clock
+equals ``decide[0]`` and clears ``running`` one edge later, as before.
+``slot_end`` and ``keep`` are registered a cycle ahead for the same reason.
+
+The power of the routed netlist (kit cells with the wire capacitance of the
+SPEF) at tt is given in the table below.
+
+==============================================  ===========  ===========  ========================================
+Condition                                       This rev.    Previous     Run
+==============================================  ===========  ===========  ========================================
+Held in reset (``power`` bench, logic deck)     0.046 mW     0.67 mW      build/power_tt5, build/power_tt4
+After ``cal_done`` (design run)                 0.038 mW     0.63 mW      build/power_logic_trim
+==============================================  ===========  ===========  ========================================
+
+In the design run (``make power-after-trim``) ``cal_done`` rose at 575.7 ns
+with the comparator's code 13, and the run took 1330 s of CPU. The power
+bench holds the logic in reset, where the same five cells see ``clk``, and
+its figure lies 0.008 mW above the one after a trim.
+
+Note that ``clk`` now drives three flip-flop pins, two clock-gate pins and
+11.4 fF of wire directly, 24 fF in all (kit Liberty at tt and the SPEF). That
+charge comes from the ``clk`` driver outside the logic, about 39 uW at
+500 MHz and 1.8 V, and the logic's supply does not carry it. The previous
+revision's root ``buf_8`` presented 7.0 fF and its own wire.
 
 8 Design failures
 =================
@@ -702,10 +796,9 @@ Each failure met is listed with its cause and fix.
        ``start`` has fallen, so ``initialise`` misses it (design run of the
        logic netlist alone, 612 ns at tt). A gate-level run in Icarus with
        the kit's models trims normally.
-     - The power bench holds the netlist in reset (section 6 and the power
-       row). The flow bench now writes a routed netlist with its clock tree
-       (section 7.3), which the power bench does not use yet
-       (``power_after_trim`` in ``signoff/pending``).
+     - The power bench runs the routed netlist with its clock tree
+       (section 7.3), held in reset, and the design run
+       ``power_logic_trim`` takes it through a whole trim (section 7.4).
    * - The array's line was too slow after the first drawing (2.77 ns at tt,
        ``vc`` = 0)
      - Long output strips and a 7 um poly run on ``inm``.
@@ -753,6 +846,24 @@ Each failure met is listed with its cause and fix.
        and the tree behind it.
      - ``buf_8`` and ``buf_16`` build the tree, about 60 ps faster a stage
        than ``clkbuf_8`` at slow.
+   * - The routed trim logic drew 0.63 mW after a trim against its 0.05 mW
+       share (design run ``power_logic_trim``)
+     - Seven registers ran on the free-running clock, and the tree builder
+       balanced them against the gated tree with eight ``buf_8`` and four
+       delay buffers, all switching at 500 MHz.
+     - Only the ``cal_start`` synchroniser on ``clk``, the start registers
+       behind a second clock gate, no reset synchroniser, and a tree on the
+       trim clock alone with no delay buffers: 0.038 mW after a trim
+       (section 7.4).
+   * - Clock-gate enables and ``running`` failed setup at slow by up to
+       0.5 ns (flow design runs)
+     - An enable launched by a gated clock loses the gate's delay, and the
+       mapper's OR cells take 0.5 to 0.8 ns at the slow corner. ``decide[0]``
+       reached ``running`` from a trim tree 0.4 ns later than the start
+       clock.
+     - ``sdlclkp`` takes the OR between its GATE and SCE pins, synthesis maps
+       against the slow Liberty, and ``final_decision`` gives the end of a
+       trim a cycle early (section 7.4).
    * - OpenROAD stopped while counting fanout violations
      - Its fanout count fails unless the fanout check has been reported
        first in the same session.
