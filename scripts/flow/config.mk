@@ -47,9 +47,9 @@ export PLACE_DENSITY    = 0.60
 # corner a buf_8 stage is about 60 ps faster than a clkbuf_8 stage.
 export CTS_BUF_LIST = sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__buf_16
 
-# Only the trim clock gets a tree. clk reaches its two synchroniser registers
-# and both clock gates unbuffered, and no delay buffer matches it to the trim
-# tree, because those are the cells that switch after the trim.
+# Only the trim clock gets a tree. clk reaches its three registers and both
+# clock gates unbuffered, and no delay buffer or dummy load matches them to
+# the trim tree, because those are the cells that switch after the trim.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -buf_list {$(CTS_BUF_LIST)} \
                   -clk_nets trim_clk \
