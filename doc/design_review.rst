@@ -210,6 +210,57 @@ The findings are listed in the table below. Severity is that of the review.
      - R11 records the replica reference.
      - none beyond R11's
      - Done.
+   * - R20
+     - At ss the line at 1.62 V trims within 5 to 15 % of its floor, so the
+       slope of ``vc`` needed from 1.62 to 1.8 V is about twice that from
+       1.8 to 1.98 V, and no rail linear in VDD holds the supply row there.
+     - fatal
+     - None within the power row: the supply row is recorded out of reach
+       with its attempts; the tt and ff trim points are held to 62.5 ps by
+       their own row (``supply_shift_typical_fast``).
+     - ``supply`` at the six trim points; ``make slope-points`` printing the
+       slope needed on each side of 1.8 V at the six trim points.
+     - @R20@
+   * - R21
+     - Different slopes on the two rails move the DAC's span with VDD; with
+       the wide starving device the steps allow a span of only about
+       0.23 V, and ``vlo`` can rise where NMOS switches lose their drive.
+     - fatal
+     - One slope near 1.3; Glo and Ghi differ only while
+       0.18 V x abs(Glo - Ghi) stays under a quarter of the span;
+       transmission gates on the ``vlo`` legs.
+     - ``dac_range`` at slow and fast printing the span and every step;
+       ``dac_switch`` at the corners and the crossings.
+     - @R21@
+   * - R22
+     - The rail stage's input common mode is (G VDD - Vsg) / NG, and its
+       offset reaches ``vc`` multiplied by NG.
+     - serious
+     - NG set from that formula, the common-mode row 50 mV inside the
+       pair's range at ss, -40 C, 1.62 V and ff, 125 C, the offset budget
+       3 NG sigma inside two codes, ``res_high_po`` resistors.
+     - ``rail_op`` at every corner and crossing; a rails mismatch run at
+       slow and fast; ``startup``; ``amp_loop``.
+     - @R22@
+   * - R23
+     - A replica of 24 wide starving devices at 10 to 20 uA sits in weak
+       inversion, two to three hundred times below the starving device's
+       density in an edge.
+     - serious
+     - The replica matches the starving device's density at the 1.8 V trim
+       point within a factor of three, with at least 24 repeated units.
+     - ``make slope-points`` and ``trim`` at the six trim points with the
+       real rails.
+     - @R23@
+   * - R24
+     - The power run gave the drawn array as one figure, so the split of
+       the budget between line, tap buffers and sampler was not measured.
+     - minor
+     - ``unit_array`` brings the line, the tap buffers and the sampler out on
+       their own supply pins, tied in ``kahlin``; ``power`` prints each share.
+     - ``power``, printing every share against the Kahlin Architecture,
+       section 10.
+     - @R24@
 
 2 CPU time
 ==========
