@@ -35,8 +35,8 @@ cwline  line_in 0 5f
 cwsclk  sclk    0 5f
 xmatch  sclk sclk_array vdd 0 sclk_match
 
-* array, vc through the ladder's output resistance
-rvc     vc_src vc 10k
+* array, vc through the ladder's output resistance (its unit R, 3.6 kOhm)
+rvc     vc_src vc 3.6k
 xarray  line_in vc sclk_array q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd vdd vdd 0 unit_array
 
