@@ -16,7 +16,7 @@ include mk/layout.mk
 include mk/flow.mk
 include mk/histogram.mk
 
-.PHONY: all sim test unit signoff line-points slope-points supply-codes bin-edges crossings
+.PHONY: all sim test unit signoff line-points slope-points vc-sweep supply-codes bin-edges crossings
 .PHONY: supply-mismatch trim-mismatch supply-ramp power-after-trim array-wire clean
 
 all: logic-build logic-cells
@@ -59,6 +59,10 @@ line-points: layout
 slope-points: layout
 	$(SIGNOFF) sim $(DESIGN) slope_points --corner tt,slow,fast --at temp=-40,125 --at vdd=1.8 \
 	    -j 2 $(SIM_FLAGS) --out build/slope_points
+
+# line delay against vc at tt, slow and fast, beside the rails in force
+vc-sweep: layout
+	$(SIGNOFF) sim $(DESIGN) vc_sweep --corner tt,slow,fast -j 3 --samples 0 --out build/vc_sweep
 
 supply-codes:
 	$(SIGNOFF) sim $(DESIGN) supply_codes --corner tt --out build/supply_codes

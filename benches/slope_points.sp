@@ -31,7 +31,6 @@ xdut line_in vc sclk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd v
 + unit_array
 
 .save v(vdd) v(vc) v(temp) v(vhi) v(vlo) v(xrails.vrep) v(xdut.pd) v(xdut.p16)
-+ @m.xdut.x8.xp4.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -121,36 +120,6 @@ echo "slope_low = $&slope_low"
 echo "slope_high = $&slope_high"
 echo "slope_ends = $&slope_ends"
 
-* ------------------------------------------------------------------------------
-* Starving current in an edge at 1.8 V
-* ------------------------------------------------------------------------------
-* Cell 8's starving device on its outp side, taken through the latch device
-* in series with it, which carries the same current. The edge current is the
-* charge of the rising outp edge over the time the current exceeds a tenth
-* of its peak.
-alter vdd dc = 1.8
-alter vvc dc = $vc_180
-tran 2p 4.5n
-let id = abs(@m.xdut.x8.xp4.msky130_fd_pr__pfet_01v8[id])
-let peak = vecmax(id)
-let edge_charge = 0
-let edge_time = 0
-let k = 1
-while k < length(time)
-  if id[k] > peak / 10
-    let dt = time[k] - time[k - 1]
-    let edge_charge = edge_charge + id[k] * dt
-    let edge_time = edge_time + dt
-  end
-  let k = k + 1
-end
-let edge_ua = 1e6 * edge_charge / edge_time
-let peak_ua = 1e6 * peak
-let edge_ua_per_um = edge_ua / 25
-echo "starving_edge_ua = $&edge_ua"
-echo "starving_peak_ua = $&peak_ua"
-echo "starving_edge_ua_per_um = $&edge_ua_per_um"
-echo "starving_edge_time_ps = $&edge_time"
 rusage
 .endc
 .end

@@ -177,18 +177,20 @@ less a multiple of ``vref``, with the multiple set by resistor ratios. The
 values in force are written only in ``spice/rails.spice`` and are listed
 below.
 
-=========  ============  ===================================================
-Value      Setting       Reason
-=========  ============  ===================================================
-V0hi       1.368 V       ff, 125 C trims near the top code, with ``vc`` about
-                         80 mV below ``vrep``
-V0lo       1.188 V       a 0.18 V span, for steps under 56 ps
-Ghi, Glo   1.22 at 27 C  the tt and ff trim points; G rises by about 0.0001
-                         per kelvin through the taps' ``res_generic_nd``
-Vsg0       0.394 V       the replica at tt, 27 C and 1.8 V (``rail_op``)
-NG         4             inputs 277 to 387 mV inside the pair's range
-rin        900 kOhm      the dividers' pull on ``vrep``, under 5 %
-=========  ============  ===================================================
+==========  =============  ==================================================
+Value       Setting        Reason
+==========  =============  ==================================================
+V0hi        1.323 V        the largest step at tt stays under 60 ps
+V0lo        1.185 V        a span near 0.14 V at 1.8 V, so that the largest
+                           step at slow stays under 60 ps as well
+Ghi, Glo    1.24 at 27 C   code 31 reaches 2.0 ns at fast, and ``vc``'s slope
+                           stays within 0.3 % (section 2.2)
+Vsg0        0.394 V        the replica at tt, 27 C and 1.8 V (``rail_op``)
+NG          4              inputs 288 to 395 mV inside the pair's range
+rin         900 kOhm       the dividers' pull on ``vrep``, under 5 %
+==========  =============  ==================================================
+
+G rises by about 0.0001 per kelvin through the taps' ``res_generic_nd``.
 
 The replica is 24 units of ``pfet_01v8_lvt`` 0.42/0.35 at 15 uA, fed 2:3
 from ``ibias`` by a self-biased wide-swing cascode. A resistor from VDD
@@ -233,54 +235,128 @@ each amplifier pulls both bias gates down after a supply ramp, which the
 an output device carries more than about 0.15 uA, and draws no current
 after.
 
-The table below gives the rails' rows at the three corners (runs
-``build/final2/rails`` of ``rail_op``, ``startup`` and ``amp_loop``, and
-``build/final2/rail_slope``, schematic rails and DAC).
+The table below gives the rails' rows at the three corners (``rail_op``,
+``amp_loop`` and ``rail_slope``, run ``build/span/final``, schematic rails
+and DAC). The least ``rst_n`` release delay is from ``startup`` with Ghi
+1.26 and Glo 1.18 and the same V0hi (run ``build/span/try2``).
 
 =====================================  =======  =======  =======  ============
 Figure                                 tt       slow     fast     Limit
 =====================================  =======  =======  =======  ============
-``vhi`` (V)                            1.369    0.922    1.813
-``vlo`` (V)                            1.189    0.737    1.649
-Common-mode margin (mV)                349      387      277      50
-Pair and tail headroom (mV)            349      387      277      50
-``vref`` current (uA)                  4.11     4.35     3.69     5
-Pull on ``vrep`` (%)                   4.01     3.24     4.85     5
-Replica current move (%)               0.039    0.052    0.035    0.2
-Rails power (mW)                       0.145    0.121    0.194    0.15 at tt
-Phase margin (deg)                     55.3     69.5     65.6     55
-Rails start-up (ns)                    570      542      670      500
-Least ``rst_n`` release delay (ns)     621      816      746      1000
-``vc`` slope error, both ends (%)      0.120    0.097    0.297    0.3
+``vhi`` (V)                            1.325    0.873    1.779
+``vlo`` (V)                            1.186    0.730    1.651
+Common-mode margin (mV)                358      395      288      50
+Pair and tail headroom (mV)            358      394      288      50
+``vref`` current (uA)                  4.48     4.75     3.99     5
+Pull on ``vrep`` (%)                   3.98     3.21     4.80     5
+Replica current move (%)               0.039    0.052    0.034    0.2
+Rails power (mW)                       0.149    0.123    0.200    0.15 at tt
+Phase margin (deg)                     55.4     69.5     59.0     55
+Rails start-up (ns)                    573      503      671      500
+Least ``rst_n`` release delay (ns)     649      839      697      1000
+``vc`` slope error, both ends (%)      0.158    0.065    0.278    0.3
 =====================================  =======  =======  =======  ============
 
-2.2 Trim points at three supplies
----------------------------------
+2.2 Span and replica offset
+---------------------------
+
+The rails set the DAC's range at each corner as offsets below ``vrep``. On
+the extracted array a 2.0 ns line asks for ``vc`` 0.363 V below ``vrep`` at
+slow (0.631 V), 0.173 V at tt (1.233 V) and 0.054 V at fast (1.772 V), and
+the line steepens as ``vc`` nears ``vrep``: at tt it moves 5.8 ps/mV at
+1.24 V and 12.6 ps/mV at 1.34 V, at slow 0.7 ps/mV at 0.63 V and 14 ps/mV at
+0.88 V (``vc_sweep`` with the rails beside the line, run
+``build/span/vc_sweep``, extracted array). The step of the top codes at tt
+and slow therefore sets how close ``vhi`` may come to ``vrep``, and its
+product with the span at 1.8 V sets the step at tt. At fast, code 0 must
+stay above about 1.47 V for the 1.2 ns of ``dac_floor``.
+
+The values of section 2.1 give the DAC range below (design runs of
+``dac_range``, run ``build/span/final``, extracted array).
+
+=======  ========  ========  ============  =============  ==================
+Corner   vlo (V)   vhi (V)   Code 0 (ns)   Code 31 (ns)   Largest step (ps)
+=======  ========  ========  ============  =============  ==================
+slow     0.728     0.874     2.108         2.872          56.6
+tt       1.183     1.326     1.776         2.695          51.7
+fast     1.648     1.780     1.528         2.023          24.6
+=======  ========  ========  ============  =============  ==================
+
+``dac_cover_high``, ``dac_floor`` and ``dac_step`` are met at the three
+corners and ``dac_cover_low`` at tt and fast. At slow, code 0 gives
+2.108 ns, because ``vlo`` there sits 0.266 V below ``vrep`` against the
+0.363 V that the line asks. Reaching it while the step at tt stays under
+60 ps needs ``vlo`` to fall from 1.8 to 1.62 V about 0.12 V more than
+``vhi``, that is Glo near 1.5 with Ghi near 1.35 inside design review R21.
+Such rails (V0hi 1.308 V, V0lo 1.128 V, Glo 1.52, Ghi 1.36) put ``vlo`` at
+0.628 V at slow and gave a largest step of 59.6 ps at tt, but their ``vlo``
+stage's ``vref`` tap drew 6.34 uA from ``vref`` at slow against 5 uA, the
+rails took 0.156 mW at tt against 0.15 mW, and the start-up grew to 617 to
+753 ns (``rail_op`` and ``dac_range``, runs ``build/span/A_rail_op`` and
+``build/span/A_dac_tt``). They were not kept. One slope of 1.22 on both
+rails would need a span near 0.29 V at 1.8 V for slow, which puts the top
+step at tt over 60 ps unless ``vhi`` drops so far that code 31 at fast stays
+under 2.0 ns (estimates from ``vc_sweep``). Code 31 at fast
+needs ``vhi`` raised at 1.98 V, which a slope of 1.24 on both rails does.
+Ghi above Glo (1.26 and 1.18) served the same end, but put ``vc``'s slope
+0.39 % off its target at fast against 0.3 %, through ``vhi``'s own slope
+error at -40 C and ``vlo``'s at 125 C (``rail_slope``, run
+``build/span/try2``), and was not kept.
 
 ``slope_points`` finds the ``vc`` that gives a 2.0 ns line at 1.62, 1.8 and
-1.98 V at each trim point, with the rails block beside the schematic line,
-and converts it into a code on the rails in force (run
-``build/final2/slope_points``, schematic). The table below gives the codes
-and the largest step at each point.
+1.98 V at each trim point, the line's sensitivity there and the slopes of
+``vc`` that it asks from 1.62 to 1.8 V, from 1.8 to 1.98 V and between the
+ends (run ``build/span/try2``, extracted array). These do not depend on the
+rails. The codes and steps in the table below place those ``vc`` values on
+the rails in force, whose ends ``rail_slope`` prints at each point (run
+``build/span/final/rail_slope``, schematic rails).
 
-==============  =====================================  ==============
-Trim point      Code at 1.62 / 1.8 / 1.98 V            Step (ps)
-==============  =====================================  ==============
-tt, -40 C       9.2 / 10.8 / 9.6                       29 to 47
-tt, 125 C       11.3 / 15.0 / 15.0                     17 to 26
-ff, -40 C       13.8 / 13.1 / 11.3                     41 to 49
-ff, 125 C       27.1 / 27.3 / 26.1                     26 to 29
-ss, -40 C       -7.2 / 9.1 / 9.1                       7 to 45
-ss, 125 C       -35 / 5.6 / 8.5                        2 to 23
-==============  =====================================  ==============
+==============  =======================  ======================  ==================  ======================
+Trim point      vc (V)                   Code                    Step (ps)           Slope low/high/ends
+==============  =======================  ======================  ==================  ======================
+tt, -40 C       0.899 / 1.128 / 1.342    9.6 / 11.5 / 9.6        19 / 31 / 34        1.276 / 1.185 / 1.230
+tt, 125 C       1.135 / 1.380 / 1.603    11.1 / 15.9 / 15.5      12 / 18 / 20        1.364 / 1.239 / 1.302
+ff, -40 C       1.048 / 1.266 / 1.478    15.6 / 14.2 / 11.3      28 / 33 / 35        1.212 / 1.176 / 1.194
+ff, 125 C       1.327 / 1.553 / 1.772    32.4 / 32.1 / 30.1      18 / 20 / 21        1.255 / 1.216 / 1.236
+ss, -40 C       0.631 / 0.988 / 1.206    -22.0 / 8.6 / 8.5       3 / 25 / 30         1.979 / 1.215 / 1.597
+ss, 125 C       0.580 / 1.194 / 1.436    -87.1 / 1.7 / 6.1       1 / 11 / 16         3.413 / 1.344 / 2.378
+==============  =======================  ======================  ==================  ======================
 
-The tt and ff points keep two codes of margin at every supply with steps
-under 56 ps. At ss and 1.62 V the line trims within 5 to 15 % of its floor
-and moves only 0.4 to 1.2 ps/mV, so ``vc`` must sit 43 mV (-40 C) and 205 mV
-(125 C) below ``vlo``. By estimate from the table, a span that reaches
-ss, -40 C there with two codes of margin, about 0.235 V, steps by up to
-64 ps, and Glo above Ghi, which design review R21 holds to 0.25, still leaves
-that point near code 0.
+A code here is that of a 2.0 ns line from ``pd`` to ``p16``. The trimmed
+lines are 1.985 to 2.086 ns at codes 0 to 6 above those of the table
+(``trim``, run ``build/span/final``), because the trim's decision reads
+``q15`` through the front end and the sampler rather than the line alone.
+``trim_error`` is 42.9, 28.2, 14.6, 36.4, 85.6 and 73.6 ps at the six
+points in the order of the table. ff, 125 C sits above code 29 at
+every supply and trims at code 31 at 1.8 V: at 1.8 V its 2.0 ns line lies
+0.093 V below ``vrep``, while the step at tt holds ``vhi`` 0.081 V below it.
+ss, 125 C at 1.8 V trims inside the range at code 8 (73.6 ps). At 1.62 V both ss
+points lie below code 0 (``dac_cover_low``).
+
+Both rails at 1.24 give a slope of 1.231 at tt and 1.248 at ff at -40 C, and
+1.248 and 1.265 at 125 C (``rail_slope``), against the 1.230, 1.302, 1.194
+and 1.236 that the points ask between the ends. The supply shift with the
+1.8 V trim held is given below (``supply``, run ``build/span/final``,
+extracted array).
+
+==============  ===========  ======================  ==========
+Trim point      Trim code    Line at 1.62/1.8/1.98   Shift (ps)
+                             V (ns)
+==============  ===========  ======================  ==========
+tt, -40 C       13           2.073 / 2.043 / 2.112   68.9
+tt, 125 C       18           2.085 / 2.028 / 2.038   56.9
+ff, -40 C       14           1.952 / 1.985 / 2.088   136.2
+ff, 125 C       31           1.962 / 1.964 / 2.001   38.5
+==============  ===========  ======================  ==========
+
+``supply_shift_typical_fast`` holds at tt, 125 C and ff, 125 C and misses at
+the two -40 C points. At tt, -40 C the slope is on target, but the line asks
+1.276 below 1.8 V and 1.185 above it, so both ends run slower than the
+trimmed point. At ff, -40 C the rails' 1.248 exceeds the 1.194 that the line
+asks. Ghi at 1.24 is what code 31 at fast needs, and the ``vc`` slope row keeps
+Glo with it, so the DAC range rows and the supply row pull apart here, and
+the DAC range rows were kept. With Ghi 1.26 and Glo 1.18 the shifts were
+58.2, 70.3, 85.4 and 69.3 ps (run ``build/span/try2``).
 
 2.3 DAC
 -------
@@ -465,9 +541,9 @@ fast     1.772     2.002       0.023        65
 in sign from tap to tap, because the lower row's tap wires are 0.49 fF
 longer than the upper row's.
 
-The DAC range was run at slow, tt and fast on the extracted array with the
-rails and DAC of this revision (design runs of ``dac_range``, ``signoff
-sim``). Code 0 at slow gives 1.869 ns, inside the 1.9 ns that the Kahlin
+The DAC range was first run at slow, tt and fast on the extracted array
+with the rails as set for the earlier rows (design runs of ``dac_range``,
+``signoff sim``). Code 0 at slow gives 1.869 ns, inside the 1.9 ns that the Kahlin
 Architecture, section 10, asks of this cell, and ``dac_cover_low`` is met
 there. The rails' span was set for the slower earlier rows, so the line now
 leaves the range at the other end, as the table below shows (the last
@@ -482,10 +558,9 @@ fast     1.069         1.140          5.0                 1.772
 =======  ============  =============  ==================  ==================
 
 Code 31 stays under 2.0 ns at every corner, and code 0 at fast is under the
-1.2 ns of ``dac_floor``. The span and the replica offset must therefore be
-set again for this cell (Kahlin Architecture, section 10, and design review
-R21), so that ``vc`` reaches 0.632 V at slow, 1.231 V at tt and 1.772 V at
-fast with two codes of margin.
+1.2 ns of ``dac_floor``. The span and the replica offset were therefore set
+again for this cell (Kahlin Architecture, section 10, and design review
+R21), as section 2.2 describes.
 
 The ``swing`` bench (``benches/swing.sp``, every cell output in a 500 MHz
 pulse train at codes 0 and 31, design runs at fast and tt) finds that
@@ -551,10 +626,6 @@ The table below lists each attempt's change and figure.
        (clean-clone signoff run of the first integration) and 2.99 mW with
        a 1.5 um latch (design run at tt)
 
-On the dense row of section 3, code 0 at slow gives 1.869 ns, so
-``dac_cover_low`` is met there, and the rails' span, set for the slower rows
-above, now misses at the other end (section 3.3).
-
 The three attempts show where the revision is held. The slow corner at
 1.62 V needs the 16 cells under 2.0 ns at the rails' lowest ``vc``, which
 asks for a strong latch and pair. The drawn wires then put about three times
@@ -565,6 +636,45 @@ dependence sits in the latch and the pair, which see VDD itself, and no
 slope that a rail stage can form cancels it. A reference whose offset rises
 with temperature, and a cell whose latch and pair are not in the delay path
 at the trimmed code, are the directions these runs point to.
+
+On the dense row of section 3 the span and the replica offset were set
+again (section 2.2). ``trim_error`` is then met at the six trim points
+(14.6 to 85.6 ps), and ``dac_cover_low`` and ``function`` stay open at slow.
+Their attempts on the dense row are listed in the table below (design runs
+on the extracted array, in the run folders named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Row
+     - Attempt 4 (rails rebuilt on a stand-in cell)
+     - Attempt 5 (Glo 1.52, Ghi 1.36)
+     - Attempt 6 (V0 lowered, slopes raised for fast)
+   * - ``dac_cover_low``
+     - V0hi 1.368 V, V0lo 1.188 V, G 1.22: ``vlo`` 0.734 V at slow, code 0
+       near 2.12 ns there, and top steps near 80 ps (tt) and 99 ps (slow),
+       estimates from ``vc_sweep`` (``build/span/vc_sweep``)
+     - V0hi 1.308 V, V0lo 1.128 V: ``vlo`` 0.628 V at slow and 59.6 ps at tt
+       (``build/span/A_rail_op``, ``build/span/A_dac_tt``), not kept: 6.34 uA
+       from ``vref``, 0.156 mW of rails power, start-up 753 ns
+     - V0hi 1.323 V, V0lo 1.158 V, Ghi 1.28, Glo 1.18: code 0 at 2.080 ns,
+       but 62.4 ps at tt (``build/span/try1``); V0lo 1.173 V with Ghi 1.26:
+       2.104 ns, but ``vc``'s slope 0.39 % off at fast
+       (``build/span/try2``); both slopes at 1.24: 2.087 ns, but 61.1 ps at
+       slow (``build/span/try3``); V0lo 1.185 V (in force): 2.108 ns, every
+       other DAC row met (``build/span/final``)
+   * - ``function``
+     - trim at ss, -40 C, 1.62 V 17.4 codes below code 0 (``slope_points``,
+       ``build/span/slope_base``)
+     - not run, because the rails rows exclude these values
+     - in force: the trim at ss, -40 C, 1.62 V ends at code 5 with the
+       line at 2.159 ns (``trim``, ``build/span/final/trim_slow_162``)
+
+The slow corner's bottom and the top step at tt together ask for Glo about
+0.3 above the slope of the trim points, and that slope's ``vref`` tap draws
+more current than ``vref`` may give. Code 0 at slow stays 0.10 V above the
+``vc`` of a 2.0 ns line.
 
 The rails' own rows that stay open after the rails were rebuilt for the
 cell of the Kahlin Architecture, section 10, have three further attempts,
@@ -624,12 +734,18 @@ schematic rails and DAC, in the run folder named.
      - the rails of attempt 5 at G = 1.22: 56.1 and 75.7 ps at tt, -40 C and
        125 C, 109.1 and 25.0 ps at ff, -40 C and 125 C
        (``build/final2/supply``)
-     -
-     -
+     - V0hi 1.323 V, V0lo 1.173 V, Ghi 1.26, Glo 1.18, extracted array:
+       58.2 and 70.3 ps at tt, -40 C and 125 C, 85.4 and 69.3 ps at ff,
+       -40 C and 125 C (``build/span/try2``)
+     - the rails of section 2.1 (G 1.24 on both), extracted array: 68.9
+       and 56.9 ps at tt, -40 C and 125 C, 136.2 and 38.5 ps at ff, -40 C
+       and 125 C (``build/span/final``)
 
 The supply delays of attempt 4 ask for a slope near 1.255 at tt, 125 C and
 near 1.205 at ff, -40 C, where the rails give 1.227 at both. The rise of
-``slope_temperature`` would be needed to reach them.
+``slope_temperature`` would be needed to reach them. On the extracted array
+the points ask 1.302 at tt, 125 C and 1.194 at ff, -40 C between the ends
+(section 2.2), and attempts 5 and 6 trade them against the DAC range rows.
 
 5 Crossings, mismatch and start-up runs
 =======================================

@@ -9,10 +9,14 @@
 * Each rail is V0 + G (VDD - 1.8 V) - (Vsg - vsg0), with Vsg the replica's
 * and vsg0 its value at tt, 27 C and 1.8 V (rail_op prints it). G is given at
 * 27 C and rises with temperature through each stage's dividers.
-.param v0hi = 1.368
-.param v0lo = 1.188
-.param ghi  = 1.22
-.param glo  = 1.22
+* v0hi keeps the top code's step at tt under 60 ps, which leaves ff, 125 C at
+* 1.8 V trimmed at code 31. Code 0 reaches 2.0 ns at slow only with glo near
+* 1.5, whose vref tap draws more than the 5 uA that vref may give, because a
+* lower v0lo alone widens the span past that step.
+.param v0hi = 1.323
+.param v0lo = 1.185
+.param ghi  = 1.24
+.param glo  = 1.24
 .param vsg0 = 0.394
 
 * each stage's input share of vrep and the Thevenin resistance of inp

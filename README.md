@@ -196,6 +196,7 @@ are recorded in `doc/design_notes.rst`.
 | `make crossings`       | each block's shortest bench at the four crossings of the ranges     |
 | `make supply-mismatch` | `supply` at typical over five fixed-seed mismatch samples           |
 | `make trim-mismatch`   | `trim` at slow and fast over ten fixed-seed mismatch samples each   |
+| `make vc-sweep`        | line delay against `vc` at typical, slow and fast, with the rails in force |
 | `make supply-codes`    | supply shift at forced codes 2 to 29                                |
 | `make bin-edges`       | conversion of the intervals in `tests/cases/bin_edges.csv`          |
 | `make histogram`       | code density on the model at every corner and for the 20 mismatch samples, from the tables and tap instants of a signoff run (`RUN`, default `build/signoff/kahlin`) |
