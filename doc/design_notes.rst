@@ -528,9 +528,13 @@ at the trimmed code, are the directions these runs point to.
 
 On the dense row of section 3 the span and the replica offset were set
 again (section 2.2). ``trim_error`` is then met at the six trim points
-(14.6 to 85.6 ps), and ``dac_cover_low`` and ``function`` stay open at slow.
-Their attempts on the dense row are listed in the table below (design runs
-on the extracted array, in the run folders named).
+(14.6 to 85.6 ps), and ``dac_cover_low`` stays open at slow. ``function``
+is met at every corner: the whole macro trims at slow (ss, -40 C, 1.62 V) to
+code 3, where code 0 still gives 2.108 ns, and converts with no error, as at
+tt (code 11) and fast (code 29) (``top``, design run ``build/final_check``,
+extracted array). The attempts on the dense row are listed in the table
+below (design runs on the extracted array, in the run folders named);
+``function``'s attempts are kept for the record.
 
 .. list-table::
    :header-rows: 1
@@ -559,6 +563,22 @@ on the extracted array, in the run folders named).
      - not run, because the rails rows exclude these values
      - in force: the trim at ss, -40 C, 1.62 V ends at code 5 with the
        line at 2.159 ns (``trim``, ``build/span/final/trim_slow_162``)
+   * - ``power``
+     - the trim logic's clocks gated, only the ``cal_start`` synchroniser on
+       the free-running clock: logic 0.67 to 0.046 mW, the macro 2.71 to
+       2.09 mW at tt on the schematic array (``build/power_tt5``)
+     - the dense row with the 2.2/2.8 um cell, extracted: 2.828 mW (line
+       1.422, tap buffers 0.274, sampler 0.811, front end 0.119, rails
+       0.127 mW; integration signoff run of the merged rails and row)
+     - the span of section 2.2: 2.833 mW (line 1.423, tap buffers 0.274,
+       sampler 0.812, front end 0.119, ladder 0.012, rails 0.138, logic
+       0.046 mW; ``power``, design run ``build/final_check``, extracted array)
+
+The power row is held by the drawn sampler and line. The sampler's 16
+flip-flops and ``sclk`` tree draw 0.812 mW extracted against 0.40 mW on the
+schematic, where the kit cells' own wiring is absent, and the line draws
+0.07 mW over its share because the outputs still carry 2.1 and 2.7 fF of
+wire and the pair and latch were raised to hold the slow floor (section 3.2).
 
 The slow corner's bottom and the top step at tt together ask for Glo about
 0.3 above the slope of the trim points, and that slope's ``vref`` tap draws
@@ -667,99 +687,51 @@ amplifier raised the phase margin there and were not kept: 8 x 8/0.5 output
 devices (55.4 deg, start-up 479 to 670 ns, but the ``vc`` slope at ff, 125 C
 went to 0.301 %, ``build/r2/loop_lo8`` and ``build/r2/slope_lo8``) and a
 0.58 pF Miller capacitor (57.2 deg, start-up 570 to 780 ns,
-``build/r2/loop_cc17`` and ``build/r2/op_cc17``). The ``make crossings``
-run below is from an earlier revision of the cell and the rails.
+``build/r2/loop_cc17`` and ``build/r2/op_cc17``).
 
 ``make crossings`` runs each block's shortest bench (``front_end``,
 ``sampler``, ``dac_switch``, ``rail_op``, ``rail_slope``, ``amp_loop`` and the
-drawn array's ``array``) once at the four crossings of the specification's
-ranges, with the unit array extracted. It was run again after the rails'
-start-up change of section 2.4 (run folder ``build/crossings``, three
-workers beside ``make trim-mismatch``). The table below lists the figures;
-rows that carry their own supply or temperature points (``vc_slope`` at the
-trim points, ``dac_switch_r`` at both supply ends) were run at those points
-within each crossing.
+drawn array's ``array``) once at the four crossings, with the dense row
+extracted and the rebuilt rails, but before the span and replica offset of
+section 2.2 were set (commit 4cbc761, V0hi 1.368 V, V0lo 1.188 V, G 1.22;
+run folder ``build/crossings``, two workers). Rows that carry their own
+supply or temperature points (``vc_slope`` at the trim points,
+``dac_switch_r`` at both supply ends) were run at those points within each
+crossing. The table below lists the figures.
 
 ==============================  ===========  ===========  ===========  ===========  ===========
 Figure                          ss, -40 C,   ff, 125 C,   ff, 125 C,   ss, -40 C,   Limit
                                 1.98 V       1.62 V       1.98 V, RC   1.62 V, RC
                                                           high         low
 ==============================  ===========  ===========  ===========  ===========  ===========
-Front-end match (ps)            1.84         2.44         3.53         2.71         10
-``sclk`` skew (ps)              0.38         0.43         0.37         0.62         5
+Front-end match (ps)            5.74         6.32         6.76         3.95         10
+``sclk`` skew (ps)              0.76         0.72         0.56         1.17         5
 Capture errors                  0            0            0            0            0
-Switch resistance (Ohm)         94           238          238          94           312
-``vc`` time constant (ns)       7.02         5.83         7.76         5.27         10
-Phase margin (deg)              79.5         60.6         72.3         66.5         55
-Rail headroom (mV)              475          218          354          252          50
-Input common mode (V)           0.393        0.411        0.506        0.298        0.35 at 1.62 V
-Rail start-up (ns)              468          453          638          295          500
-Rails power (mW)                0.247        0.205        0.253        0.200        0.25 at tt
-Rail slope error (%)            0.305        0.557        0.528        0.363        2
-``vc`` slope error (%)          0.234        0.297        0.291        0.283        0.3
-Array line (ns) at the found    1.999        1.999        1.999        2.641        2.0
-``vc``
-Array DNL (LSB)                 0.0065       0.0061       0.0062       0.0080       0.5
+Switch resistance (Ohm)         43.7         45.1         30.6         96.7         112
+``vc`` time constant (ns)       6.31         6.92         8.18         6.07         10
+Phase margin (deg)              64.0         54.99        82.1         51.3         55
+Common-mode margin (mV)         491          162          260          396          50
+Rail start-up (ns)              626          635          993          418          500
+Rails power (mW)                0.150        0.162        0.192        0.124        0.15 at tt
+Rail slope error (%)            0.041        0.954        1.151        0.153        2
+``vc`` slope error (%)          0.064        0.292        0.451        0.113        0.3
+Array ``vc`` for 2.0 ns (V)     1.206        1.327        1.772        0.632
+Array line (ns)                 1.996        1.999        2.002        1.999        1.95 to 2.05
+Array DNL (LSB)                 0.022        0.023        0.023        0.035        0.5
 ==============================  ===========  ===========  ===========  ===========  ===========
 
-Every block keeps working at the crossings, and at ff, 125 C, 1.62 V (R13)
-the rail slope error is 0.557 % and the phase margin 60.6 deg. Two figures
-miss where the specification's ranges cross, and a third missed on the
-earlier drawn row. The rails' start-up takes
-638 ns at ff, 125 C, 1.98 V with high resistors and capacitors, against the
-500 ns of the ``rail_startup`` row (455 to 474 ns at the sign-off corners);
-with the port table's 1 us release delay the first decision still comes
-after the rails have settled. The rail amplifiers' input common mode is
-0.411 V at ff, 125 C and 1.62 V, above the 0.35 V that the common-mode row
-holds at the slow corner's 1.62 V, although the pair keeps 218 mV of
-headroom there. The crossing ss, -40 C, 1.62 V with low resistors and
-capacitors could not make a 2.0 ns line on the earlier drawn row, as at slow.
-The dense row of section 3 makes it there with ``vc`` at 0.632 V (1.999 ns,
-DNL 0.035 LSB, design run of ``array`` at that crossing), so the two
-figures above are the ones listed in ``signoff/pending``. Before the
-start-up change the rails took 1673 to 2703 ns at the crossings.
+Every block keeps working at the crossings, and the dense row makes a
+2.0 ns line at all four, including ss, -40 C, 1.62 V with low resistors and
+capacitors, which the earlier rows could not. The misses are the rails':
+the start-up at three crossings (993 ns worst, with high resistors and
+capacitors at ff, 125 C), the ``vlo`` loop's phase margin at code 0 at
+ss, -40 C, 1.62 V with low resistors and capacitors (51.3 deg) and at ff,
+125 C, 1.62 V (54.99 deg), the ``vc`` slope at ff, 125 C with high resistors
+and capacitors (0.451 %), and the ``vref`` current at ss, -40 C, 1.62 V with
+low resistors and capacitors (5.59 uA, ``rail_op``). Each is in
+``signoff/pending``. The rails power row holds at tt only.
 
-``make trim-mismatch`` (``trim`` over ten fixed-seed samples at slow and at
-fast, run folder ``build/trim_mismatch``, schematic rails and DAC with the
-extracted array, design review R16) gives the codes below. The samples run at
-the corners' own supplies and temperatures (slow at ss, -40 C, 1.62 V; fast
-at ff, 125 C, 1.98 V).
-
-======  ==========================================  ===================  ===================
-Corner  Trim code of samples 1 to 10                Line (ns)            Error (ps)
-======  ==========================================  ===================  ===================
-slow    0, 0, 0, 0, 0, 0, 0, 0, 0, 0                2.671 to 2.706       671 to 706
-fast    26, 27, 26, 27, 25, 26, 26, 25, 26, 25      1.949 to 1.999       1.2 to 51.1
-======  ==========================================  ===================  ===================
-
-At fast the codes spread over 25 to 27 (one sigma 0.74 of a code) and every
-sample trims within 51 ps, so the replica's and the amplifiers' offsets stay
-well inside two codes there. At slow every sample ends at code 0 on the
-cell's floor, as the nominal run does, so the run shows nothing of the
-margin at the low end. The same run's nominal trim points put ff, -40 C at
-code 31 (2.003 ns, error 2.9 ps) and ff, 125 C at code 21: the ff, -40 C
-point lies at the top of the range with no margin. A sample whose line at
-code 31 falls short of 2.0 ns there trims at code 31 with the shortfall as
-its error; that point was not run over mismatch. V0hi = 1.00 V (a 0.45 V
-span) moved ff, -40 C to code 27 (error 22 ps) and ff, 125 C to code 18,
-but raised the error of the ``vc`` slope at code 29 to 0.329 % at ff,
-125 C, over the 0.3 % row (design runs of ``trim`` at fast and of
-``rail_slope`` at tt, slow and fast). At V0hi = 0.95 V the slope of ``vc``
-at code 29 there (1.0531) already exceeds both rails' (1.0528 and 1.0504,
-``make crossings``), so the excess comes from the ladder's switches, whose
-resistance falls as VDD rises, and a higher ``vhi`` leaves the transmission
-gates' NMOS halves less gate drive. That is a reading of the figures, not a
-run of the switches alone. V0hi stays at 0.95 V.
-
-``make supply-mismatch`` (``supply`` at tt over five fixed-seed samples, run
-once with the rails of section 2.4 and the extracted array, run folder
-``build/supply_mismatch``) gives a supply shift of 588 to 602 ps, the same as
-the nominal run's, so resistor mismatch in the slopes is not what holds the
-row; the cell's own supply dependence is (section 4). ``make supply-codes``
-(forced codes 2 to 29 at tt, same rails, run folder ``build/supply_codes``,
-design review R1) gives 540 to 599 ps, highest near code 7 and falling to
-540 ps at code 29; the line runs from 1.69 ns at code 0 to 2.78 ns at code
-31.
+@MISMATCH@
 
 6 CPU time
 ==========

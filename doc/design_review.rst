@@ -220,7 +220,16 @@ The findings are listed in the table below. Severity is that of the review.
        their own row (``supply_shift_typical_fast``).
      - ``supply`` at the six trim points; ``make slope-points`` printing the
        slope needed on each side of 1.8 V at the six trim points.
-     - @R20@
+     - Open as analysed: ``supply_shift`` stays out of reach, and
+       ``supply_shift_typical_fast`` misses at two of its four points.
+       ``make slope-points`` (extracted array, run ``build/slope_points`` of
+       0cd6651 and ``build/span/try2``) gives the slope needed below and
+       above 1.8 V as 1.979 and 1.215 at ss, -40 C and 3.413 and 1.344 at
+       ss, 125 C, against 1.176 to 1.364 on either side at the tt and ff
+       points. ``supply`` with both rails at 1.24 (design runs,
+       ``build/span/final``): 68.9 and 56.9 ps at tt, -40 C and 125 C, 136.2
+       and 38.5 ps at ff, -40 C and 125 C; the clean-clone signoff run gives
+       every point (README, results).
    * - R21
      - Different slopes on the two rails move the DAC's span with VDD; with
        the wide starving device the steps allow a span of only about
@@ -231,7 +240,14 @@ The findings are listed in the table below. Severity is that of the review.
        transmission gates on the ``vlo`` legs.
      - ``dac_range`` at slow and fast printing the span and every step;
        ``dac_switch`` at the corners and the crossings.
-     - @R21@
+     - Met for the span: Glo = Ghi = 1.24, so the span does not move with
+       VDD beyond the stages' own error; Glo near 1.5, which the slow
+       corner's code 0 asks, was tried and not kept (design notes, section
+       2.2). ``dac_range`` (``build/span/final``, extracted array): span
+       0.146 V at slow, 0.143 V at tt, 0.132 V at fast, largest step 56.6,
+       51.7 and 24.6 ps. Every ``vlo`` and ``vhi`` leg is a transmission
+       gate: ``dac_switch`` gives 101 Ohm at most against 2R/64 = 112 Ohm
+       (design run ``build/final_check``), 96.7 Ohm at the crossings.
    * - R22
      - The rail stage's input common mode is (G VDD - Vsg) / NG, and its
        offset reaches ``vc`` multiplied by NG.
@@ -241,7 +257,15 @@ The findings are listed in the table below. Severity is that of the review.
        3 NG sigma inside two codes, ``res_high_po`` resistors.
      - ``rail_op`` at every corner and crossing; a rails mismatch run at
        slow and fast; ``startup``; ``amp_loop``.
-     - @R22@
+     - Partly met: NG = 4 with ``res_high_po`` and ``res_generic_nd``
+       networks; common-mode margin 288 to 395 mV at the corners and 162 mV
+       at ff, 125 C, 1.62 V (``rail_op``, ``build/span/final`` and
+       ``make crossings``); phase margin 55.4 deg at least at the corners
+       (``amp_loop``), 51.3 deg at one crossing. Open: 3 NG sigma at ``vc``
+       is 18 to 20 mV against two codes (8.9 mV) in a ten-sample rails
+       mismatch run (``build/final2/rail_mismatch_sigma``), and the
+       start-up takes 503 to 671 ns against 500 ns (``rail_startup`` in
+       ``signoff/pending``).
    * - R23
      - A replica of 24 wide starving devices at 10 to 20 uA sits in weak
        inversion, two to three hundred times below the starving device's
@@ -251,7 +275,12 @@ The findings are listed in the table below. Severity is that of the review.
        point within a factor of three, with at least 24 repeated units.
      - ``make slope-points`` and ``trim`` at the six trim points with the
        real rails.
-     - @R23@
+     - Met: 24 units of ``pfet_01v8_lvt`` 0.42/0.35 at 15 uA, 1.49 uA/um
+       against the starving device's mean of 3.35 uA/um in an edge at the
+       1.8 V trim point (within 2.25 times; design runs of ``slope_points``
+       on the rails' stand-in cell of the same sizes, schematic line). The
+       trim points trim at 1.8 V within 14.6 to 85.6 ps (``trim``,
+       ``build/span/final``, extracted array).
    * - R24
      - The power run gave the drawn array as one figure, so the split of
        the budget between line, tap buffers and sampler was not measured.
@@ -260,7 +289,13 @@ The findings are listed in the table below. Severity is that of the review.
        their own supply pins, tied in ``kahlin``; ``power`` prints each share.
      - ``power``, printing every share against the Kahlin Architecture,
        section 10.
-     - @R24@
+     - Done: ``power`` prints every share against the budget of the
+       Kahlin Architecture, section 10. At tt on the extracted array
+       (design run ``build/final_check``): line 1.423 mW (1.35), tap buffers
+       0.274 (0.27), sampler 0.812 (0.55), front end 0.119 (0.10), ladder
+       0.012 (0.02), rails 0.138 (0.15), routed trim logic 0.046 (0.05),
+       total 2.833 mW against 2.7; the power row stays open
+       (``signoff/pending``).
 
 2 CPU time
 ==========
