@@ -983,6 +983,21 @@ Each failure met is listed with its cause and fix.
    * - Failure
      - Cause
      - Fix
+   * - The model bench stopped at its line run: ``vc`` time constant
+       21.5 ns at 1.62 V (integration signoff run of the merged rails and
+       dense row)
+     - The line run fed ``vc`` through 10 kOhm, the earlier ladder's unit,
+       while the two 25 um starving gates of each cell put about 2 pF on
+       ``vc``.
+     - 3.6 kOhm, the ladder's unit R and output resistance now: 6.3 to
+       7.2 ns (``model``, design run ``build/final_check``).
+   * - Cell outputs stayed 13.9 % of VDD short of a rail at tt, code 31, in
+       the 500 MHz train (``swing``, integration signoff run before the
+       span of section 2.2)
+     - Code 31 put ``vc`` at 1.37 V, a 3.25 ns line, and the starved
+       devices could not recharge the latch's sources between edges.
+     - The span of section 2.2 puts code 31 at 2.695 ns at tt: 0.16 % at
+       tt and 0.80 % at fast (``build/final_check``).
    * - The earlier all-lvt cell (pair ``nfet_01v8_lvt`` 1.26/0.15, latch
        ``pfet_01v8_lvt`` 1.0/0.35, starving devices 6.0/0.35) spread by
        r = 1.63 to 1.77 over the nine points on the schematic line, against
