@@ -731,7 +731,32 @@ and capacitors (0.451 %), and the ``vref`` current at ss, -40 C, 1.62 V with
 low resistors and capacitors (5.59 uA, ``rail_op``). Each is in
 ``signoff/pending``. The rails power row holds at tt only.
 
-@MISMATCH@
+``make supply-ramp`` runs the whole macro (``benches/supply_ramp.sp``): it
+trims at 1.8 V at the tt and ff trim points, ramps VDD to 1.62 or 1.98 V from
+590 to 690 ns, and converts 20 intervals from 500 ns after the ramp (run
+folder ``build/supply_ramp`` on commit 3b78c30, the rails and span of
+section 2, extracted array, five workers beside other runs, 1685 to 1857 s
+of CPU a run). The table below gives the trim code, the conversion errors
+and the largest bin-centre error.
+
+==============  =====  ==========================  ==========================
+Trim point      Code   Ramp to 1.62 V              Ramp to 1.98 V
+==============  =====  ==========================  ==========================
+tt, -40 C       12     0 errors, 0.963 LSB         0 errors, 0.995 LSB
+tt, 125 C       15     0 errors, 0.847 LSB         0 errors, 0.542 LSB
+ff, -40 C       14     0 errors, 1.005 LSB         0 errors, 1.532 LSB
+ff, 125 C       31     1 error, 0.774 LSB          1 error, 1.111 LSB
+==============  =====  ==========================  ==========================
+
+The tt trim points hold their codes within 1 LSB after either ramp. At
+ff, -40 C the codes move by 1.005 and 1.532 LSB, where the rails' slope of
+1.248 exceeds the 1.194 that the line asks (``supply_shift_typical_fast``
+misses there, section 4), and ff, 125 C trims at code 31, above the range
+its 2.0 ns line needs (``coverage_margin``), so each ramp there gives one
+conversion error. These runs are listed in ``signoff/pending``
+(``supply_ramp_codes``).
+
+@MISMATCH2@
 
 6 CPU time
 ==========
