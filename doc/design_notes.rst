@@ -756,7 +756,22 @@ its 2.0 ns line needs (``coverage_margin``), so each ramp there gives one
 conversion error. These runs are listed in ``signoff/pending``
 (``supply_ramp_codes``).
 
-@MISMATCH2@
+``make supply-mismatch`` (``supply`` over five fixed-seed samples at tt,
+27 C, besides the nominal tt, -40 C and 125 C trim points; run folder
+``build/supply_mismatch`` on commit 2c03d15, extracted array, four workers
+beside the clean-clone run) trims the samples at codes 12, 11, 16, 13 and
+9 and gives a supply shift of 43.8, 44.5, 47.2, 44.5 and 51.0 ps, within the
+62.5 ps of ``supply_shift_typical_fast``, so resistor and device mismatch
+move the shift by a few picoseconds and the trim code by up to four codes
+about the nominal. The nominal trim points gave 68.8 ps (tt, -40 C) and
+56.8 ps (tt, 125 C), as in the clean-clone run.
+
+``make trim-mismatch`` was not run again on this revision: the target trims
+ten samples at each of the four slow and fast trim points at 1.8 V, about
+40 trim runs, which did not fit beside the clean-clone run. It stays in
+``signoff/pending`` (``trim_mismatch``). Its last run, on the earlier row
+(clean-clone revision 939b275), ended every slow sample at code 0 (671 to
+706 ps) and trimmed the fast samples at codes 25 to 27 within 51 ps.
 
 6 CPU time
 ==========

@@ -15,7 +15,9 @@ made it in a clean clone of 939b275, with the unit array extracted from its
 drawn layout (capacitance only) and every other block from its schematic.
 "array run" is ``signoff run signoff/kahlin_array.toml`` in the same run.
 Other runs are named by their make target. Results from the real-number
-model say so.
+model say so. Rows R20 to R24 and the CPU time name their own runs; "the
+clean-clone run of 3b78c30" is the same command on the present revision
+(dense row, 2.2/2.8 um cell, rails of the Kahlin Architecture, section 10).
 
 1 Findings
 ==========
@@ -301,50 +303,46 @@ The findings are listed in the table below. Severity is that of the review.
 ==========
 
 The time of each bench is what ngspice prints at the end of its log, on one
-thread, in the last clean-clone signoff run of this revision (eight workers
-on eight cores). The three command benches (``model``, ``logic``, ``flow``)
-are timed from their logs' start and end, so their figures are wall time
-under the same load. The budget is 15 minutes for ``top`` and 3 minutes for
-every other run. The table gives the longest run of each bench, and beside
-it the previous revision's last clean-clone run, whose macro benches were
-the same.
+thread, in the clean-clone run of 3b78c30 (eight workers on eight cores, with
+three to five design runs of ``make supply-ramp`` beside it for most of the
+run). The command benches (``model``, ``logic``, ``flow``, ``power``) are timed
+from their logs' start and end, so their figures are wall time under the
+same load. The budget is 15 minutes for ``top`` and 3 minutes for every other
+run. The table gives the longest run of each bench, and beside it the clean-
+clone run of 939b275, the earlier row and cell.
 
 ================  ====  ==========  ============
-Bench             Runs  This run    Previous
-                        (s)         revision (s)
+Bench             Runs  3b78c30     939b275
+                        (s)         (s)
 ================  ====  ==========  ============
-top               3     675         836
-power             3     445         513
-model             3     346 (slow)
-dac_range         3     322         429
-supply            6     154         175
-flow              1     123
-trim              6     113         133
-linearity         23    86          130
-array             3     65          69
-front_end         3     55          71
-sampler           3     43          45
-rail_slope        9     28          23
-dac_switch        9     18          22
-logic             1     7
-rail_op           3     5           3
-startup           3     4           4
-amp_loop          3     2           3
+top               3     963         675
+dac_range         3     497         322
+model             3     401         346
+supply            6     268         154
+flow              1     202         123
+trim              6     200         113
+linearity         23    157         86
+swing             3     110
+power             3     201         445
+front_end         3     89          55
+sampler           3     64          43
+dac_switch        9     26          18
+rail_slope        9     21          28
+logic             1     13          7
+rail_op           3     6           5
+startup           3     6           4
+amp_loop          3     3           2
 ================  ====  ==========  ============
 
-``top`` is within its budget, and ``power``, ``model`` and ``dac_range``
-exceed 3 minutes. The whole of ``.ci/run`` took 20 minutes (1212 s) against
-an aim of 30. ``model`` spends its time in the transistor trim (the
-``trim`` bench's own deck, about 75 s at tt) and in 19 transients of the
-array, one a tabulated code at a 10 ps step limit (about 130 s at tt);
-longer windows at a 1 ns step limit were faster but moved the per-cell
-delays by 10 to 20 ps (design notes, section 8). ``top`` spends about a
-third of its time on timepoints that the d_cosim bridges add or reject: the
-same run with the logic's outputs replayed as PWL sources took 391 s against
-624 s on an idle machine (design notes, section 6). ``power`` trims in the
-deck with the synthesised logic present, whose kit cells cost about three
-times the macro's time an iteration (45 to 50 s a trim decision in a run by
-hand, design notes, section 6).
+``top`` takes 963 s against its 900 s, and ``dac_range``, ``model``,
+``supply``, ``flow`` and ``trim`` exceed 3 minutes in this loaded run; the
+whole of ``.ci/run`` took 1916 s (32 minutes) against an aim of 30.
+``dac_range`` spends each of its 32 codes on an operating point and a 10 ps
+transient of the extracted array (about 1.5 s and 3.3 s a code on the
+schematic array, design notes, section 6), and the dense row's extracted
+netlist adds nodes to both. The power bench took 106 s at tt and 201 s at slow,
+against 445 s when the trim logic trimmed inside its deck. These stay open in
+``signoff/pending`` (``cpu_budget``).
 
 3 Minor findings
 ================
