@@ -119,53 +119,69 @@ during a trim aborts it, with ``cal_done`` low until a later trim ends.
 
 The table below gives every row of the Kahlin specification with its result
 at each corner, from ``signoff run signoff/kahlin.toml`` as ``.ci/run`` made
-it in a clean clone of 939b275, whose circuits and benches this revision
-keeps. The macro's rows are simulated with
-the unit array extracted from its layout (capacitance only) and the DAC,
-rails, front end and logic buffers from their schematics with estimated wire
-loads. The trim rows give the worst of the two temperature ends at 1.8 V.
+it in a clean clone of 3b78c30, called the signoff run below. The macro's
+rows are simulated with the unit array extracted from its layout
+(capacitance only) and the DAC, rails, front end and logic buffers from
+their schematics with estimated wire loads, which the table calls extracted
+array. The trim and supply rows give the worse of the two temperature ends
+at 1.8 V.
 
-==============================  ===============  ==============  ==============  ==============  =======
-Row                             Limit            tt              slow            fast            Status
-==============================  ===============  ==============  ==============  ==============  =======
-Trimmed line delay error        at most 94 ps    37 ps           351 ps          5.6 ps          open
-Supply shift, 1.62 to 1.98 V    at most 62.5 ps  690 ps          877 ps          497 ps          open
-Max DNL                         at most 0.5 LSB  0.006 LSB       0.009 LSB       0.007 LSB       met
-Max DNL, 20 mismatch samples    at most 0.5 LSB  0.345 LSB                                       met
-End-point INL                   at most 1 LSB    0.004 LSB       0.013 LSB       0.008 LSB       met
-Line at code 0                  at most 2.0 ns   1.91 ns         2.70 ns         1.56 ns         open
-Line at code 31                 at least 2.0 ns  2.53 ns         3.17 ns         2.17 ns         met
-Largest DAC step                at most 60 ps    45.8 ps         32.8 ps         38.7 ps         met
-Rail amplifier phase margin     at least 55 deg  69.9 deg        78.5 deg        60.0 deg        met
-Power, 1.8 V, 27 C              at most 2.7 mW   3.12 mW                                         open
-Function errors                 0                0               1               0               open
-Conversion accuracy             at most 1 LSB    0.732 LSB                                       met
-Model against transistors       at most 31 ps    1.00 ps         0.59 ps         1.08 ps         met
-Logic bench failures            0                0                                               met
-Logic reset, unknown outputs    0                0                                               met
-Flow violations                 0                                0               0               met
-Flow setup slack                at least 0 ns                    0.0005 ns       1.0086 ns       met
-Flow hold slack                 at least 0 ns                    0.1816 ns       0.0922 ns       met
-==============================  ===============  ==============  ==============  ==============  =======
+==============================  ===============  ==========  ==========  ==========  ================  =======
+Row                             Limit            tt          slow        fast        Netlist           Status
+==============================  ===============  ==========  ==========  ==========  ================  =======
+Trimmed line delay error        at most 94 ps    42.9 ps     85.5 ps     36.4 ps     extracted array   met
+Supply shift, 1.62 to 1.98 V    at most 62.5 ps  68.8 ps     227 ps      136 ps      extracted array   open
+Max DNL                         at most 0.5 LSB  0.023 LSB   0.029 LSB   0.022 LSB   extracted array   met
+Max DNL, 20 mismatch samples    at most 0.5 LSB  0.409 LSB                           extracted array   met
+End-point INL                   at most 1 LSB    0.021 LSB   0.023 LSB   0.025 LSB   extracted array   met
+Line at code 0                  at most 2.0 ns   1.78 ns     2.11 ns     1.53 ns     extracted array   open
+Line at code 31                 at least 2.0 ns  2.70 ns     2.87 ns     2.02 ns     extracted array   met
+Largest DAC step                at most 60 ps    51.7 ps     56.6 ps     24.6 ps     extracted array   met
+Rail amplifier phase margin     at least 55 deg  55.4 deg    69.5 deg    59.0 deg    schematic         met
+Power, 1.8 V, 27 C              at most 2.7 mW   2.83 mW                             extracted array   open
+Function errors                 0                0           0           0           extracted array   met
+Conversion accuracy             at most 1 LSB    0.732 LSB                           extracted array   met
+Model against transistors       at most 31 ps    1.28 ps     0.33 ps     4.86 ps     model             met
+Logic bench failures            0                0                                   model             met
+Logic reset, unknown outputs    0                0                                   model             met
+Flow violations                 0                0                                   routed netlist    met
+Flow setup slack                at least 0 ns                0.0394 ns   1.0225 ns   routed netlist    met
+Flow hold slack                 at least 0 ns                0.4041 ns   0.1113 ns   routed netlist    met
+==============================  ===============  ==========  ==========  ==========  ================  =======
 
-The model row compares the model with the transistors, and the logic rows
-run the trim logic around the model. The flow rows are the routed trim logic
-timed with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-Liberty. The stretch rows gate nothing. The supply shift misses 25 ps at every trim
-point, and the DNL meets 0.25 LSB at the corners but not in every mismatch
-sample (0.345 LSB).
+The supply row is not judged, because the sign-off command reads each
+out-of-reach record of the specification's lock as the path of a file and
+stops at the first, so its figures are those that the supply bench prints
+for its stretch row. The function rows convert after a trim to code 11 at
+tt, 3 at slow and 29 at fast. The model row compares the model's trimmed
+line at 1.8 V with that of the transistors on the extracted array at the
+same trim code (12 at tt and slow, 31 at fast), and the logic rows run the
+trim logic around the model. The flow rows are the
+routed trim logic timed with the kit's slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty, and the violations count the routed layout's
+DRC, antenna, slew, capacitance and fanout checks.
+
+The stretch rows gate nothing. The supply shift misses 25 ps at every trim
+point (38.5 to 227 ps), and the DNL meets 0.25 LSB at the corners but not in
+every mismatch sample (0.409 LSB).
+
+The signoff run ends SIGNOFF FAIL. Its rows end open on the three rows above
+and on two of the project's own rows (section 11), and one of its planted
+faults is not caught, which section 11 lists as a known miss.
 
 The plots of this datasheet are made by ``doc/plots/plot_datasheet.py``, and
 each names the run that it was drawn from. The line delay against the trim
 code at the three corners is plotted below, from the ``dac_range`` runs of
-the same signoff run (extracted array).
+the signoff run (extracted array). Code 0 at slow stays above 2.0 ns, and
+code 31 at fast reaches 2.02 ns.
 
 .. image:: plots/dac_range.png
    :alt: line delay against trim code
 
 The trimmed line delay against VDD with the 1.8 V trim held is plotted
-below for the six trim points, from the ``supply`` runs of the same signoff
-run (extracted array).
+below for the six trim points, from the ``supply`` runs of the signoff run
+(extracted array). Both ss trim points run at 2.25 ns at 1.62 V, where
+code 0 is already longer than the period.
 
 .. image:: plots/supply.png
    :alt: trimmed line delay against VDD
@@ -173,49 +189,40 @@ run (extracted array).
 6 Linearity, mismatch and extraction
 ====================================
 
-The linearity of the trimmed line is taken three ways, and the table below
+The linearity of the trimmed line is taken two ways, and the table below
 lists them. The ``linearity`` bench of the signoff run takes each tap's
 arrival at its D pin less ``sclk``'s arrival at the same flip-flop's CLK
 pin, after a trim at the corner's own supply and temperature. The ``array``
-bench runs the drawn array alone with ``vc`` searched for a 2.0 ns line.
-``make histogram`` converts 10^5 seeded uniform random intervals over one
-period with the model at each corner, and at tt with the tap instants of
-each of the 20 mismatch samples. The LSB is the end-point one in every case.
+bench of the array run (``signoff run signoff/kahlin_array.toml`` in the
+same clean clone) runs the drawn array alone with ``vc`` searched for a
+2.0 ns line. The LSB is the end-point one in both cases.
 
 =====================================  ===========  ===========  ===========  ===================
 Run and figure (LSB)                   tt           slow         fast         Netlist
 =====================================  ===========  ===========  ===========  ===================
-``linearity``, max DNL                 0.006        0.009        0.007        extracted array
-``linearity``, max INL                 0.004        0.013        0.008        extracted array
-``linearity``, mismatch, max DNL       0.345                                  extracted array
-``array``, max DNL                     0.006        0.008        0.006        extracted array
-Code density, max DNL                  0.021        0.013        0.028        model
-Code density, max INL                  0.022        0.026        0.029        model
-Code density, mismatch, max DNL        0.337                                  model
-Code density, mismatch, max INL        0.277                                  model
+``linearity``, max DNL                 0.023        0.029        0.022        extracted array
+``linearity``, max INL                 0.021        0.023        0.025        extracted array
+``linearity``, mismatch, max DNL       0.409                                  extracted array
+``linearity``, mismatch, max INL       0.267                                  extracted array
+``array``, max DNL                     0.022        0.035        0.023        extracted array
 =====================================  ===========  ===========  ===========  ===================
 
-The mismatch rows are the worst of the 20 fixed-seed samples at tt.
+The mismatch rows are the worst of the 20 fixed-seed samples at tt. The
+trim ends at code 12 at tt, 5 at slow and 30 at fast, and at codes 9 to 17
+in the mismatch samples, because each sample's tap instants also move its
+trim decision. At slow the trimmed line is longer than the period
+(section 11). The ``array`` runs find ``vc`` for a line of 1.996 ns (tt),
+1.999 ns (slow) and 2.002 ns (fast).
 
-At slow the trimmed line is 2.70 ns, longer than the period, so the
-intervals reach only the first 12 taps, and the code density there covers
-codes 1 to 11 (section 11). The ``array`` run at slow is taken on the
-fastest line the array can make (2.64 ns). With 10^5 hits each inner code
-collects about 6,300, so the code density resolves about 0.013 LSB. The
-model's trimmed codes in the mismatch samples run from 10 to 13, because each
-sample's tap instants also move its trim decision.
-
-The DNL and INL from the model's code density are plotted below. The grey
-band spans the 20 mismatch samples at tt.
-
-.. image:: plots/linearity.png
-   :alt: DNL and INL from the code density of the model
+The code density of the model (``make histogram``) was not run on the
+tables of this signoff run, so its DNL and INL are not measured for this
+revision, and this datasheet carries no code-density plot.
 
 7 Timing
 ========
 
-The timing of the macro and its logic is listed below. The trim and the
-flow figures come from the same signoff run.
+The timing of the macro and its logic is listed below. The measured figures
+are from the signoff run.
 
 ===========================================  ============================================
 Parameter                                    Value
@@ -226,56 +233,77 @@ q valid after stop                           one clk-to-Q of the sampler's flip-
 q invalid                                    during a trim and in the first cycle after
                                              ``cal_done`` rises
 ``cal_start`` high time                      4 ns or more
-``rst_n`` release after supply and bias      1 us or more (``rail_release``: 441 ns at
+``rst_n`` release after supply and bias      1 us or more (``rail_release``: 819 ns at
                                              slow, schematic rails and DAC)
-Rails within 5 mV after a supply ramp        474 ns at most (slow, schematic rails)
-``vc`` time constant after a code step       6.39 ns at tt, 7.02 ns at slow (schematic
-                                             DAC)
-Setup slack of the trim logic                0.0005 ns at slow, 1.0086 ns at fast
-                                             (routed)
-Trim logic hold slack                        0.1816 ns at slow, 0.0922 ns at fast
-                                             (routed)
+Rails within 5 mV after a supply ramp        503 ns at slow, 573 ns at tt, 671 ns at
+                                             fast (schematic rails)
+``vc`` time constant after a code step       7.09 ns at tt, 8.52 ns at slow, 1.62 V
+                                             (schematic DAC)
+Trim logic setup slack                       0.0394 ns at slow, 1.0225 ns at fast
+                                             (routed netlist)
+Trim logic hold slack                        0.4041 ns at slow, 0.1113 ns at fast
+                                             (routed netlist)
 ===========================================  ============================================
 
-The trim logic's slack at slow has no margin beyond what is listed. The
-logic is timed with the kit's slow (ss, 100 C, 1.60 V) and fast
-(ff, -40 C, 1.95 V) Liberty.
+The rails' start-up misses the project's own 500 ns (section 11), which the
+1 us release time of ``rst_n`` still covers. The logic is timed with the
+kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty.
 
 8 Power
 =======
 
 Power at 1.8 V and 27 C with a full-scale interval every reference period
 (start a 1.0 ns pulse every 2.0 ns, stop 1.9 ns after it) is listed below by
-block, from the ``power`` run at tt of the same signoff run (extracted
-array, trim code 12). The drawn array holds the line, the tap buffers and
-the sampler on one supply pin. The trim logic is its synthesised netlist held in
-reset through the window.
+share, from the ``power`` run at tt of the signoff run (extracted array,
+trim code 12). The line, the tap buffers and the sampler are measured on
+the drawn array's own supply pins, and the trim logic is its routed netlist
+held in reset with its clock running. The budget is that of the Kahlin
+Architecture, section 10.
 
-==================================  ==========  ===========
-Block                               Power (mW)  Budget (mW)
-==================================  ==========  ===========
-Drawn array                         2.657       2.17
-Rails, bias and DAC ladder          0.225       0.17
-Front end                           0.120       0.10
-Trim logic                          0.107       0.05
-``ibias`` input                     0.010
-DAC drivers, logic buffers          < 0.001
-Margin                                          0.21
-Total                               3.118       2.70
-==================================  ==========  ===========
+=============================================  ==========  ===========
+Share                                          Power (mW)  Budget (mW)
+=============================================  ==========  ===========
+Line, driver and dummy                         1.423       1.35
+Tap buffers                                    0.274       0.27
+Sampler and ``sclk`` tree                      0.812       0.55
+Front end and ``sclk`` match                   0.119       0.10
+DAC ladder                                     0.012       0.02
+Rails                                          0.138       0.15
+Trim logic                                     0.046       0.05
+``ibias`` input                                0.010
+DAC drivers, logic buffers                     < 0.001
+Margin                                                     0.21
+Total                                          2.833       2.70
+=============================================  ==========  ===========
 
-The total misses the specification's 2.7 mW (section 11).
+The total misses the specification's 2.7 mW by 0.13 mW (section 11). The
+sampler is 0.26 mW over its share and the line 0.07 mW over its own, the
+tap buffers and the front end are slightly over theirs, and the DAC ladder,
+the rails and the trim logic stay within theirs. Every
+reference period toggles the last tap twice in the power window.
 
 9 Layout
 ========
 
 The drawn unit array holds the driver cell, the 16 line cells and the end
-dummy in one row at a pitch of 8.28 um, each tap buffer below its cell, the
-kit's ``dfxtp_1`` flip-flops below the buffers, and the ``sclk`` tree (one
-``clkbuf_8`` root and four ``clkbuf_2`` leaves) as two H-trees, so every tap
-wire has the same shape. It measures 157.64 by 22.64 um. The DAC, the rails,
-the front end and the logic buffers are not drawn and are simulated from
-their schematics with estimated wire loads.
+dummy in one dense row at a pitch of 4.14 um, every column the same drawn
+cell with the input pair on the vss rail, the latch above it and the
+starving devices above the latch. Each tap buffer sits under the rail in the
+column after its cell. The kit's ``dfxtp_1`` flip-flops stand in two rows
+under the tap buffers, odd taps in the upper row and even taps in the lower,
+so every tap wire is one met2 drop. The ``sclk`` tree (one ``clkbuf_8``
+root and four ``clkbuf_2`` leaves) fills the clock row under them, each
+leaf driving its flip-flops from a met3 bar drawn alike for every leaf. The
+array measures 86.80 by 33.05 um. The DAC, the rails, the front end and the
+logic buffers are not drawn and are simulated from their schematics with
+estimated wire loads.
+
+The array run (``signoff run signoff/kahlin_array.toml`` as ``.ci/run`` made
+it in the same clean clone) ends SIGNOFF PASS. It finds no DRC violation, an
+LVS match of 650 devices and 23 ports, 2869 um2 of layout and 620 fF of
+extracted wiring capacitance, and its planted fault, the end dummy left out
+of the layout script, is caught by LVS. Density and antenna rules are not
+run on the array.
 
 .. image:: unit_array.png
    :alt: drawn unit array
@@ -303,34 +331,97 @@ with the front end, and a flip-flop behind a tap buffer).
   clock-to-Q of the flip-flops are delays against VDD, and flip-flop k takes
   its tap's level one setup time before its leaf's edge.
 
-The table is written in the bench's run folder at every run. The model is
-compared with the transistors on the trimmed line delay at 1.8 V
-(``model_agreement``, section 5), and it runs the code-density histograms of
-section 6. The self-checking testbench of the trim logic (``logic``)
-drives it with synthetic tables whose answers are known.
+The table is written in the bench's run folder at every run. In the signoff
+run the model trims to the same code as the transistors at 1.8 V at every
+corner (12 at tt and slow, 31 at fast), and its trimmed line lies 1.28 ps
+(tt), 0.33 ps (slow) and 4.86 ps (fast) from theirs (``model_agreement``,
+model against extracted array). The model also runs the code-density
+histograms of ``make histogram``, which were not run on this signoff run's
+tables (section 6). The self-checking testbench of the trim logic
+(``logic``) drives it with synthetic tables whose answers are known.
 
 11 Known limits
 ===============
 
-The macro does not meet every row of its specification. The rows below are
-open, each with three recorded attempts and the effect that limits it
-(design notes, section 4). Every other row is met.
+The macro does not meet every row of its specification, nor every row that
+the project adds for its blocks. The open items are listed below, each with
+its best figure and the run that gave it.
 
-- Slow corner. On the drawn row's wire loads the line at ss, -40 C,
-  1.62 V is 2.70 ns at code 0, so the trim ends at code 0 at the ss trim
-  points (153 and 351 ps of error), the code-0 coverage row misses, and the
-  whole macro converts with a line longer than the period at slow. The
-  drawn array alone reaches 2.64 ns there at best.
-- Supply shift. The trimmed line moves 378 to 877 ps from 1.62 to 1.98 V.
-  The cell's delay depends on VDD beyond VDD - ``vc``, and at the ss trim
-  points the line sits near its floor, where no rail linear in VDD follows
-  it. The specification's lock records this row as out of reach, but the
-  sign-off command cannot read that record, so the row is reported by its
-  stretch row and listed as a tool item.
-- Power. The macro draws 3.12 mW against 2.7 mW, 2.66 mW of it in the drawn
-  array, because a cell fast enough for the drawn loads switches about three
-  times the capacitance first planned.
-
-Two trim points end at the limits of the code range (ff, -40 C at code 31
-and tt, 125 C at code 0), with no margin for mismatch at either end. The
-trim logic's setup slack at slow is 0.5 ps.
+- Code 0 at slow. The line at code 0 is 2.11 ns at slow against 2.0 ns
+  (``dac_range``, signoff run, extracted array), so at ss, -40 C and
+  1.62 V the trim ends near the bottom of the range with the line longer
+  than the period. ``vlo`` sits 0.27 V below ``vrep`` there, where a 2.0 ns
+  line asks 0.36 V. A steeper ``vlo`` slope reaches it, but its stage then
+  draws 6.34 uA from ``vref`` against 5 uA and the rails take 0.156 mW
+  against 0.15 mW (design runs of ``rail_op`` and ``dac_range``, schematic
+  rails, extracted array). The whole circuit at slow still converts with
+  no error after a trim to code 3, with a largest bin-centre error of
+  1.5 LSB (``top``, signoff run, extracted array), which no row judges at
+  slow.
+- Supply shift. The trimmed line moves 38.5 to 227 ps from 1.62 to 1.98 V
+  (``supply``, signoff run, extracted array): 166 and 227 ps at the ss trim
+  points, 68.8 and 136 ps at the tt and ff points at -40 C, and 56.8 and
+  38.5 ps at those points at 125 C. The specification's lock records this
+  row as out of reach, but the sign-off command cannot read that record and
+  does not judge the row, so it is reported by its stretch row. The project's
+  own row for the tt and ff points misses at -40 C, because the rails' slope
+  of 1.24, which code 31 at fast needs, exceeds what the line asks there,
+  and the rails' slope rises by only about 0.0001 per kelvin (G 1.231 to
+  1.248 at tt from -40 to 125 C, ``rail_slope``, signoff run, schematic
+  rails) against the 0.0002 to 0.0005 that the Kahlin Architecture,
+  section 10, asks.
+- Power. The macro draws 2.833 mW at tt against 2.7 mW (``power``, signoff
+  run, extracted array). The sampler, the line, the tap buffers and the
+  front end are over their shares (section 8). The sampler draws twice its
+  schematic figure once its flip-flops and ``sclk`` tree are drawn, and the
+  dense row puts 2.106 fF of wire on every ``p`` output and 2.682 fF on
+  every ``m`` output (``make array-wire``, extracted layout) against the 1.5
+  and 2.5 fF of the Kahlin Architecture, section 10.
+- Rails' start-up. The rails settle within 5 mV 503 ns (slow), 573 ns (tt)
+  and 671 ns (fast) after a 100 ns supply ramp against the project's 500 ns
+  (``rail_op``, signoff run, schematic rails), and 418 to 993 ns at the four
+  crossings of the ranges (``make crossings``, design run, schematic rails).
+  The ``vlo`` loop settles last at slow, and at tt and fast the stages'
+  non-inverting inputs recover behind 900 kOhm. The least ``rst_n`` release
+  delay is 819 ns, within the 1 us of the port table.
+- DAC charge kick. At the first sample after the 15 to 16 step ``vc`` stands
+  0.55 of a code from its final value at fast and 1.62 V, against half a
+  code, and 0.11 to 0.22 of a code at the other corners and supply ends
+  (``dac_switch``, signoff run, schematic DAC and rails). The channel charge
+  of the wide switches kicks both rails.
+- Rail offset. In a ten-sample fixed-seed mismatch run of the rails,
+  ``vc`` moves by 18 to 20 mV at 3 sigma (design run of ``rail_op``,
+  schematic rails), against the two codes (8.9 mV of the 0.143 V span at
+  tt) that it may move at 3 sigma.
+- Ends of the code range. ff, 125 C trims at code 31 (36.4 ps,
+  ``trim``, signoff run, extracted array), and its 2.0 ns line lies above
+  code 29 at every supply, so it has no margin for mismatch. At 1.62 V both
+  ss trim points lie below code 0 (design runs of ``slope_points``,
+  extracted array).
+- Crossings. At the crossings of the ranges the ``vlo`` loop's phase margin
+  at code 0 is 51.3 deg at ss, -40 C, 1.62 V with low resistors and
+  capacitors and 54.99 deg at ff, 125 C, 1.62 V against 55 deg, the ``vc``
+  slope is 0.451 % at ff, 125 C, 1.98 V with high resistors and capacitors
+  against 0.3 %, and the rail stages draw 5.59 uA from ``vref`` at ss,
+  -40 C, 1.62 V with low resistors and capacitors against 5 uA (``make
+  crossings``, design run, schematic rails).
+- Supply ramp after a trim. Trimmed at 1.8 V and ramped to 1.62 or 1.98 V,
+  the macro holds its codes within 1 LSB at the tt trim points (0.542 to
+  0.995 LSB), but at ff, -40 C the largest bin-centre error is 1.005 LSB
+  after the ramp to 1.62 V and 1.532 LSB after the ramp to 1.98 V, and at
+  ff, 125 C, trimmed at code 31, each ramp gives one conversion error
+  (``make supply-ramp``, design run on 3b78c30, extracted array).
+- Trim under mismatch. ``make trim-mismatch`` has not been run on the dense
+  row with the rails of this revision, so the trim's spread under mismatch
+  is not measured.
+- Planted DAC fault. With the DAC's least significant 2R leg drawn as one
+  unit resistor instead of two, ``vc`` leaves the ideal ladder by 2.01 to
+  2.19 mV (``dac_switch`` with the fault, signoff run, schematic DAC), under
+  the 2.5 mV of the project's ``dac_vc_error`` row, so the fault is not
+  caught and the signoff run ends SIGNOFF FAIL. The narrower span of this
+  revision (0.143 V at tt) shrank the LSB and with it the error that one leg
+  makes, while the row's limit stayed in millivolts.
+- Run time. The benches' CPU time against the budgets of design review R10 is
+  not measured in the signoff run, whose benches ran side by side (1648 s of
+  elapsed time for the whole check). In the last measurement, a clean-clone
+  signoff run on the earlier row, ``model`` took 346 s against 180 s.

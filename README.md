@@ -18,10 +18,11 @@ sampler drawn as `unit_array` and every row of the macro simulated on its
 extracted layout. A real-number SystemVerilog model takes its tables from
 block runs at each corner, the trim logic is checked by a self-checking
 testbench around that model, and the kit's OpenROAD flow places and routes
-the trim logic. The macro trims and converts at typical and fast, but the
-slow corner, the supply shift and the power do not close. Every open item is
+the trim logic. The macro trims within 94 ps at all six trim points and
+converts with no error at every corner, but code 0 at slow, the supply
+shift, the power and the rails' start-up do not close. Every open item is
 listed in `signoff/pending`, and section 4 of `doc/design_notes.rst` records
-the three attempts on each open row. `doc/datasheet.rst` is the datasheet.
+the attempts on each open row. `doc/datasheet.rst` is the datasheet.
 
 ## 1 Block diagram
 
@@ -56,7 +57,7 @@ The blocks are listed in the following table, one subcircuit or module a file.
 | Tap buffer          | `spice/tap_buffer.spice`   | small inverter on both phases, larger inverter on the used one  |
 | Unit array (drawn)  | `spice/unit_array.spice`, `layout/unit_array.py` | driver, 16 cells and end dummy at a pitch of 4.14 um, 18 tap buffers under them, 16 `dfxtp_1` in two staggered rows, `clkbuf_8` root and four `clkbuf_2` leaves |
 | Front end           | `spice/front_end.spice`    | `mux2_1` then `dlclkp_1` on both the start and the stop path    |
-| DAC                 | `spice/dac_r2r.spice`      | 5-bit R-2R of 10 kOhm `res_high_po`, transmission gates to `vhi`, NMOS switches to `vlo` |
+| DAC                 | `spice/dac_r2r.spice`      | 5-bit R-2R of 3.6 kOhm `res_high_po_1p41` units, transmission gates to both `vhi` and `vlo` |
 | Rails               | `spice/rails.spice`        | bias, replica of 24 starving devices, two difference stages; the rail values |
 | Difference stage    | `spice/rail_stage.spice`   | `res_high_po` network summing VDD, `vrep` and `vref` around one amplifier |
 | Rail amplifier      | `spice/rail_amp.spice`     | two-stage Miller op-amp, `pfet_01v8_lvt` input pair             |
@@ -69,70 +70,81 @@ The blocks are listed in the following table, one subcircuit or module a file.
 
 The table below gives every row of the Kahlin specification with the worst
 result over the corners, from `signoff run signoff/kahlin.toml` as `.ci/run`
-made it in a clean clone of 939b275. This revision redraws the unit array
-as a dense row with a 2.2/2.8 um cell, which the table does not cover yet
-except in its last row; section 3 of `doc/design_notes.rst` gives the dense
-row's array run and design runs, and `signoff/pending` the rows that it moves.
-Every row of the macro is
-simulated with the unit array extracted from its drawn layout (capacitance
-only) and the other blocks (front end, `sclk` match, DAC, rails, logic
-buffers) from their schematics with estimated wire loads; signoff labels such
-mixed runs "on the schematic". The model's rows say so. The corners are
-tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 125 C),
-and the trim rows add both temperature ends at 1.8 V.
+made it in a clean clone of 3b78c30. Every row of the macro is simulated
+with the unit array extracted from its drawn layout (capacitance only) and
+the other blocks (front end, `sclk` match, DAC, rails, logic buffers) from
+their schematics with estimated wire loads, which the table calls extracted
+array. Signoff's own tables label such mixed runs "schematic". The corners
+are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V,
+125 C), and the trim rows add both temperature ends at 1.8 V.
 
 | Row                          | Limit           | Result                                                   | Netlist | Status |
 |------------------------------|-----------------|----------------------------------------------------------|---------|--------|
-| Trimmed line delay error     | 94 ps           | 3 to 37 ps at the tt and ff trim points, where tt, 125 C ends at code 0 and ff, -40 C at code 31; 153 ps (ss, -40 C) and 351 ps (ss, 125 C), trim at code 0 | extracted array | open |
-| Supply shift, 1.62 to 1.98 V | 62.5 ps         | 378 to 877 ps, out of reach by analysis and three attempts; signoff cannot read the locked row's record of them, so the figure is reported by the stretch row | extracted array | open |
-| Max DNL                      | 0.5 LSB         | 0.009 LSB at the corners; 0.345 LSB in 20 mismatch samples at tt | extracted array | met |
-| End-point INL                | 1 LSB           | 0.013 LSB                                                | extracted array | met |
-| DAC covers 2.0 ns, code 0    | at most 2.0 ns  | 1.91 ns (tt), 1.56 ns (fast), 2.70 ns (slow)            | extracted array | open |
-| DAC covers 2.0 ns, code 31   | at least 2.0 ns | 2.54 ns (tt), 3.17 ns (slow), 2.17 ns (fast)            | extracted array | met |
-| DAC step                     | 60 ps           | 46 ps (tt), 33 ps (slow), 38 ps (fast)                   | extracted array | met |
-| Rail amplifier phase margin  | 55 deg          | 60.05 deg at least (fast)                              | schematic | met |
-| Power at tt                  | 2.7 mW          | 3.12 mW (drawn array 2.66, rails 0.22, front end 0.12, logic 0.11), trim code 12 | extracted array | open |
-| Function (errors)            | 0               | 0 at tt (trim code 12) and fast (code 26); 1 at slow (trim at code 0)                                                 | extracted array | open |
-| Conversion accuracy at tt    | 1 LSB           | 0.732 LSB, trim code 12                                                   | extracted array | met |
-| Model against transistors    | 31 ps           | 1.08 ps at most: tt 1.00 ps (both trims at code 12), slow 0.59 ps (code 0), fast 1.08 ps (code 21), trims at 1.8 V | model against extracted array | met |
-| Logic bench and reset test   | 0 failures, 0 unknown | 0 failures in 429 checks around the model, 0 unknown outputs | model | met |
-| Logic flow                   | no violation, no negative slack | 0 violations; setup slack 0.0005 ns (slow) and 1.0086 ns (fast), hold slack 0.1816 ns (slow) and 0.0922 ns (fast) | routed netlist | met |
-| Drawn array DNL (array run)  | 0.5 LSB         | 0.035 LSB at most (0.022 tt, 0.035 slow, 0.023 fast), each on a 2.0 ns line (1.996 to 2.002 ns), dense row of this revision | extracted | met |
+| Trimmed line delay error     | 94 ps           | 85.5 ps (ss, -40 C, code 12); 14.6 to 73.6 ps at the other five trim points, ff, 125 C at code 31 | extracted array | met |
+| Supply shift, 1.62 to 1.98 V | 62.5 ps         | 227 ps (ss, 125 C); 38.5 to 166 ps at the other trim points | extracted array | open, out of reach; signoff cannot read the lock's record, so the stretch row reports it |
+| Max DNL                      | 0.5 LSB         | 0.029 LSB (slow)                                         | extracted array | met |
+| Max DNL, 20 mismatch samples | 0.5 LSB         | 0.409 LSB (tt)                                           | extracted array | met |
+| End-point INL                | 1 LSB           | 0.025 LSB (fast)                                         | extracted array | met |
+| DAC covers 2.0 ns, code 0    | at most 2.0 ns  | 2.11 ns (slow); 1.78 ns (tt), 1.53 ns (fast)             | extracted array | open, `vlo` at slow cannot fall further within the `vref` current and rails power rows |
+| DAC covers 2.0 ns, code 31   | at least 2.0 ns | 2.02 ns (fast)                                           | extracted array | met |
+| DAC step                     | 60 ps           | 56.6 ps (slow)                                           | extracted array | met |
+| Rail amplifier phase margin  | 55 deg          | 55.4 deg (tt, `vlo` loop at code 0)                      | schematic | met |
+| Power at tt                  | 2.7 mW          | 2.83 mW, trim code 12                                    | extracted array | open, sampler and line over their shares |
+| Function (errors)            | 0               | 0 at every corner, after trims to codes 11 (tt), 3 (slow) and 29 (fast) | extracted array | met |
+| Conversion accuracy at tt    | 1 LSB           | 0.732 LSB, trim code 11                                  | extracted array | met |
+| Model against transistors    | 31 ps           | 4.86 ps (fast, code 31)                                  | model against extracted array | met |
+| Logic bench                  | 0 failures      | 0                                                        | model | met |
+| Logic reset test             | 0 unknown       | 0 unknown outputs                                        | model | met |
+| Logic flow violations        | 0               | 0                                                        | routed netlist | met |
+| Logic flow setup slack       | 0 ns            | 0.0394 ns (kit's slow Liberty)                           | routed netlist | met |
+| Logic flow hold slack        | 0 ns            | 0.1113 ns (kit's fast Liberty)                           | routed netlist | met |
+| Drawn array DNL (array run)  | 0.5 LSB         | 0.035 LSB (slow), on lines of 1.996 to 2.002 ns          | extracted array alone | met |
 
-Design runs outside CI are recorded in section 5 of `doc/design_notes.rst`:
-`make crossings` (every block keeps working at the four crossings, and
-two figures miss there: the rails' start-up takes 638 ns at ff, 125 C,
-1.98 V with high resistors and capacitors, and the rail amplifiers' common
-mode is 0.411 V at ff, 125 C, 1.62 V; the dense row makes a 2.0 ns line at
-ss, -40 C, 1.62 V with low resistors and capacitors, which the earlier row
-could not), `make trim-mismatch` (ten samples at fast trim at codes 25 to 27
-within 51 ps; at slow every sample ends at code 0) and `make
-supply-mismatch`. `make histogram` (section 7 of the notes) ran on the
-tables and tap instants of the clean-clone run of 939b275: with 10^5 hits a
-run the model's code density gives a largest DNL of 0.028 LSB and INL of
-0.029 LSB over the corners (codes 1 to 11 at slow, whose 2.70 ns line
-reaches only 12 taps in a period), and 0.337 LSB DNL over the 20 mismatch
-samples at tt.
-
-The stretch rows are printed and gate nothing: the supply shift misses
-25 ps, and the DNL meets 0.25 LSB at the corners but not in every mismatch
-sample (0.345 LSB).
+The stretch rows are printed and gate nothing. The supply shift misses
+25 ps at every trim point, and the DNL meets 0.25 LSB at the corners but not
+in every mismatch sample (0.409 LSB). The power shares against the budget of
+the Kahlin Architecture, section 10, are stretch rows as well: the sampler
+(0.812 mW against 0.55), the line (1.423 against 1.35), the tap buffers
+(0.274 against 0.27) and the front end (0.119 against 0.10) miss, and the DAC
+ladder (0.012 against 0.02), the rails (0.138 against 0.15) and the trim
+logic (0.046 against 0.05) meet.
 
 The project's own rows hold at every corner except where `signoff/pending`
-says otherwise: shortest line at code 0 1.56 ns (at least 1.2), DAC switch
-resistance 238 Ohm (under 2R/64 = 312), `vc` against the ideal ladder
-0.69 mV (2.5), `vc` time constant 6.39 at tt and 7.02 at most ns (8 at tt, 10 elsewhere),
-ladder power 10.4 uW (50), front-end match 3.53 ps (10), `sclk` skew
-0.62 ps (5), capture of both levels with no error, rail headroom
-254 mV (50), input common mode 0.298 V at slow (0.35), `vref` current
-3.06 uA (5), replica current move 0.133 % (0.2), pull on `vrep` 4.13 %
-(5), rails power 0.224 mW (0.25), rail start-up 474 ns (500), `rst_n`
-release delay 441 ns (1000), rail slope 0.56 % of its G (2) and `vc` slope
-0.297 % (0.3). The last tap toggles twice in every period of the power
-window. The array run
-(`signoff run signoff/kahlin_array.toml`) finds no DRC error in KLayout's deck
-or Magic's full rules, an LVS match, and the array's own line row met at
-every corner (1.996 to 2.002 ns on the dense row).
+says otherwise, with these worst figures (limits in parentheses): shortest
+line at code 0 1.53 ns (at least 1.2), DAC switch resistance 101 Ohm at
+slow, 1.62 V (112), `vc` against the ideal ladder 0.38 mV (2.5), `vc` time
+constant 7.09 ns at tt (8) and 8.52 ns at slow (10), ladder power 3.36 uW
+(50), front-end match 6.76 ps (10), `sclk` skew 1.17 ps (5), capture of both
+levels with no error, rail headroom 288 mV (at least 50), common-mode margin
+288 mV (at least 50), `vref` current 4.75 uA (5), replica current move
+0.052 % (0.2), pull on `vrep` 4.80 % (5), rails power 0.149 mW at tt (0.15),
+`rst_n` release delay 819 ns (1000), rail slope 0.77 % of its G (2), `vc`
+slope 0.278 % (0.3) and cell output swing 0.80 % of VDD from a rail at
+fast (10 %), and every reference period of the power window toggles the
+last tap twice. Two own rows miss: the rails' start-up takes 503 to 671 ns
+(500), and the supply shift at the tt and ff trim points is 68.8 ps at tt,
+-40 C and 136 ps at ff, -40 C (62.5), while the 125 C points meet it (56.8
+and 38.5 ps). The figures of the rails and the DAC (the rail rows, the
+`rst_n` release, the switch, `vc` and ladder rows) are from their
+schematics, and the others from the extracted array.
+
+The run ends SIGNOFF FAIL. Its rows end open on the items of
+`signoff/pending`, and one of its planted faults is not caught, which
+`signoff/pending` lists as a known miss: with the DAC's least significant 2R
+leg drawn as one unit resistor, `vc` leaves the ideal ladder by 2.01 to
+2.19 mV, under the 2.5 mV of `dac_vc_error`, because the narrower span of
+this revision shrank the LSB.
+
+The array run (`signoff run signoff/kahlin_array.toml` in the same clean
+clone) ends SIGNOFF PASS. It finds no DRC violation, an LVS match of 650
+devices and 23 ports and 2869 um2 of layout, the array's own line row met at
+every corner (1.996 to 2.002 ns), and its planted fault, the end dummy left
+out, caught by LVS.
+
+Design runs outside CI are recorded in the design notes, sections 2 to 5,
+each with its run folder. `make histogram` was not run on the tables of
+this signoff run, so the model's code density is not measured for this
+revision.
 
 ## 3 Ports
 
@@ -216,7 +228,9 @@ typical, slow and fast corners on the extracted array, and
 `signoff run signoff/kahlin_array.toml` judges the drawn array alone (DRC,
 LVS and its DNL). The last line of a run is its verdict, and only SIGNOFF PASS
 is signed off. The array run of this revision ends SIGNOFF PASS, and the
-macro's run SIGNOFF OPEN, because the items of `signoff/pending` still fail.
+macro's run SIGNOFF FAIL: its rows end open on the items of
+`signoff/pending`, and one planted fault of the DAC is not caught, a miss
+that `signoff/pending` lists (section 2).
 
 ## 6 Documents
 
