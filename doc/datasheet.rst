@@ -421,7 +421,9 @@ its best figure and the run that gave it.
   caught and the signoff run ends SIGNOFF FAIL. The narrower span of this
   revision (0.143 V at tt) shrank the LSB and with it the error that one leg
   makes, while the row's limit stayed in millivolts.
-- Run time. The benches' CPU time against the budgets of design review R10 is
-  not measured in the signoff run, whose benches ran side by side (1648 s of
-  elapsed time for the whole check). In the last measurement, a clean-clone
-  signoff run on the earlier row, ``model`` took 346 s against 180 s.
+- Run time. By the times ngspice prints in each run's log (signoff run,
+  eight workers with three to five design runs beside them), ``top`` took
+  963 s against the 900 s of design review R10, and ``dac_range`` 497 s,
+  ``model`` 401 s, ``supply`` 268 s, ``flow`` 202 s, ``power`` 201 s and
+  ``trim`` 200 s against 180 s; the whole of ``.ci/run`` took 1916 s
+  (design review, section 2).
