@@ -165,9 +165,11 @@ The stretch rows gate nothing. The supply shift misses 25 ps at every trim
 point (38.5 to 227 ps), and the DNL meets 0.25 LSB at the corners but not in
 every mismatch sample (0.409 LSB).
 
-The signoff run ends SIGNOFF FAIL. Its rows end open on the three rows above
-and on two of the project's own rows (section 11), and one of its planted
-faults is not caught, which section 11 lists as a known miss.
+The signoff run ends SIGNOFF FAIL on one planted fault alone, which is not
+caught and which section 11 lists as a known miss. With that miss listed in
+``signoff/pending``, the clean-clone run of 2c03d15 (the same circuits and
+benches) ends SIGNOFF OPEN, open on the three rows above, on two of the
+project's own rows (section 11) and on that fault.
 
 The plots of this datasheet are made by ``doc/plots/plot_datasheet.py``, and
 each names the run that it was drawn from. The line delay against the trim
@@ -418,7 +420,7 @@ its best figure and the run that gave it.
   unit resistor instead of two, ``vc`` leaves the ideal ladder by 2.01 to
   2.19 mV (``dac_switch`` with the fault, signoff run, schematic DAC), under
   the 2.5 mV of the project's ``dac_vc_error`` row, so the fault is not
-  caught and the signoff run ends SIGNOFF FAIL. The narrower span of this
+  caught (SIGNOFF FAIL in the run of 3b78c30, a listed miss since). The narrower span of this
   revision (0.143 V at tt) shrank the LSB and with it the error that one leg
   makes, while the row's limit stayed in millivolts.
 - Run time. By the times ngspice prints in each run's log (signoff run,
