@@ -2,6 +2,7 @@
 * rail_amp.spice: PMOS-input two-stage Miller op-amp
 * ------------------------------------------------------------------------------
 .subckt rail_amp inp inm out vbn vdd vss wout=5 lout=0.5 wdiode=3.75 ccside=12.5
++ nfno=8 lno=1 lrz=39.2
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -61,16 +62,18 @@ xpo6 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.
 xpo7 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
 xpo8 out pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wout} l={lout} ad={wout * 0.29} as={wout * 0.29} pd={2 * wout + 0.58} ps={2 * wout + 0.58}
 
-* L = 1 keeps the gate capacitance on o1 small. At 96/2 the second pole fell
-* to the loop's bandwidth and a code change took 50 ns to leave the rails.
-xno out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* nfno fingers of 6 um. Its gate is the first stage's load, and the second
+* pole falls as that capacitance rises against the Miller capacitor's. 48/1
+* serves vhi's 38 to 46 uA. At 96/2 the second pole fell to the loop's
+* bandwidth and a code change took 50 ns to leave the rails.
+xno out o1 vss vss sky130_fd_pr__nfet_01v8_lvt w={6 * nfno} l={lno} nf={nfno} ad={1.74 * nfno / 2} as={1.74 * (nfno / 2 + 1)} pd={12.58 * nfno / 2} ps={12.58 * (nfno / 2 + 1)}
 
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* ccside 12.5 gives 0.31 pF for a loop bandwidth near 3 MHz; 40 kOhm places
-* the zero against the 2.1 pF rail decoupling in the DAC.
-xrz o1 oz vss sky130_fd_pr__res_high_po_0p35 l=39.2
+* ccside 12.5 gives 0.31 pF for a loop bandwidth near 3 MHz; lrz 39.2 gives
+* 40 kOhm, which places the zero against the 2.1 pF rail decoupling in the DAC.
+xrz o1 oz vss sky130_fd_pr__res_high_po_0p35 l={lrz}
 xcc oz out sky130_fd_pr__cap_mim_m3_1 w={ccside} l={ccside}
 
 .ends rail_amp

@@ -5,6 +5,7 @@
 * v0 must stay below 1.8 V - vsg0.
 .subckt rail_stage vref vrep vout vbn vdd vss
 + gain=1.22 v0=1.2 vsg0=0.394 share=0.25 rin=900e3 wout=5 lout=0.5 wdiode=3.75 ccside=12.5
++ nfno=8 lno=1 lrz=39.2
 
 * ------------------------------------------------------------------------------
 * Network
@@ -72,5 +73,6 @@ xcf vout inm sky130_fd_pr__cap_mim_m3_1 w={cside * 1e6} l={cside * 1e6}
 * Amplifier
 * ------------------------------------------------------------------------------
 xamp inp inm vout vbn vdd vss rail_amp wout={wout} lout={lout} wdiode={wdiode} ccside={ccside}
++ nfno={nfno} lno={lno} lrz={lrz}
 
 .ends rail_stage

@@ -68,9 +68,14 @@ xrep24 vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=
 * ------------------------------------------------------------------------------
 * The vhi amplifier sources the ladder's current, up to 25 uA at code 31 at
 * fast, so its output carries 38 uA at tt and 46 uA at fast. The ladder's
-* current flows into vlo, whose output carries 8 uA. Its Miller capacitor is
-* 0.45 pF for the phase margin at code 0.
+* current flows into vlo, whose output carries 8 uA. At code 0 vlo carries
+* the whole ladder, the on switches' channels and vc, and its loop needs more
+* phase than vhi's: a 0.39 pF Miller capacitor, a 36/0.75 output sink of the
+* same W/L as 48/1, whose gate loads the first stage a little over half as
+* much and so raises the second pole, and 95 kOhm in series with the
+* capacitor, which puts the zero at two to three times the loop's bandwidth.
 xhi vref vrep vhi vbn vdd vss rail_stage gain={ghi} v0={v0hi} vsg0={vsg0} share={share} rin={rin} wout=36
-xlo vref vrep vlo vbn vdd vss rail_stage gain={glo} v0={v0lo} vsg0={vsg0} share={share} rin={rin} wout=6.5 ccside=15
+xlo vref vrep vlo vbn vdd vss rail_stage gain={glo} v0={v0lo} vsg0={vsg0} share={share} rin={rin} wout=6.5 ccside=14
++ nfno=6 lno=0.75 lrz=95
 
 .ends rails
