@@ -137,7 +137,7 @@ End-point INL                   at most 1 LSB    0.021 LSB   0.023 LSB   0.025 L
 Line at code 0                  at most 2.0 ns   1.78 ns     2.11 ns     1.53 ns     extracted array   open
 Line at code 31                 at least 2.0 ns  2.70 ns     2.87 ns     2.02 ns     extracted array   met
 Largest DAC step                at most 60 ps    51.7 ps     56.6 ps     24.6 ps     extracted array   met
-Rail amplifier phase margin     at least 55 deg  55.4 deg    69.5 deg    59.0 deg    schematic         met
+Rail amplifier phase margin     at least 55 deg  66.9 deg    84.9 deg    69.1 deg    schematic         met
 Power, 1.8 V, 27 C              at most 2.7 mW   2.83 mW                             extracted array   open
 Function errors                 0                0           0           0           extracted array   met
 Conversion accuracy             at most 1 LSB    0.732 LSB                           extracted array   met
@@ -148,6 +148,12 @@ Flow violations                 0                0                              
 Flow setup slack                at least 0 ns                0.0394 ns   1.0225 ns   routed netlist    met
 Flow hold slack                 at least 0 ns                0.4041 ns   0.1113 ns   routed netlist    met
 ==============================  ===============  ==========  ==========  ==========  ================  =======
+
+The phase margin row is from the design run ``build/pm/final`` on 6b32bac,
+which mended the ``vlo`` loop's compensation after the signoff run. At -40
+and 125 C and 1.62 and 1.98 V within each corner the loop keeps 62.9 deg
+(tt), 69.5 deg (slow) and 60.2 deg (fast), the worst being the ``vlo`` loop
+at code 0 (the project's ``phase_margin_ends``, same run).
 
 The supply row is not judged, because the sign-off command reads each
 out-of-reach record of the specification's lock as the path of a file and
@@ -223,8 +229,9 @@ revision, and this datasheet carries no code-density plot.
 7 Timing
 ========
 
-The timing of the macro and its logic is listed below. The measured figures
-are from the signoff run.
+The timing of the macro and its logic is listed below. The release, the
+rails' start-up and the ``vc`` time constant are from the design run
+``build/pm/final`` on 6b32bac, the logic's slack from the signoff run.
 
 ===========================================  ============================================
 Parameter                                    Value
@@ -235,11 +242,11 @@ q valid after stop                           one clk-to-Q of the sampler's flip-
 q invalid                                    during a trim and in the first cycle after
                                              ``cal_done`` rises
 ``cal_start`` high time                      4 ns or more
-``rst_n`` release after supply and bias      1 us or more (``rail_release``: 819 ns at
+``rst_n`` release after supply and bias      1 us or more (``rail_release``: 847 ns at
                                              slow, schematic rails and DAC)
-Rails within 5 mV after a supply ramp        503 ns at slow, 573 ns at tt, 671 ns at
+Rails within 5 mV after a supply ramp        537 ns at slow, 582 ns at tt, 628 ns at
                                              fast (schematic rails)
-``vc`` time constant after a code step       7.09 ns at tt, 8.52 ns at slow, 1.62 V
+``vc`` time constant after a code step       6.91 ns at tt, 8.52 ns at slow, 1.62 V
                                              (schematic DAC)
 Trim logic setup slack                       0.0394 ns at slow, 1.0225 ns at fast
                                              (routed netlist)
@@ -379,18 +386,23 @@ its best figure and the run that gave it.
   dense row puts 2.106 fF of wire on every ``p`` output and 2.682 fF on
   every ``m`` output (``make array-wire``, extracted layout) against the 1.5
   and 2.5 fF of the Kahlin Architecture, section 10.
-- Rails' start-up. The rails settle within 5 mV 503 ns (slow), 573 ns (tt)
-  and 671 ns (fast) after a 100 ns supply ramp against the project's 500 ns
-  (``rail_op``, signoff run, schematic rails), and 418 to 993 ns at the four
-  crossings of the ranges (``make crossings``, design run, schematic rails).
-  The ``vlo`` loop settles last at slow, and at tt and fast the stages'
-  non-inverting inputs recover behind 900 kOhm. The least ``rst_n`` release
-  delay is 819 ns, within the 1 us of the port table.
+- Rails' start-up. The rails settle within 5 mV 537 ns (slow), 582 ns (tt)
+  and 628 ns (fast) after a 100 ns supply ramp against the project's 500 ns
+  (``rail_op``, design run ``build/pm/final``, schematic rails), and 416 to
+  841 ns at the four crossings of the ranges (``make crossings``, design run
+  ``build/crossings``, schematic rails). The ``vlo`` loop settles last at
+  slow, and at tt and fast the stages' non-inverting inputs recover behind
+  900 kOhm. The least ``rst_n`` release delay is 847 ns (``startup``, design
+  run ``build/pm/final``), within the 1 us of the port table.
 - DAC charge kick. At the first sample after the 15 to 16 step ``vc`` stands
-  0.55 of a code from its final value at fast and 1.62 V, against half a
-  code, and 0.11 to 0.22 of a code at the other corners and supply ends
-  (``dac_switch``, signoff run, schematic DAC and rails). The channel charge
-  of the wide switches kicks both rails.
+  0.01 to 0.39 of a code from its final value at the three corners and both
+  supply ends (``dac_switch``, design run ``build/pm/final``, schematic DAC
+  and rails), within half a code, but 1.17 and 1.31 codes at ss, -40 C with
+  low resistors and capacitors and 0.55 and 0.70 of a code at ff, 125 C with
+  high resistors and capacitors (``make crossings``). The channel charge of
+  the wide switches kicks both rails, each is still 2.6 to 4.4 codes from
+  its final value at that sample, and ``vc`` at code 16 lies midway, so its
+  error is the difference of the two rails' recoveries.
 - Rail offset. In a ten-sample fixed-seed mismatch run of the rails,
   ``vc`` moves by 18 to 20 mV at 3 sigma (design run of ``rail_op``,
   schematic rails), against the two codes (8.9 mV of the 0.143 V span at
@@ -400,13 +412,14 @@ its best figure and the run that gave it.
   code 29 at every supply, so it has no margin for mismatch. At 1.62 V both
   ss trim points lie below code 0 (design runs of ``slope_points``,
   extracted array).
-- Crossings. At the crossings of the ranges the ``vlo`` loop's phase margin
-  at code 0 is 51.3 deg at ss, -40 C, 1.62 V with low resistors and
-  capacitors and 54.99 deg at ff, 125 C, 1.62 V against 55 deg, the ``vc``
-  slope is 0.451 % at ff, 125 C, 1.98 V with high resistors and capacitors
-  against 0.3 %, and the rail stages draw 5.59 uA from ``vref`` at ss,
-  -40 C, 1.62 V with low resistors and capacitors against 5 uA (``make
-  crossings``, design run, schematic rails).
+- Crossings. At the four crossings of the ranges the ``vlo`` loop keeps
+  61.5 deg or more, but with ss and low resistors and capacitors its phase
+  margin at code 0 is 55.1 deg at -40 C, 1.98 V, 50.7 deg at 125 C, 1.62 V
+  and 47.9 deg at 125 C, 1.98 V against 55 deg. The ``vc`` slope is 0.336 %
+  at ff, 125 C, 1.8 V with high resistors and capacitors against 0.3 %, and
+  the rail stages draw 6.09 uA from ``vref`` at ss, -40 C, 1.62 V with low
+  resistors and capacitors against 5 uA (``make crossings``, design run
+  ``build/crossings`` on 6b32bac, schematic rails).
 - Supply ramp after a trim. Trimmed at 1.8 V and ramped to 1.62 or 1.98 V,
   the macro holds its codes within 1 LSB at the tt trim points (0.542 to
   0.995 LSB), but at ff, -40 C the largest bin-centre error is 1.005 LSB

@@ -110,10 +110,23 @@ Tail               ``pfet_01v8_lvt``       2 x 10/2                5 uA
 Output sources     ``pfet_01v8_lvt``       8 x 36/0.5 (``vhi``),   own diode 3.75/0.5 at 0.68 uA, so that
                                            8 x 6.5/0.5 (``vlo``)   they stay saturated with ``vhi`` 0.15 V
                                                                    below VDD at ff, 125 C and 1.98 V
-Output sink        ``nfet_01v8_lvt``       48/1
-Miller capacitor   ``cap_mim_m3_1``        0.31 pF (``vhi``),      40 kOhm in series
-                                           0.45 pF (``vlo``)
+Output sink        ``nfet_01v8_lvt``       48/1 (``vhi``),         same W/L; the shorter sink loads the
+                                           36/0.75 (``vlo``)       first stage less
+Miller capacitor   ``cap_mim_m3_1``        0.31 pF (``vhi``),      40 kOhm (``vhi``) and 95 kOhm (``vlo``)
+                                           0.39 pF (``vlo``)       in series, ``res_high_po``
 =================  ======================  ======================  ========================================
+
+At code 0 ``vlo`` carries the whole ladder, the on switches' channels, its
+2.1 pF decoupling and ``vc``, and its loop needs more phase than ``vhi``'s.
+With the 48/1 sink of ``vhi`` the sink's gate loaded the first stage about as
+much as the Miller capacitor, and the second pole fell near 1.5 MHz, below
+the loop's 2.0 MHz bandwidth at ff, -40 C, 1.98 V (section 8). The 36/0.75
+sink raises that pole, and 95 kOhm puts the zero of the Miller branch at two
+to three times the bandwidth. The capacitor across each stage's feedback
+divider gives the loop about 13 deg of lead near its bandwidth, because the
+pair's gate, bootstrapped by the tail, loads ``inm`` less than the 0.25 pF
+that sized it; sized to flatten the divider, it left 33 to 37 deg (design
+decks in ``build/pm/decks``), so it stays.
 
 With the pair's bulk on VDD, the ramp coupled both inputs up through the
 gate-to-well capacitance. On the tail, the inputs see the tail instead,
@@ -125,25 +138,27 @@ an output device carries more than about 0.15 uA, and draws no current
 after.
 
 The table below gives the rails' rows at the three corners (``rail_op``,
-``amp_loop`` and ``rail_slope``, run ``build/span/final``, schematic rails
-and DAC). The least ``rst_n`` release delay is from ``startup`` with Ghi
-1.26 and Glo 1.18 and the same V0hi (run ``build/span/try2``).
+``amp_loop``, ``rail_slope`` and ``startup``, design run ``build/pm/final``
+on commit 6b32bac, schematic rails and DAC). The phase margin at the ends
+is the worst of ``phase_margin_ends``, at -40 and 125 C and 1.62 and 1.98 V
+within each corner.
 
 =====================================  =======  =======  =======  ============
 Figure                                 tt       slow     fast     Limit
 =====================================  =======  =======  =======  ============
 ``vhi`` (V)                            1.325    0.873    1.779
-``vlo`` (V)                            1.186    0.730    1.651
-Common-mode margin (mV)                358      395      288      50
+``vlo`` (V)                            1.186    0.731    1.651
+Common-mode margin (mV)                358      394      288      50
 Pair and tail headroom (mV)            358      394      288      50
 ``vref`` current (uA)                  4.48     4.75     3.99     5
 Pull on ``vrep`` (%)                   3.98     3.21     4.80     5
 Replica current move (%)               0.039    0.052    0.034    0.2
 Rails power (mW)                       0.149    0.123    0.200    0.15 at tt
-Phase margin (deg)                     55.4     69.5     59.0     55
-Rails start-up (ns)                    573      503      671      500
-Least ``rst_n`` release delay (ns)     649      839      697      1000
-``vc`` slope error, both ends (%)      0.158    0.065    0.278    0.3
+Phase margin (deg)                     66.9     84.9     69.1     55
+Phase margin at the ends (deg)         62.9     69.5     60.2     55
+Rails start-up (ns)                    582      537      628      500
+Least ``rst_n`` release delay (ns)     654      847      556      1000
+``vc`` slope error, both ends (%)      0.151    0.067    0.234    0.3
 =====================================  =======  =======  =======  ============
 
 2.2 Span and replica offset
@@ -659,45 +674,17 @@ the points ask 1.302 at tt, 125 C and 1.194 at ff, -40 C between the ends
 5 Crossings, mismatch and start-up runs
 =======================================
 
-The rails of section 2.1 were run at the four crossings of the
-specification's ranges (``rail_op`` and ``startup``, run folder
-``build/final2/crossings``, schematic). The table below lists the figures.
-
-==============================  ===========  ===========  ===========  ===========  ===========
-Figure                          ss, -40 C,   ff, 125 C,   ff, 125 C,   ss, -40 C,   Limit
-                                1.98 V       1.62 V       1.98 V, RC   1.62 V, RC
-                                                          high         low
-==============================  ===========  ===========  ===========  ===========  ===========
-Common-mode margin (mV)         491          162          260          396          50
-``vref`` current (uA)           4.17         3.94         2.93         5.59         5
-Rails start-up (ns)             626          635          993          418          500
-Least release delay (ns)        784          517          675          450          1000
-Phase margin (deg)              64.0         54.99        82.1         51.3         55
-``vc`` slope error (%)          0.097        0.297        0.451        0.114        0.3
-==============================  ===========  ===========  ===========  ===========  ===========
-
-The phase margin and the ``vc`` slope come from ``amp_loop`` and
-``rail_slope`` in ``build/final2/crossings_loop``, the slope at both
-temperature ends within each crossing. The start-up misses at three
-crossings, worst with high resistors and capacitors at ff, 125 C, the
-``vref`` current and the phase margin of the ``vlo`` loop at code 0 with low
-resistors at ss, -40 C, and the ``vc`` slope with high resistors at ff,
-125 C. All are listed in ``signoff/pending``. Two changes of the ``vlo``
-amplifier raised the phase margin there and were not kept: 8 x 8/0.5 output
-devices (55.4 deg, start-up 479 to 670 ns, but the ``vc`` slope at ff, 125 C
-went to 0.301 %, ``build/r2/loop_lo8`` and ``build/r2/slope_lo8``) and a
-0.58 pF Miller capacitor (57.2 deg, start-up 570 to 780 ns,
-``build/r2/loop_cc17`` and ``build/r2/op_cc17``).
-
 ``make crossings`` runs each block's shortest bench (``front_end``,
 ``sampler``, ``dac_switch``, ``rail_op``, ``rail_slope``, ``amp_loop`` and the
-drawn array's ``array``) once at the four crossings, with the dense row
-extracted and the rebuilt rails, but before the span and replica offset of
-section 2.2 were set (commit 4cbc761, V0hi 1.368 V, V0lo 1.188 V, G 1.22;
-run folder ``build/crossings``, two workers). Rows that carry their own
-supply or temperature points (``vc_slope`` at the trim points,
-``dac_switch_r`` at both supply ends) were run at those points within each
-crossing. The table below lists the figures.
+drawn array's ``array``) once at the four crossings of the specification's
+ranges, with the dense row extracted and the rails and span of section 2
+(commit 6b32bac, run folder ``build/crossings``, five workers). Rows that
+carry their own supply or temperature points were run at those points within
+each crossing: ``vc_slope`` at -40 and 125 C at 1.8 V, ``dac_switch_r`` and
+the charge kick at both supply ends, and ``phase_margin_ends`` at both
+supply and both temperature ends. The least ``rst_n`` release delay is from
+``startup`` at the same crossings (``build/crossings_startup``). The table
+below lists the figures, the worse of a row's own points where it has them.
 
 ==============================  ===========  ===========  ===========  ===========  ===========
 Figure                          ss, -40 C,   ff, 125 C,   ff, 125 C,   ss, -40 C,   Limit
@@ -707,29 +694,48 @@ Figure                          ss, -40 C,   ff, 125 C,   ff, 125 C,   ss, -40 C
 Front-end match (ps)            5.74         6.32         6.76         3.95         10
 ``sclk`` skew (ps)              0.76         0.72         0.56         1.17         5
 Capture errors                  0            0            0            0            0
-Switch resistance (Ohm)         43.7         45.1         30.6         96.7         112
-``vc`` time constant (ns)       6.31         6.92         8.18         6.07         10
-Phase margin (deg)              64.0         54.99        82.1         51.3         55
-Common-mode margin (mV)         491          162          260          396          50
-Rail start-up (ns)              626          635          993          418          500
-Rails power (mW)                0.150        0.162        0.192        0.124        0.15 at tt
-Rail slope error (%)            0.041        0.954        1.151        0.153        2
-``vc`` slope error (%)          0.064        0.292        0.451        0.113        0.3
+Switch resistance (Ohm)         43.4         45.2         30.5         101.2        112
+``vc`` time constant (ns)       6.83         7.11         8.43         6.43         10
+Charge kick (codes)             0.124        0.390        0.701        1.315        0.5
+Phase margin (deg)              78.6         61.7         91.5         61.5         55
+Phase margin at the ends (deg)  69.5         60.2         84.9         47.9         55
+Common-mode margin (mV)         499          172          271          404          50
+``vref`` current (uA)           4.55         4.27         3.17         6.09         5
+Rail start-up (ns)              646          481          841          416          500
+Least release delay (ns)        820          527          700          472          1000
+Rails power (mW)                0.153        0.167        0.198        0.127        0.15 at tt
+Rail slope error (%)            0.093        0.719        0.863        0.180        2
+``vc`` slope error (%)          0.067        0.234        0.336        0.151        0.3
 Array ``vc`` for 2.0 ns (V)     1.206        1.327        1.772        0.632
 Array line (ns)                 1.996        1.999        2.002        1.999        1.95 to 2.05
 Array DNL (LSB)                 0.022        0.023        0.023        0.035        0.5
 ==============================  ===========  ===========  ===========  ===========  ===========
 
 Every block keeps working at the crossings, and the dense row makes a
-2.0 ns line at all four, including ss, -40 C, 1.62 V with low resistors and
-capacitors, which the earlier rows could not. The misses are the rails':
-the start-up at three crossings (993 ns worst, with high resistors and
-capacitors at ff, 125 C), the ``vlo`` loop's phase margin at code 0 at
-ss, -40 C, 1.62 V with low resistors and capacitors (51.3 deg) and at ff,
-125 C, 1.62 V (54.99 deg), the ``vc`` slope at ff, 125 C with high resistors
-and capacitors (0.451 %), and the ``vref`` current at ss, -40 C, 1.62 V with
-low resistors and capacitors (5.59 uA, ``rail_op``). Each is in
+2.0 ns line at all four. The misses are the rails': the start-up at two
+crossings (841 ns worst, with high resistors and capacitors at ff, 125 C);
+the charge kick with ss and low resistors and capacitors (1.17 and 1.31
+codes) and with ff, 125 C and high resistors and capacitors (0.55 and 0.70
+of a code); the ``vlo`` loop's phase margin at code 0 at three ends of the ss
+crossing with low resistors and capacitors (55.1 deg at -40 C, 1.98 V,
+50.7 deg at 125 C, 1.62 V and 47.9 deg at 125 C, 1.98 V), while the four
+crossings themselves keep 61.5 deg or more; the ``vc`` slope at ff, 125 C
+with high resistors and capacitors (0.336 %); and the ``vref`` current at
+ss, -40 C, 1.62 V with low resistors and capacitors (6.09 uA). Each is in
 ``signoff/pending``. The rails power row holds at tt only.
+
+The charge kick at the first sample is the difference of the two rails'
+recoveries: each rail still stands 2.6 to 4.4 codes from its final value
+then, and ``vc`` at code 16 lies midway between them (design decks of
+``dac_switch``, ``build/pm/decks``). A change of either loop's settling
+moves it, and resistors and capacitors at their low or high ends move both
+loops apart. Before the ``vlo`` loop was mended the crossings gave 0.48 to
+0.73 of a code with high or low resistors and capacitors
+(``build/pm/base_cross_kick``). A 0.51 pF Miller capacitor with 110 kOhm in
+the ``vlo`` amplifier held 56.9 deg or more at every end of every crossing
+(``build/pm/cc16_cross_loop``), but slowed the start-up at the corners to
+555 to 697 ns and the least release delay at slow to 920 ns
+(``build/pm/cc16``), and was not kept.
 
 ``make supply-ramp`` runs the whole macro (``benches/supply_ramp.sp``): it
 trims at 1.8 V at the tt and ff trim points, ramps VDD to 1.62 or 1.98 V from
@@ -1023,6 +1029,16 @@ Each failure met is listed with its cause and fix.
    * - Failure
      - Cause
      - Fix
+   * - The ``vlo`` loop's phase margin at code 0 was 49.3 deg at ff, -40 C,
+       1.98 V and under 55 deg at four more supply and temperature ends
+       (``amp_loop``, design run ``build/pm/base``)
+     - The 48/1 output sink's gate loaded the first stage about as much as
+       the Miller capacitor, so the second pole fell near 1.5 MHz, under the
+       loop's 2.0 MHz bandwidth with the whole ladder and ``vc`` on ``vlo``.
+       ``amp_loop`` ran only at each corner's own supply and temperature.
+     - A 36/0.75 sink, 95 kOhm and 0.39 pF in the ``vlo`` amplifier
+       (section 2.1), and the row ``phase_margin_ends``: 60.2 deg worst
+       (``build/pm/final``).
    * - The model bench stopped at its line run: ``vc`` time constant
        21.5 ns at 1.62 V (integration signoff run of the merged rails and
        dense row)

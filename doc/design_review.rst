@@ -15,7 +15,7 @@ made it in a clean clone of 939b275, with the unit array extracted from its
 drawn layout (capacitance only) and every other block from its schematic.
 "array run" is ``signoff run signoff/kahlin_array.toml`` in the same run.
 Other runs are named by their make target. Results from the real-number
-model say so. Rows R20 to R24 and the CPU time name their own runs; "the
+model say so. Rows R20 to R25 and the CPU time name their own runs; "the
 clean-clone run of 3b78c30" is the same command on the present revision
 (dense row, 2.2/2.8 um cell, rails of the Kahlin Architecture, section 10).
 
@@ -262,12 +262,12 @@ The findings are listed in the table below. Severity is that of the review.
      - Partly met: NG = 4 with ``res_high_po`` and ``res_generic_nd``
        networks; common-mode margin 288 to 395 mV at the corners and 162 mV
        at ff, 125 C, 1.62 V (``rail_op``, ``build/span/final`` and
-       ``make crossings``); phase margin 55.4 deg at least at the corners
-       (``amp_loop``), 51.3 deg at one crossing. Open: 3 NG sigma at ``vc``
+       ``make crossings``); phase margin 60.2 deg at least at every
+       supply and temperature end of the corners (R25). Open: 3 NG sigma at ``vc``
        is 18 to 20 mV against two codes (8.9 mV) in a ten-sample rails
        mismatch run (``build/final2/rail_mismatch_sigma``), and the
-       start-up takes 503 to 671 ns against 500 ns (``rail_startup`` in
-       ``signoff/pending``).
+       start-up takes 537 to 628 ns against 500 ns (``rail_startup`` in
+       ``signoff/pending``, ``build/pm/final``).
    * - R23
      - A replica of 24 wide starving devices at 10 to 20 uA sits in weak
        inversion, two to three hundred times below the starving device's
@@ -298,6 +298,13 @@ The findings are listed in the table below. Severity is that of the review.
        0.012 (0.02), rails 0.138 (0.15), routed trim logic 0.046 (0.05),
        total 2.833 mW against 2.7; the power row stays open
        (``signoff/pending``).
+   * - R25
+     - The ``vlo`` loop at code 0 had 49.3 deg at ff, -40 C, 1.98 V.
+     - serious
+     - 36/0.75 sink, 95 kOhm, 0.39 pF.
+     - ``phase_margin_ends``
+     - Met: 60.2 deg worst (``build/pm/final``); 47.9 deg at a crossing's
+       end (pending).
 
 2 CPU time
 ==========

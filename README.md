@@ -88,7 +88,7 @@ are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V,
 | DAC covers 2.0 ns, code 0    | at most 2.0 ns  | 2.11 ns (slow); 1.78 ns (tt), 1.53 ns (fast)             | extracted array | open, `vlo` at slow cannot fall further within the `vref` current and rails power rows |
 | DAC covers 2.0 ns, code 31   | at least 2.0 ns | 2.02 ns (fast)                                           | extracted array | met |
 | DAC step                     | 60 ps           | 56.6 ps (slow)                                           | extracted array | met |
-| Rail amplifier phase margin  | 55 deg          | 55.4 deg (tt, `vlo` loop at code 0)                      | schematic | met |
+| Rail amplifier phase margin  | 55 deg          | 66.9 deg (tt, `vlo` loop at code 0); 60.2 deg worst at the supply and temperature ends (ff, -40 C, 1.98 V) | schematic | met |
 | Power at tt                  | 2.7 mW          | 2.83 mW, trim code 12                                    | extracted array | open, sampler and line over their shares |
 | Function (errors)            | 0               | 0 at every corner, after trims to codes 11 (tt), 3 (slow) and 29 (fast) | extracted array | met |
 | Conversion accuracy at tt    | 1 LSB           | 0.732 LSB, trim code 11                                  | extracted array | met |
@@ -113,20 +113,24 @@ The project's own rows hold at every corner except where `signoff/pending`
 says otherwise, with these worst figures (limits in parentheses): shortest
 line at code 0 1.53 ns (at least 1.2), DAC switch resistance 101 Ohm at
 slow, 1.62 V (112), `vc` against the ideal ladder 0.38 mV (2.5), `vc` time
-constant 7.09 ns at tt (8) and 8.52 ns at slow (10), ladder power 3.36 uW
+constant 6.91 ns at tt (8) and 8.52 ns at slow (10), ladder power 3.32 uW
 (50), front-end match 6.76 ps (10), `sclk` skew 1.17 ps (5), capture of both
 levels with no error, rail headroom 288 mV (at least 50), common-mode margin
 288 mV (at least 50), `vref` current 4.75 uA (5), replica current move
 0.052 % (0.2), pull on `vrep` 4.80 % (5), rails power 0.149 mW at tt (0.15),
-`rst_n` release delay 819 ns (1000), rail slope 0.77 % of its G (2), `vc`
-slope 0.278 % (0.3) and cell output swing 0.80 % of VDD from a rail at
+`rst_n` release delay 847 ns (1000), rail slope 0.71 % of its G (2), `vc`
+slope 0.234 % (0.3), phase margin at the supply and temperature ends of each
+corner 60.2 deg (55), and cell output swing 0.80 % of VDD from a rail at
 fast (10 %), and every reference period of the power window toggles the
-last tap twice. Two own rows miss: the rails' start-up takes 503 to 671 ns
+last tap twice. Two own rows miss: the rails' start-up takes 537 to 628 ns
 (500), and the supply shift at the tt and ff trim points is 68.8 ps at tt,
 -40 C and 136 ps at ff, -40 C (62.5), while the 125 C points meet it (56.8
 and 38.5 ps). The figures of the rails and the DAC (the rail rows, the
 `rst_n` release, the switch, `vc` and ladder rows) are from their
-schematics, and the others from the extracted array.
+schematics, and the others from the extracted array. The phase margin, the
+rails' and the DAC's rows are from the design run `build/pm/final` on
+6b32bac, which mended the `vlo` loop's compensation after the clean-clone
+run.
 
 The run ends SIGNOFF FAIL on one planted fault alone, which is not caught
 and which `signoff/pending` now lists as a known miss; with that row, the
