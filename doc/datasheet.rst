@@ -119,7 +119,7 @@ during a trim aborts it, with ``cal_done`` low until a later trim ends.
 
 The table below gives every row of the Kahlin specification with its result
 at each corner, from ``signoff run signoff/kahlin.toml`` as ``.ci/run`` made
-it in a clean clone of 3b78c30, called the signoff run below. The macro's
+it in a clean clone of 84b5351, called the signoff run below. The macro's
 rows are simulated with the unit array extracted from its layout
 (capacitance only) and the DAC, rails, front end and logic buffers from
 their schematics with estimated wire loads, which the table calls extracted
@@ -129,19 +129,19 @@ at 1.8 V.
 ==============================  ===============  ==========  ==========  ==========  ================  =======
 Row                             Limit            tt          slow        fast        Netlist           Status
 ==============================  ===============  ==========  ==========  ==========  ================  =======
-Trimmed line delay error        at most 94 ps    42.9 ps     85.5 ps     36.4 ps     extracted array   met
-Supply shift, 1.62 to 1.98 V    at most 62.5 ps  68.8 ps     227 ps      136 ps      extracted array   open
-Max DNL                         at most 0.5 LSB  0.023 LSB   0.029 LSB   0.022 LSB   extracted array   met
+Trimmed line delay error        at most 94 ps    45.8 ps     65.1 ps     36.2 ps     extracted array   met
+Supply shift, 1.62 to 1.98 V    at most 62.5 ps  69.4 ps     234 ps      138 ps      extracted array   open
+Max DNL                         at most 0.5 LSB  0.023 LSB   0.030 LSB   0.022 LSB   extracted array   met
 Max DNL, 20 mismatch samples    at most 0.5 LSB  0.409 LSB                           extracted array   met
-End-point INL                   at most 1 LSB    0.021 LSB   0.023 LSB   0.025 LSB   extracted array   met
+End-point INL                   at most 1 LSB    0.020 LSB   0.023 LSB   0.025 LSB   extracted array   met
 Line at code 0                  at most 2.0 ns   1.78 ns     2.11 ns     1.53 ns     extracted array   open
 Line at code 31                 at least 2.0 ns  2.70 ns     2.87 ns     2.02 ns     extracted array   met
-Largest DAC step                at most 60 ps    51.7 ps     56.6 ps     24.6 ps     extracted array   met
+Largest DAC step                at most 60 ps    51.5 ps     56.3 ps     24.4 ps     extracted array   met
 Rail amplifier phase margin     at least 55 deg  66.9 deg    84.9 deg    69.1 deg    schematic         met
 Power, 1.8 V, 27 C              at most 2.7 mW   2.83 mW                             extracted array   open
 Function errors                 0                0           0           0           extracted array   met
 Conversion accuracy             at most 1 LSB    0.732 LSB                           extracted array   met
-Model against transistors       at most 31 ps    1.28 ps     0.33 ps     4.86 ps     model             met
+Model against transistors       at most 31 ps    1.19 ps     25.8 ps     4.63 ps     model             met
 Logic bench failures            0                0                                   model             met
 Logic reset, unknown outputs    0                0                                   model             met
 Flow violations                 0                0                                   routed netlist    met
@@ -149,47 +149,46 @@ Flow setup slack                at least 0 ns                0.0394 ns   1.0225 
 Flow hold slack                 at least 0 ns                0.4041 ns   0.1113 ns   routed netlist    met
 ==============================  ===============  ==========  ==========  ==========  ================  =======
 
-The phase margin row is from the design run ``build/pm/final`` on 6b32bac,
-which mended the ``vlo`` loop's compensation after the signoff run. At -40
-and 125 C and 1.62 and 1.98 V within each corner the loop keeps 62.9 deg
-(tt), 69.5 deg (slow) and 60.2 deg (fast), the worst being the ``vlo`` loop
-at code 0 (the project's ``phase_margin_ends``, same run).
+At -40 and 125 C and 1.62 and 1.98 V within each corner the rail
+amplifier's loop keeps 62.9 deg (tt), 69.5 deg (slow) and 60.2 deg (fast),
+the worst being the ``vlo`` loop at code 0 (the project's
+``phase_margin_ends``).
 
 The supply row is not judged, because the sign-off command reads each
 out-of-reach record of the specification's lock as the path of a file and
 stops at the first, so its figures are those that the supply bench prints
 for its stretch row. The function rows convert after a trim to code 11 at
 tt, 3 at slow and 29 at fast. The model row compares the model's trimmed
-line at 1.8 V with that of the transistors on the extracted array at the
-same trim code (12 at tt and slow, 31 at fast), and the logic rows run the
-trim logic around the model. The flow rows are the
+line at 1.8 V with that of the transistors on the extracted array. Both trim
+to code 12 at tt and to 31 at fast, but at slow the transistors trim to
+code 11 and the model to 12, so the row compares lines one code apart there
+(2.062 and 2.087 ns). The logic rows run the trim logic around the model. The flow rows are the
 routed trim logic timed with the kit's slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty, and the violations count the routed layout's
 DRC, antenna, slew, capacitance and fanout checks.
 
 The stretch rows gate nothing. The supply shift misses 25 ps at every trim
-point (38.5 to 227 ps), and the DNL meets 0.25 LSB at the corners but not in
+point (38.5 to 234 ps), and the DNL meets 0.25 LSB at the corners but not in
 every mismatch sample (0.409 LSB).
 
-The signoff run ends SIGNOFF FAIL on one planted fault alone, which is not
-caught and which section 11 lists as a known miss. With that miss listed in
-``signoff/pending``, the clean-clone run of 2c03d15 (the same circuits and
-benches) ends SIGNOFF OPEN, open on the three rows above, on two of the
-project's own rows (section 11) and on that fault.
+The signoff run ends SIGNOFF OPEN, open on the three rows above, on two of
+the project's own rows and on one planted fault that is not caught, each
+listed in ``signoff/pending`` (section 11).
 
 The plots of this datasheet are made by ``doc/plots/plot_datasheet.py``, and
 each names the run that it was drawn from. The line delay against the trim
 code at the three corners is plotted below, from the ``dac_range`` runs of
-the signoff run (extracted array). Code 0 at slow stays above 2.0 ns, and
+the clean-clone run of 3b78c30 (extracted array), whose rails' operating
+points the present ones match within 1 mV. Code 0 at slow stays above 2.0 ns, and
 code 31 at fast reaches 2.02 ns.
 
 .. image:: plots/dac_range.png
    :alt: line delay against trim code
 
 The trimmed line delay against VDD with the 1.8 V trim held is plotted
-below for the six trim points, from the ``supply`` runs of the signoff run
-(extracted array). Both ss trim points run at 2.25 ns at 1.62 V, where
-code 0 is already longer than the period.
+below for the six trim points, from the ``supply`` runs of the clean-clone
+run of 3b78c30 (extracted array). Both ss trim points run at 2.25 ns at
+1.62 V, where code 0 is already longer than the period.
 
 .. image:: plots/supply.png
    :alt: trimmed line delay against VDD
@@ -208,15 +207,15 @@ same clean clone) runs the drawn array alone with ``vc`` searched for a
 =====================================  ===========  ===========  ===========  ===================
 Run and figure (LSB)                   tt           slow         fast         Netlist
 =====================================  ===========  ===========  ===========  ===================
-``linearity``, max DNL                 0.023        0.029        0.022        extracted array
-``linearity``, max INL                 0.021        0.023        0.025        extracted array
+``linearity``, max DNL                 0.023        0.030        0.022        extracted array
+``linearity``, max INL                 0.020        0.023        0.025        extracted array
 ``linearity``, mismatch, max DNL       0.409                                  extracted array
-``linearity``, mismatch, max INL       0.267                                  extracted array
+``linearity``, mismatch, max INL       0.269                                  extracted array
 ``array``, max DNL                     0.022        0.035        0.023        extracted array
 =====================================  ===========  ===========  ===========  ===================
 
 The mismatch rows are the worst of the 20 fixed-seed samples at tt. The
-trim ends at code 12 at tt, 5 at slow and 30 at fast, and at codes 9 to 17
+trim ends at code 12 at tt, 5 at slow and 30 at fast, and at codes 6 to 20
 in the mismatch samples, because each sample's tap instants also move its
 trim decision. At slow the trimmed line is longer than the period
 (section 11). The ``array`` runs find ``vc`` for a line of 1.996 ns (tt),
@@ -341,10 +340,12 @@ with the front end, and a flip-flop behind a tap buffer).
   its tap's level one setup time before its leaf's edge.
 
 The table is written in the bench's run folder at every run. In the signoff
-run the model trims to the same code as the transistors at 1.8 V at every
-corner (12 at tt and slow, 31 at fast), and its trimmed line lies 1.28 ps
-(tt), 0.33 ps (slow) and 4.86 ps (fast) from theirs (``model_agreement``,
-model against extracted array). The model also runs the code-density
+run the model trims at 1.8 V to the transistors' code at tt (12) and fast
+(31), where its trimmed line lies 1.19 ps and 4.63 ps from theirs, and one
+code above them at slow (12 against 11), 25.8 ps from theirs
+(``model_agreement``, model against extracted array). The model takes
+``vc`` as settled at each decision, while the transistors decide 24 cycles
+after each step of the rails. The model also runs the code-density
 histograms of ``make histogram``, which were not run on this signoff run's
 tables (section 6). The self-checking testbench of the trim logic
 (``logic``) drives it with synthetic tables whose answers are known.
@@ -367,16 +368,16 @@ its best figure and the run that gave it.
   no error after a trim to code 3, with a largest bin-centre error of
   1.5 LSB (``top``, signoff run, extracted array), which no row judges at
   slow.
-- Supply shift. The trimmed line moves 38.5 to 227 ps from 1.62 to 1.98 V
-  (``supply``, signoff run, extracted array): 166 and 227 ps at the ss trim
-  points, 68.8 and 136 ps at the tt and ff points at -40 C, and 56.8 and
+- Supply shift. The trimmed line moves 38.5 to 234 ps from 1.62 to 1.98 V
+  (``supply``, signoff run, extracted array): 178 and 234 ps at the ss trim
+  points, 69.4 and 138 ps at the tt and ff points at -40 C, and 56.7 and
   38.5 ps at those points at 125 C. The specification's lock records this
   row as out of reach, but the sign-off command cannot read that record and
   does not judge the row, so it is reported by its stretch row. The project's
   own row for the tt and ff points misses at -40 C, because the rails' slope
   of 1.24, which code 31 at fast needs, exceeds what the line asks there,
-  and the rails' slope rises by only about 0.0001 per kelvin (G 1.231 to
-  1.248 at tt from -40 to 125 C, ``rail_slope``, signoff run, schematic
+  and the rails' slope rises by only about 0.0001 per kelvin (G 1.229 to
+  1.247 at tt from -40 to 125 C, ``rail_slope``, signoff run, schematic
   rails) against the 0.0002 to 0.0005 that the Kahlin Architecture,
   section 10, asks.
 - Power. The macro draws 2.833 mW at tt against 2.7 mW (``power``, signoff
@@ -407,7 +408,7 @@ its best figure and the run that gave it.
   ``vc`` moves by 18 to 20 mV at 3 sigma (design run of ``rail_op``,
   schematic rails), against the two codes (8.9 mV of the 0.143 V span at
   tt) that it may move at 3 sigma.
-- Ends of the code range. ff, 125 C trims at code 31 (36.4 ps,
+- Ends of the code range. ff, 125 C trims at code 31 (36.2 ps,
   ``trim``, signoff run, extracted array), and its 2.0 ns line lies above
   code 29 at every supply, so it has no margin for mismatch. At 1.62 V both
   ss trim points lie below code 0 (design runs of ``slope_points``,
@@ -430,15 +431,16 @@ its best figure and the run that gave it.
   row with the rails of this revision, so the trim's spread under mismatch
   is not measured.
 - Planted DAC fault. With the DAC's least significant 2R leg drawn as one
-  unit resistor instead of two, ``vc`` leaves the ideal ladder by 2.01 to
-  2.19 mV (``dac_switch`` with the fault, signoff run, schematic DAC), under
+  unit resistor instead of two, ``vc`` leaves the ideal ladder by 2.00 to
+  2.18 mV (``dac_switch`` with the fault, signoff run, schematic DAC), under
   the 2.5 mV of the project's ``dac_vc_error`` row, so the fault is not
-  caught (SIGNOFF FAIL in the run of 3b78c30, a listed miss since). The narrower span of this
+  caught; it is a listed miss in ``signoff/pending``. The narrower span of this
   revision (0.143 V at tt) shrank the LSB and with it the error that one leg
   makes, while the row's limit stayed in millivolts.
-- Run time. By the times ngspice prints in each run's log (signoff run,
-  eight workers with three to five design runs beside them), ``top`` took
-  963 s against the 900 s of design review R10, and ``dac_range`` 497 s,
-  ``model`` 401 s, ``supply`` 268 s, ``flow`` 202 s, ``power`` 201 s and
-  ``trim`` 200 s against 180 s; the whole of ``.ci/run`` took 1916 s
-  (design review, section 2).
+- Run time. By the elapsed times ngspice prints in each run's log (signoff
+  run, eight workers), ``top`` took 1242 s against the 900 s of design
+  review R10, and ``dac_range`` 618 s, ``supply`` 270 s and ``linearity``
+  239 s against 180 s (``trim`` 169 s); the whole of ``.ci/run`` took
+  2405 s against an aim of 30 minutes. The command benches (``model``,
+  ``power``, ``flow``) were not timed in this run; the clean-clone run of
+  3b78c30 is timed bench by bench in the design review, section 2.

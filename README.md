@@ -70,7 +70,7 @@ The blocks are listed in the following table, one subcircuit or module a file.
 
 The table below gives every row of the Kahlin specification with the worst
 result over the corners, from `signoff run signoff/kahlin.toml` as `.ci/run`
-made it in a clean clone of 3b78c30. Every row of the macro is simulated
+made it in a clean clone of 84b5351. Every row of the macro is simulated
 with the unit array extracted from its drawn layout (capacitance only) and
 the other blocks (front end, `sclk` match, DAC, rails, logic buffers) from
 their schematics with estimated wire loads, which the table calls extracted
@@ -80,19 +80,19 @@ are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V,
 
 | Row                          | Limit           | Result                                                   | Netlist | Status |
 |------------------------------|-----------------|----------------------------------------------------------|---------|--------|
-| Trimmed line delay error     | 94 ps           | 85.5 ps (ss, -40 C, code 12); 14.6 to 73.6 ps at the other five trim points, ff, 125 C at code 31 | extracted array | met |
-| Supply shift, 1.62 to 1.98 V | 62.5 ps         | 227 ps (ss, 125 C); 38.5 to 166 ps at the other trim points | extracted array | open, out of reach; signoff cannot read the lock's record, so the stretch row reports it |
-| Max DNL                      | 0.5 LSB         | 0.029 LSB (slow)                                         | extracted array | met |
+| Trimmed line delay error     | 94 ps           | 65.1 ps (ss, 125 C, code 7); 11.9 to 61.6 ps at the other five trim points, ff, 125 C at code 31 | extracted array | met |
+| Supply shift, 1.62 to 1.98 V | 62.5 ps         | 234 ps (ss, 125 C); 38.5 to 178 ps at the other trim points | extracted array | open, out of reach; signoff cannot read the lock's record, so the stretch row reports it |
+| Max DNL                      | 0.5 LSB         | 0.030 LSB (slow)                                         | extracted array | met |
 | Max DNL, 20 mismatch samples | 0.5 LSB         | 0.409 LSB (tt)                                           | extracted array | met |
 | End-point INL                | 1 LSB           | 0.025 LSB (fast)                                         | extracted array | met |
 | DAC covers 2.0 ns, code 0    | at most 2.0 ns  | 2.11 ns (slow); 1.78 ns (tt), 1.53 ns (fast)             | extracted array | open, `vlo` at slow cannot fall further within the `vref` current and rails power rows |
 | DAC covers 2.0 ns, code 31   | at least 2.0 ns | 2.02 ns (fast)                                           | extracted array | met |
-| DAC step                     | 60 ps           | 56.6 ps (slow)                                           | extracted array | met |
+| DAC step                     | 60 ps           | 56.3 ps (slow)                                           | extracted array | met |
 | Rail amplifier phase margin  | 55 deg          | 66.9 deg (tt, `vlo` loop at code 0); 60.2 deg worst at the supply and temperature ends (ff, -40 C, 1.98 V) | schematic | met |
 | Power at tt                  | 2.7 mW          | 2.83 mW, trim code 12                                    | extracted array | open, sampler and line over their shares |
 | Function (errors)            | 0               | 0 at every corner, after trims to codes 11 (tt), 3 (slow) and 29 (fast) | extracted array | met |
 | Conversion accuracy at tt    | 1 LSB           | 0.732 LSB, trim code 11                                  | extracted array | met |
-| Model against transistors    | 31 ps           | 4.86 ps (fast, code 31)                                  | model against extracted array | met |
+| Model against transistors    | 31 ps           | 25.8 ps (slow: transistors at code 11, model at 12)     | model against extracted array | met |
 | Logic bench                  | 0 failures      | 0                                                        | model | met |
 | Logic reset test             | 0 unknown       | 0 unknown outputs                                        | model | met |
 | Logic flow violations        | 0               | 0                                                        | routed netlist | met |
@@ -123,23 +123,17 @@ slope 0.234 % (0.3), phase margin at the supply and temperature ends of each
 corner 60.2 deg (55), and cell output swing 0.80 % of VDD from a rail at
 fast (10 %), and every reference period of the power window toggles the
 last tap twice. Two own rows miss: the rails' start-up takes 537 to 628 ns
-(500), and the supply shift at the tt and ff trim points is 68.8 ps at tt,
--40 C and 136 ps at ff, -40 C (62.5), while the 125 C points meet it (56.8
+(500), and the supply shift at the tt and ff trim points is 69.4 ps at tt,
+-40 C and 138 ps at ff, -40 C (62.5), while the 125 C points meet it (56.7
 and 38.5 ps). The figures of the rails and the DAC (the rail rows, the
 `rst_n` release, the switch, `vc` and ladder rows) are from their
-schematics, and the others from the extracted array. The phase margin, the
-rails' and the DAC's rows are from the design run `build/pm/final` on
-6b32bac, which mended the `vlo` loop's compensation after the clean-clone
-run.
+schematics, and the others from the extracted array.
 
-The run ends SIGNOFF FAIL on one planted fault alone, which is not caught
-and which `signoff/pending` now lists as a known miss; with that row, the
-clean-clone run of 2c03d15 (the same circuits and benches, `.ci/run` green in
-1474 s) ends SIGNOFF OPEN, its rows open on the items of `signoff/pending`.
-The fault: with the DAC's least significant 2R
-leg drawn as one unit resistor, `vc` leaves the ideal ladder by 2.01 to
-2.19 mV, under the 2.5 mV of `dac_vc_error`, because the narrower span of
-this revision shrank the LSB.
+The run ends SIGNOFF OPEN, its rows open on the items of `signoff/pending`
+(`.ci/run` green in 2405 s). One of them is a planted fault that is not
+caught: with the DAC's least significant 2R leg drawn as one unit resistor,
+`vc` leaves the ideal ladder by 2.00 to 2.18 mV, under the 2.5 mV of
+`dac_vc_error`, because the narrower span of this revision shrank the LSB.
 
 The array run (`signoff run signoff/kahlin_array.toml` in the same clean
 clone) ends SIGNOFF PASS. It finds no DRC violation, an LVS match of 650
