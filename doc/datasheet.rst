@@ -228,9 +228,8 @@ revision, and this datasheet carries no code-density plot.
 7 Timing
 ========
 
-The timing of the macro and its logic is listed below. The release, the
-rails' start-up and the ``vc`` time constant are from the design run
-``build/pm/final`` on 6b32bac, the logic's slack from the signoff run.
+The timing of the macro and its logic is listed below. The measured figures
+are from the signoff run.
 
 ===========================================  ============================================
 Parameter                                    Value
@@ -389,16 +388,15 @@ its best figure and the run that gave it.
   and 2.5 fF of the Kahlin Architecture, section 10.
 - Rails' start-up. The rails settle within 5 mV 537 ns (slow), 582 ns (tt)
   and 628 ns (fast) after a 100 ns supply ramp against the project's 500 ns
-  (``rail_op``, design run ``build/pm/final``, schematic rails), and 416 to
+  (``rail_op``, signoff run, schematic rails), and 416 to
   841 ns at the four crossings of the ranges (``make crossings``, design run
   ``build/crossings``, schematic rails). The ``vlo`` loop settles last at
   slow, and at tt and fast the stages' non-inverting inputs recover behind
-  900 kOhm. The least ``rst_n`` release delay is 847 ns (``startup``, design
-  run ``build/pm/final``), within the 1 us of the port table.
+  900 kOhm. The least ``rst_n`` release delay is 847 ns (``startup``, signoff
+  run), within the 1 us of the port table.
 - DAC charge kick. At the first sample after the 15 to 16 step ``vc`` stands
   0.01 to 0.39 of a code from its final value at the three corners and both
-  supply ends (``dac_switch``, design run ``build/pm/final``, schematic DAC
-  and rails), within half a code, but 1.17 and 1.31 codes at ss, -40 C with
+  supply ends (``dac_switch``, signoff run, schematic DAC and rails), within half a code, but 1.17 and 1.31 codes at ss, -40 C with
   low resistors and capacitors and 0.55 and 0.70 of a code at ff, 125 C with
   high resistors and capacitors (``make crossings``). The channel charge of
   the wide switches kicks both rails, each is still 2.6 to 4.4 codes from

@@ -118,15 +118,15 @@ Miller capacitor   ``cap_mim_m3_1``        0.31 pF (``vhi``),      40 kOhm (``vh
 
 At code 0 ``vlo`` carries the whole ladder, the on switches' channels, its
 2.1 pF decoupling and ``vc``, and its loop needs more phase than ``vhi``'s.
-With the 48/1 sink of ``vhi`` the sink's gate loaded the first stage about as
-much as the Miller capacitor, and the second pole fell near 1.5 MHz, below
-the loop's 2.0 MHz bandwidth at ff, -40 C, 1.98 V (section 8). The 36/0.75
-sink raises that pole, and 95 kOhm puts the zero of the Miller branch at two
-to three times the bandwidth. The capacitor across each stage's feedback
-divider gives the loop about 13 deg of lead near its bandwidth, because the
-pair's gate, bootstrapped by the tail, loads ``inm`` less than the 0.25 pF
-that sized it; sized to flatten the divider, it left 33 to 37 deg (design
-decks in ``build/pm/decks``), so it stays.
+The sink's gate is the first stage's load, so the shorter 36/0.75 sink
+raises the second pole, and 95 kOhm puts the zero of the Miller branch at
+two to three times the loop's bandwidth. The capacitor across each stage's
+feedback divider gives the loop lead near its bandwidth: the divider's ratio
+rises from 0.25 at low frequency to about 0.6 above it, because ``inm``
+carries less capacitance than the 0.25 pF estimate that sized the
+capacitor. Sized to flatten the divider, it left the loop with the earlier
+48/1 sink 33 to 37 deg at its worst end (design decks in ``build/pm/decks``),
+so it stays.
 
 With the pair's bulk on VDD, the ramp coupled both inputs up through the
 gate-to-well capacitance. On the tail, the inputs see the tail instead,

@@ -61,9 +61,12 @@ xrdm vref  vmidm vss sky130_fd_pr__res_high_po_0p35 l={(1 - ndm) * rthm / tapm /
 xrnm vmidm vtapm vss sky130_fd_pr__res_generic_nd w=0.42 l={ndm * rthm / tapm / rlnd}
 xrsm vtapm vss   vss sky130_fd_pr__res_generic_nd w=0.42 l={rthm / (1 - tapm) / rlnd}
 
-* xcf makes the feedback divider about flat with the capacitance on inm, the
-* pair's gate and the resistors' own (0.25 pF, an estimate), so that the
-* divider adds no pole inside the loop. 0.45 pF left a slow tail at start-up.
+* xcf is sized for 0.25 pF on inm, an estimate of the pair's gate and the
+* resistors' own. inm carries less, so the divider's ratio rises from 0.25 at
+* low frequency to about 0.6 above the loop's bandwidth, which gives the
+* loop lead; a flat divider left the vlo loop with its earlier 48/1 sink 33
+* to 37 deg at its worst supply and temperature end.
+* 0.45 pF left a slow tail at start-up.
 .param cin   = 0.25e-12
 .param cfb   = {cin * share / (1 - share)}
 .param cside = {sqrt(cfb / 2e-15) * 1e-6}
