@@ -17,7 +17,7 @@ include mk/flow.mk
 include mk/histogram.mk
 
 .PHONY: all sim test unit signoff line-points slope-points vc-sweep supply-codes bin-edges crossings
-.PHONY: supply-mismatch trim-mismatch supply-ramp power-after-trim array-wire clean
+.PHONY: supply-mismatch trim-mismatch supply-ramp power-after-trim trim-logic array-wire clean
 
 all: logic-build logic-cells
 
@@ -94,6 +94,12 @@ supply-ramp: logic-build layout
 # the routed trim logic through a whole trim at transistor level, about an hour
 power-after-trim: logic-routed
 	$(SIGNOFF) sim $(DESIGN) power_logic_trim --corner tt --out build/power_logic_trim
+
+# power-up trim after a supply ramp, then a cal_start trim, over an hour on six cores
+trim-logic: logic-build layout
+	$(SIGNOFF) sim $(DESIGN) trim_logic --corner tt,slow,fast --at temp=-40,125 --at vdd=1.8 \
+	    -j 6 --samples 0 --out build/trim_logic
+
 # wire capacitance on every cell output of the extracted row
 array-wire: layout
 	$(SIGNOFF) extract signoff/kahlin_array.toml unit_array

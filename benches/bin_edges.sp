@@ -4,7 +4,8 @@ Kahlin bin edges: conversion 3 ps either side of every bin edge
 * ------------------------------------------------------------------------------
 * The intervals come from tests/cases/bin_edges.csv through the generated
 * stimulus (make bin-edges). Each interval is measured at the ports, and q is
-* read one clk-to-Q after its stop edge.
+* read 3 ns after its stop edge, once the sampling clock has passed the
+* front end, the sclk match and the tree.
 
 .include kahlin_tb.inc
 .include calibration_stimulus.inc
@@ -32,7 +33,7 @@ while k le edges
   meas tran start_at when v(start)=half rise=$&k
   meas tran stop_at when v(stop)=half rise=$&k
   let interval = (stop_at - start_at) * 1e12
-  let instant = stop_at + 2e-9
+  let instant = stop_at + 3e-9
   foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran level find v(q$tap) at=$&instant
     let bit = level gt half

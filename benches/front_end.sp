@@ -2,6 +2,10 @@ front_end: start and stop path matching
 * ------------------------------------------------------------------------------
 * front_end.sp: start and stop path matching in both modes
 * ------------------------------------------------------------------------------
+.include $ROOT/spice/front_end.spice
+.include $ROOT/spice/start_tree.spice
+.include $ROOT/spice/sclk_match.spice
+
 vdd vdd 0 {vdd}
 
 * ------------------------------------------------------------------------------
@@ -27,21 +31,22 @@ xbcal    cal_in    0 0 vdd vdd cal    sky130_fd_sc_hd__buf_2
 xblaunch launch_in 0 0 vdd vdd launch sky130_fd_sc_hd__buf_2
 xbsample sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 
-xfe start stop clk cal launch sample line_in sclk vdd 0 front_end
+xfe start stop clk cal launch sample line_fe sclk vdd 0 front_end
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* as in the macro: line_in to the unit array's driver, sclk through the sclk
-* match to its tree
+* as in the macro: line_fe through the tree copy to the unit array's driver,
+* sclk through the sclk match to its tree
 vvc    vc_src 0 0
 rvc    vc_src vc 10k
-xmatch sclk sclk_array vdd 0 sclk_match
+xtree  line_fe line_in vdd 0 start_tree
+xmatch sclk vc sclk_array vdd 0 sclk_match
 xarray line_in vc sclk_array q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdd vdd 0
 + unit_array
 
 * estimated wires from the front end to the array, 50 um of met1 each
-cline line_in 0 5f
+cline line_fe 0 5f
 csclk sclk    0 5f
 
 .control
@@ -54,14 +59,14 @@ let half = supply / 2
 * Calibration mode: clk edge at 3 ns
 * ------------------------------------------------------------------------------
 meas tran t_clk     when v(clk)=$&half     rise=1 from=2.5n to=4n
-meas tran t_line_c  when v(line_in)=$&half rise=1 from=2.5n to=4n
+meas tran t_line_c  when v(line_fe)=$&half rise=1 from=2.5n to=4n
 meas tran t_sclk_c  when v(sclk)=$&half    rise=1 from=2.5n to=4n
 
 * ------------------------------------------------------------------------------
 * Measurement mode: start and stop at 8.5 ns
 * ------------------------------------------------------------------------------
 meas tran t_start   when v(start)=$&half   rise=1 from=8n to=10n
-meas tran t_line_m  when v(line_in)=$&half rise=1 from=8n to=10n
+meas tran t_line_m  when v(line_fe)=$&half rise=1 from=8n to=10n
 meas tran t_sclk_m  when v(sclk)=$&half    rise=1 from=8n to=10n
 
 let cal_delay_ps = (t_line_c - t_clk) * 1e12

@@ -2,9 +2,12 @@
 * kahlin_tb.inc: macro under test, supply, references and loads
 * ------------------------------------------------------------------------------
 
-* the macro is included here, because a listed parent would hide the drawn
-* array's extraction
+* the macro and its blocks of kit cells are included here, because a listed
+* parent would hide the extracted layouts below it
 .include $ROOT/spice/kahlin.spice
+.include $ROOT/spice/front_end.spice
+.include $ROOT/spice/start_tree.spice
+.include $ROOT/spice/sclk_match.spice
 
 * supply and references
 vdd     vdd     0 {vdd}

@@ -51,11 +51,12 @@ end
 let done_flag = done_level gt half
 echo "$&code $&done_flag" >> trim_state.txt
 
-* q, one clk-to-Q after each stop
+* q, 3 ns after each stop, once the sampling clock has passed the front end,
+* the sclk match and the tree
 let k = 0
 while k lt 20
   let interval = k * 2100 / 19
-  let instant = 590.3e-9 + k * 5.610526e-9 + 2.0e-9
+  let instant = 590.3e-9 + k * 5.610526e-9 + 3.0e-9
   foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran level find v(q$tap) at=$&instant
     let bit = level gt half

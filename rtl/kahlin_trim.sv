@@ -184,7 +184,7 @@ module kahlin_trim (
     always_ff @(posedge trim_clk or negedge rst_n)
         if (!rst_n) begin
             decide   <= 5'b00000;
-            trim     <= 5'b00000;
+            trim     <= 5'b10000;
             cal      <= 1'b0;
             cal_done <= 1'b0;
             launch   <= 1'b0;

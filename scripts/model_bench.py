@@ -33,16 +33,26 @@ LINE_CODES = {
     1.98: (0, 8, 16, 24, 31),
 }
 
-# length of each code's transient, in ns: the last D pin at slow, code 31,
-# rises near 5 ns
-STOP_NS = 5.5
+# length of each code's transient, in ns: the last D pin at slow, 1.62 V,
+# code 31, rises near 5.4 ns, behind the tree copy on the line's input
+STOP_NS = 7.0
 
-KIT_CELLS = (
+# kit cells outside the drawn array, which the netlist must hold as their
+# extracted layouts
+EXTRACTED_KIT_CELLS = (
+    "sky130_fd_sc_hd__mux2_1",
+    "sky130_fd_sc_hd__dlclkp_1",
     "sky130_fd_sc_hd__buf_1",
     "sky130_fd_sc_hd__buf_2",
     "sky130_fd_sc_hd__clkbuf_2",
-    "sky130_fd_sc_hd__dfxtp_1",
+    "sky130_fd_sc_hd__clkbuf_8",
 )
+
+# kit cells taken from the kit's SPICE where the netlist lacks them
+PLAIN_KIT_CELLS = ("sky130_fd_sc_hd__dfxtp_1",)
+
+# blocks of kit cells, which the benches include from spice/ themselves
+KIT_BLOCKS = ("front_end", "start_tree", "sclk_match")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -135,7 +145,13 @@ def line_windows(text, count):
 
 
 def line_point(window):
-    """Delays of one window: line path, driver, cells, tap buffers, leaves."""
+    """Delays of one window: line path, driver, cells, tap buffers, leaves.
+
+    The line path runs from the launching clk edge through the front end and
+    the tree copy to line_in. Each leaf path runs from the sampling clk edge
+    through the front end, the sclk match and the array's tree, so it follows
+    the code as the driver does.
+    """
     cells = [window[f"p{k}"] - window["pd" if k == 1 else f"p{k - 1}"] for k in range(1, TAPS + 1)]
     taps = [window[f"d{k}"] - window[f"p{k + 1}"] for k in range(TAPS)]
     point = {
@@ -163,15 +179,13 @@ def table_text(corner, rails, points, samplers, tau_ns):
         vhi = sum(rails[supply, code][0] for code in range(32)) / 32
         vlo = sum(rails[supply, code][1] for code in range(32)) / 32
         line_path = sum(points[supply, code]["line_path"] for code in codes) / len(codes)
-        leaves = [sum(points[supply, code]["leaves"][j] for code in codes) / len(codes)
-                  for j in range(LEAVES)]
         setup, clock_to_q = samplers[supply]
-        values = [supply, vhi, vlo, line_path, *leaves, setup, clock_to_q]
+        values = [supply, vhi, vlo, line_path, setup, clock_to_q]
         lines.append(f"supply {index} " + " ".join(f"{value:.6f}" for value in values))
         for code in codes:
             point = points[supply, code]
             drive = supply - rails[supply, code][2]
-            values = [drive, point["driver"], *point["cells"], *point["taps"]]
+            values = [drive, point["driver"], *point["cells"], *point["taps"], *point["leaves"]]
             lines.append(f"point {index} {code} " + " ".join(f"{value:.4f}" for value in values))
     return "\n".join(lines) + "\n"
 
@@ -195,19 +209,31 @@ def line_windows_include(vc_values):
 # Runs
 # ------------------------------------------------------------------------------
 def kit_cells(netlist):
-    """Kit subcircuits that the benches use and the netlist lacks."""
+    """Kit subcircuits that the benches use and the netlist lacks.
+
+    A netlist that lacks an extracted kit cell, or holds a block of kit cells
+    above them, stops the bench.
+    """
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I)}
+    missing = [cell for cell in EXTRACTED_KIT_CELLS if cell not in defined]
+    if missing:
+        raise BenchError(f"the netlist lacks the extracted kit cells {', '.join(missing)}")
+    listed = [block for block in KIT_BLOCKS if block in defined]
+    if listed:
+        raise BenchError(f"the netlist holds {', '.join(listed)}, which would hide its kit cells")
+
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     text = kit.read_text()
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I))
     found = []
-    for cell in KIT_CELLS:
+    for cell in PLAIN_KIT_CELLS:
         if cell in defined:
             continue
         match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
         if not match:
             raise BenchError(f"{cell} not in the kit's SPICE")
         found.append(match.group(0))
-    return "\n".join(found) + "\n"
+    names = " ".join(cell for cell in PLAIN_KIT_CELLS if cell not in defined) or "none"
+    return "\n".join([f"* from the kit's SPICE: {names}", *found]) + "\n"
 
 
 class Runs:
@@ -249,6 +275,8 @@ class Runs:
         vc_values = [rails[supply, code][2] for code in codes]
         (folder / "windows.inc").write_text(line_windows_include(vc_values))
         (folder / "instants.txt").unlink(missing_ok=True)
+        for block in KIT_BLOCKS:
+            shutil.copy(ROOT / "spice" / f"{block}.spice", folder)
         shutil.copy(BENCHES / "line.sp", folder)
         log = self.ngspice(folder, "line.sp")
         tau_ns = figures(log).get("vc_tau_ns")

@@ -31,16 +31,17 @@ xbtrim3  trim3  vss vss vdd_buf vdd_buf code3   sky130_fd_sc_hd__buf_2
 xbtrim4  trim4  vss vss vdd_buf vdd_buf code4   sky130_fd_sc_hd__buf_2
 
 * front end
-xfront start stop clk calb launchb sampleb line_in sclk vdd_front vss front_end
+xfront start stop clk calb launchb sampleb line_fe sclk vdd_front vss front_end
 
 * estimated wires from the front end to the array, 50 um of met1 each
-* The sclk match sits at the array's pin, so both front-end outputs see the
-* same wire.
-cwline line_in vss 5f
+* The tree copy and the sclk match sit at the array's pins, so both front-end
+* outputs see the same wire.
+cwline line_fe vss 5f
 cwsclk sclk    vss 5f
 
-* sclk delay and load match
-xmatch sclk sclk_array vdd_front vss sclk_match
+* tree copy on the line's input, line input path copy on the sampling clock
+xtree  line_fe line_in vdd_front vss start_tree
+xmatch sclk vc sclk_array vdd_front vss sclk_match
 
 * drawn array: line, tap buffers and sampler
 xarray line_in vc sclk_array

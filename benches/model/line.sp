@@ -9,6 +9,12 @@ Kahlin model blocks: line, tap buffer and sampler delays against code
 .include cells.spice
 .include kit_cells.spice
 
+* blocks of kit cells, copied from spice/ by the model bench, since a listed
+* parent would hide the kit cells' extracted layouts
+.include front_end.spice
+.include start_tree.spice
+.include sclk_match.spice
+
 * ------------------------------------------------------------------------------
 * Calibration sample
 * ------------------------------------------------------------------------------
@@ -29,13 +35,15 @@ vcal    cal      0 {vdd}
 rstart  start    0 50
 rstop   stop     0 50
 
-* front end, wires and sclk match, as in the macro
-xfront  start stop clk cal launch sample line_in sclk vdd 0 front_end
-cwline  line_in 0 5f
+* front end, wires, tree copy and sclk match, as in the macro
+xfront  start stop clk cal launch sample line_fe sclk vdd 0 front_end
+cwline  line_fe 0 5f
 cwsclk  sclk    0 5f
-xmatch  sclk sclk_array vdd 0 sclk_match
+xtree   line_fe line_in vdd 0 start_tree
+xmatch  sclk vc sclk_array vdd 0 sclk_match
 
-* array, vc through the ladder's output resistance (its unit R, 3.6 kOhm)
+* array and the sclk match's driver cell, vc through the ladder's output
+* resistance (its unit R, 3.6 kOhm)
 rvc     vc_src vc 3.6k
 xarray  line_in vc sclk_array q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd vdd vdd 0 unit_array

@@ -28,14 +28,17 @@ module kahlin_model #(
     // Tables
     // =========================================================================
     // All times in ps, voltages in V. Each supply point holds its rails, the
-    // front end and the sampler, and the line at several codes, where a point
-    // is taken at its gate drive VDD - vc.
+    // line's input path and the flip-flop, and the line at several codes,
+    // where a point is taken at its gate drive VDD - vc. The line's input path
+    // runs from the launching clk edge through the front end and the tree
+    // copy to line_in. Each leaf path runs from the sampling clk edge through
+    // the front end, the sclk match and the array's tree, and is a point
+    // column, because the sclk match's driver cell sits on vc.
 
     real supply_point  [SUPPLIES];
     real rail_high     [SUPPLIES];
     real rail_low      [SUPPLIES];
     real line_path     [SUPPLIES];
-    real leaf_path     [SUPPLIES][LEAVES];
     real setup_time    [SUPPLIES];
     real clock_to_q    [SUPPLIES];
 
@@ -45,6 +48,7 @@ module kahlin_model #(
     real driver_delay  [SUPPLIES][MAX_POINTS];
     real cell_delay    [SUPPLIES][MAX_POINTS][TAPS];
     real tap_delay     [SUPPLIES][MAX_POINTS][TAPS];
+    real leaf_path     [SUPPLIES][MAX_POINTS][LEAVES];
 
     real vc_tau_ns;
     real tap_skew      [TAPS];
@@ -90,7 +94,6 @@ module kahlin_model #(
                 rail_high[index]    = number(file, path);
                 rail_low[index]     = number(file, path);
                 line_path[index]    = number(file, path);
-                for (int j = 0; j < LEAVES; j++) leaf_path[index][j] = number(file, path);
                 setup_time[index]   = number(file, path);
                 clock_to_q[index]   = number(file, path);
             end else if (keyword == "point") begin
@@ -103,6 +106,7 @@ module kahlin_model #(
                 driver_delay[index][row] = number(file, path);
                 for (int k = 0; k < TAPS; k++) cell_delay[index][row][k] = number(file, path);
                 for (int k = 0; k < TAPS; k++) tap_delay[index][row][k]  = number(file, path);
+                for (int j = 0; j < LEAVES; j++) leaf_path[index][row][j] = number(file, path);
                 points[index]++;
             end else if (keyword == "tau") begin
                 vc_tau_ns = number(file, path);
@@ -140,11 +144,13 @@ module kahlin_model #(
     endfunction
 
     // one table column at one point
-    // column 0 is the driver, 1 to 16 the cells, 17 to 32 the tap buffers
+    // column 0 is the driver, 1 to 16 the cells, 17 to 32 the tap buffers,
+    // 33 to 36 the leaf paths
     function automatic real column_value(input int s, input int row, input int column);
         if (column == 0)  return driver_delay[s][row];
         if (column <= 16) return cell_delay[s][row][column - 1];
-        return tap_delay[s][row][column - 17];
+        if (column <= 32) return tap_delay[s][row][column - 17];
+        return leaf_path[s][row][column - 33];
     endfunction
 
     // A line quantity at supply point s against gate drive, from the four
@@ -243,11 +249,18 @@ module kahlin_model #(
         return total + line_quantity(17 + k, supply, vc) + tap_skew[k];
     endfunction
 
+    // sampling clk edge to leaf j, in ps
+    function automatic real leaf_path_ps(input int leaf, input real supply, input real vc);
+        return line_quantity(33 + leaf, supply, vc);
+    endfunction
+
     // =========================================================================
     // Front end
     // =========================================================================
     // mux then clock gate on both paths; the gate's latch is open while its
-    // clock is low. The calibration mode's front-end delays serve both modes.
+    // clock is low. The gates' outputs here are ideal, and the delays that
+    // follow them start at the clk edges. The calibration mode's front-end
+    // delays serve both modes.
 
     logic start_path;
     logic stop_path;
@@ -310,19 +323,20 @@ module kahlin_model #(
     // Sampler
     // =========================================================================
     // Flip-flop k on leaf k / 4 takes its D pin's level one setup time
-    // before its clock, and q follows one clock-to-Q after the clock.
+    // before its clock, and q follows one clock-to-Q after the clock. The
+    // leaf path is taken at vc of the sampling edge.
 
     function automatic logic tap_level(input int k, input realtime instant);
         if (tap_rise[k] > instant) return 1'b0;
         return !(tap_fall[k] > tap_rise[k] && tap_fall[k] <= instant);
     endfunction
 
+    // setup, clock-to-Q and leaf path at the present VDD and vc, in ns
     function automatic real supply_figure(input int which, input int leaf);
         case (which)
             0:       return across_supply(vdd, setup_time[0], setup_time[1], setup_time[2]) / 1000.0;
             1:       return across_supply(vdd, clock_to_q[0], clock_to_q[1], clock_to_q[2]) / 1000.0;
-            default: return across_supply(vdd, leaf_path[0][leaf], leaf_path[1][leaf],
-                                          leaf_path[2][leaf]) / 1000.0;
+            default: return leaf_path_ps(leaf, vdd, vc_now()) / 1000.0;
         endcase
     endfunction
 

@@ -74,9 +74,24 @@ module tb_compare;
     // Comparison
     // ------------------------------------------------------------------------
 
+    // The reset code of trim moved from 00000 to 10000. From reset until the
+    // next trim starts, trim may read 10000 here against 00000 in the
+    // previous revision, with every other output equal.
+    bit reset_code = 1'b1;
+
+    always @(negedge rst_n)
+        reset_code = 1'b1;
+    always @(posedge present[6])
+        reset_code = 1'b0;
+
+    function automatic bit reset_code_only();
+        return reset_code && present[8:5] === previous[8:5]
+            && present[4:0] === 5'b10000 && previous[4:0] === 5'b00000;
+    endfunction
+
     // Outputs are read 10 ps after every change and every clk edge.
     always @(present or previous or clk)
-        #0.01 if (present !== previous) begin
+        #0.01 if (present !== previous && !reset_code_only()) begin
             differences++;
             if (differences <= 5)
                 $display("%t: outputs %b, previous revision %b", $realtime, present, previous);

@@ -32,7 +32,9 @@ module tb_reset;
         h.check(code == 29, $sformatf("model decides at code %0d (expected 29)", code));
 
         // reset held over several clk edges, released off the edges
-        #9.3 h.rst_n = 1'b1;
+        #9.0;
+        h.check(outputs === 9'b10000_0000, "in reset: trim 10000, other outputs low");
+        #0.3 h.rst_n = 1'b1;
         @(posedge h.clk) armed = 1'b1;
         h.check_trim("power-up trim", code);
 
@@ -47,6 +49,7 @@ module tb_reset;
         h.wait_cycles(120);
         #0.4 h.rst_n = 1'b0;
         h.wait_cycles(3);
+        h.check(outputs === 9'b10000_0000, "reset in a trim: trim 10000, other outputs low");
         #0.4 h.rst_n = 1'b1;
         h.check_trim("trim after a second reset", code);
         h.wait_cycles(10);

@@ -168,7 +168,7 @@ module tb_trim;
         rises_before = h.cal_done_rises;
         #0.7 h.rst_n = 1'b0;
         #1.0;
-        h.check(h.trim === 5'b00000 && h.cal === 1'b0 && h.cal_done === 1'b0
+        h.check(h.trim === 5'b10000 && h.cal === 1'b0 && h.cal_done === 1'b0
                 && h.launch === 1'b0 && h.sample === 1'b0,
                 "reset during a trim: outputs at their reset values");
         #9.0 h.rst_n = 1'b1;
@@ -223,7 +223,7 @@ module tb_trim;
         h.rst_n = 1'b0;
         #10 h.rst_n = 1'b1;
         #2000;
-        h.check(h.trim === 5'b00000 && h.cal === 1'b0 && h.cal_done === 1'b0
+        h.check(h.trim === 5'b10000 && h.cal === 1'b0 && h.cal_done === 1'b0
                 && h.launch === 1'b0 && h.sample === 1'b0,
                 "no clk: outputs held at their reset values");
         h.check(h.line_rises == line_rises_before && h.sclk_rises == sclk_rises_before

@@ -114,15 +114,16 @@ module trim_harness;
         $fdisplay(file, "tau %.3f", VC_TAU_NS);
         for (int s = 0; s < 3; s++) begin
             supply = 1.62 + 0.18 * s;
-            $fdisplay(file, "supply %0d %.2f %.6f %.6f %.1f %.1f %.1f %.1f %.1f %.1f %.1f",
+            $fdisplay(file, "supply %0d %.2f %.6f %.6f %.1f %.1f %.1f",
                       s, supply, supply - DRIVE_LOW + DRIVE_SPAN, supply - DRIVE_LOW, FRONT_END_PS,
-                      LEAF_PS, LEAF_PS, LEAF_PS, LEAF_PS, SETUP_PS, CLOCK_TO_Q_PS);
+                      SETUP_PS, CLOCK_TO_Q_PS);
             for (int p = 0; p < 9; p++) begin
                 cell_delay = 1000.0 * (offset + point_code(p) * step) / 16.0;
                 $fwrite(file, "point %0d %0d %.6f %.1f", s, point_code(p),
                         DRIVE_LOW - point_code(p) / 32.0 * DRIVE_SPAN, DRIVER_PS);
                 for (int k = 0; k < 16; k++) $fwrite(file, " %.6f", cell_delay);
                 for (int k = 0; k < 16; k++) $fwrite(file, " %.1f", TAP_PS);
+                for (int j = 0; j < 4; j++) $fwrite(file, " %.1f", LEAF_PS);
                 $fwrite(file, "\n");
             end
         end
