@@ -58,9 +58,10 @@ while code lt 32
   end
   let previous = line_delay
 
-  * pd crosses about 0.7 ns after the window opens; the next window holds a
-  * line 10 % slower than this one, several times the largest step
-  let window = 0.9e-9 + 1.1 * line_delay
+  * pd crosses up to 1.4 ns after the window opens, behind the front end,
+  * the tree copy and the driver; the next window holds a line 10 % slower
+  * than this one, several times the largest step
+  let window = 1.8e-9 + 1.1 * line_delay
   let code = code + 1
 end
 let delay_min_ns = shortest * 1e9

@@ -25,15 +25,18 @@ the replica's Vsg. A successive-approximation trim in the logic block
 ``cal_start``.
 
 The macro is built as shown below. Each logic output reaches the macro
-through a kit buffer.
+through a kit buffer. The line's input passes a copy of the sampler's clock
+tree, and the sampling clock a copy of the line's driver, driver cell and
+tap buffer, so that the last tap is sampled 16 cells after the first over
+process, supply and temperature.
 
 .. code-block:: text
 
-    start --+-> mux2 -> dlclkp ------------------------------> line_in
+    start --+-> mux2 -> dlclkp -> tree copy --------------------> line_in
     clk  --+|            ^ launch (cal)
            ||
-    stop --++-> mux2 -> dlclkp -> buf_1 -> sclk tree ---------> sclk
-                         ^ sample (cal)
+    stop --++-> mux2 -> dlclkp -> line input copy -> sclk tree --> sclk
+                         ^ sample (cal)    (driver, LK on vc, tapbuf)
     line_in -> driver -> [LK 1]->[LK 2]-> ... ->[LK 16]-> [dummy]
                            |vc     |             |
                          tapbuf  tapbuf        tapbuf           (x16)
@@ -100,7 +103,8 @@ The trim runs on ``clk`` and takes 280 cycles (560 ns).
    lowers ``cal_done`` and sets ``cal``, which routes ``clk`` to both the
    line input and the sampling clock.
 2. For each bit from trim[4] down to trim[0], the bit is set and the logic
-   waits 24 cycles for ``vc`` to settle.
+   waits 24 cycles before sampling. The code is 16 in reset, which is the
+   first trial code.
 3. Eight samples of four cycles follow. In each, ``launch`` passes one clk
    pulse into the line and ``sample`` passes only the next rising clk edge
    to the flip-flops, 2.0 ns later.
@@ -121,9 +125,10 @@ The table below gives every row of the Kahlin specification with its result
 at each corner, from ``signoff run signoff/kahlin.toml`` as ``.ci/run`` made
 it in a clean clone of 84b5351, called the signoff run below. The macro's
 rows are simulated with the unit array extracted from its layout
-(capacitance only) and the DAC, rails, front end and logic buffers from
-their schematics with estimated wire loads, which the table calls extracted
-array. The trim and supply rows give the worse of the two temperature ends
+(capacitance only), every kit cell outside it extracted from the kit's
+layout, and the DAC, rails, front end, tree copy, ``sclk`` match and logic
+buffers from their schematics with estimated wire loads, which the table
+calls extracted array. The trim and supply rows give the worse of the two temperature ends
 at 1.8 V.
 
 ==============================  ===============  ==========  ==========  ==========  ================  =======
@@ -236,7 +241,10 @@ Parameter                                    Value
 ===========================================  ============================================
 Trim duration                                280 clk cycles (560 ns)
 Settling wait for each trim bit              24 clk cycles
-q valid after stop                           one clk-to-Q of the sampler's flip-flops
+q valid after stop                           one clk-to-Q after the sampling clock
+                                             reaches the flip-flops, which follows
+                                             stop by the insertion delay of the front
+                                             end, the ``sclk`` match and the tree
 q invalid                                    during a trim and in the first cycle after
                                              ``cal_done`` rises
 ``cal_start`` high time                      4 ns or more
@@ -302,8 +310,10 @@ so every tap wire is one met2 drop. The ``sclk`` tree (one ``clkbuf_8``
 root and four ``clkbuf_2`` leaves) fills the clock row under them, each
 leaf driving its flip-flops from a met3 bar drawn alike for every leaf. The
 array measures 86.80 by 33.05 um. The DAC, the rails, the front end and the
-logic buffers are not drawn and are simulated from their schematics with
-estimated wire loads.
+logic buffers, the tree copy and the ``sclk`` match are not drawn and are
+simulated from their schematics with estimated wire loads. Every kit cell
+outside the array is simulated from the kit's own layout, extracted with
+its junction areas and cell wiring.
 
 The array run (``signoff run signoff/kahlin_array.toml`` as ``.ci/run`` made
 it in the same clean clone) ends SIGNOFF PASS. It finds no DRC violation, an
@@ -326,7 +336,8 @@ ports are those of the macro, with VDD as a real input, and it is driven by
 the same ``kahlin_trim`` RTL. It holds the following equations, with every
 parameter taken from a table that the ``model`` bench writes at each corner
 from block runs of the transistors (the rails and DAC, the extracted array
-with the front end, and a flip-flop behind a tap buffer).
+with the front end, the tree copy and the ``sclk`` match, and a flip-flop
+behind a tap buffer).
 
 - Each rail is V0 + G (VDD - 1.8 V), and ``vc`` = ``vlo`` + (code / 32)
   (``vhi`` - ``vlo``), settling to a new code with the ladder's time
@@ -334,9 +345,11 @@ with the front end, and a flip-flop behind a tap buffer).
 - Each cell, the driver and each tap buffer have a delay against the gate
   drive VDD - ``vc`` at 1.62, 1.80 and 1.98 V, interpolated by a cubic in
   the gate drive and a quadratic in VDD.
-- The front end, the four ``sclk`` leaves, the setup time and the
-  clock-to-Q of the flip-flops are delays against VDD, and flip-flop k takes
-  its tap's level one setup time before its leaf's edge.
+- The front end, the setup time and the clock-to-Q of the flip-flops are
+  delays against VDD. The four ``sclk`` leaves pass the driver cell copy of
+  the ``sclk`` match, so their delays are taken against the gate drive and
+  VDD as the driver's are. Flip-flop k takes its tap's level one setup time
+  before its leaf's edge.
 
 The table is written in the bench's run folder at every run. In the signoff
 run the model trims at 1.8 V to the transistors' code at tt (12) and fast

@@ -473,14 +473,86 @@ every output reaches both rails at ff, 125 C, 1.98 V (its highs are 1.982 to
 1.819 V and -0.21 to -0.26 V), so ``line_swing`` is met at both with a rail
 gap of 0 %.
 
-The sampler and the front end see the new tree and driver. The ``sampler``
-bench at tt gives an ``sclk`` skew of 0.734 ps and no capture error, and
-``front_end`` gives a match of 5.694 ps (tt), 3.948 ps (slow) and 6.759 ps
-(fast) against 10 ps (design runs of both benches). That is more than the
-3.53 ps of the clean-clone run, and ``line_in`` now carries 1.0 fF of wire
-in the extracted row (the driver's pads and met1), which the ``sclk`` match
-does not copy.
+The sampler bench at tt gives an ``sclk`` skew of 0.734 ps and no capture
+error (design run).
 
+3.4 Sampling clock path
+-----------------------
+
+The trim keeps a bit when flip-flop 15 samples tap 15 high at the stop edge,
+2.0 ns after the launch edge. Take T_k as tap k's arrival at its D pin after
+the launch edge, less the sampling clock's arrival at its CLK pin after the
+stop edge. The search then sets T_15 plus the setup time to 2.0 ns, and the
+16 cells span 2.0 ns only when T_0 plus the setup time equals one cell
+delay. The line's input and the sampling clock therefore pass the same
+stages in opposite order, each path holding a copy of the other's, as the
+table below shows.
+
+==================  ===========================================================
+Path                Stages after the front end's clock gate
+==================  ===========================================================
+Line input          ``start_tree``: ``clkbuf_2`` input buffer, copy of the
+                    tree's ``clkbuf_8`` root and one ``clkbuf_2`` leaf; then
+                    the array's driver inverters, driver cell, cells and tap
+                    buffer to the D pin
+Sampling clock      ``sclk_match``: ``clkbuf_2`` input buffer with three
+                    inverter loads, copies of the driver inverters, of the
+                    driver cell on ``vc`` and of a tap buffer; then the
+                    array's ``clkbuf_8`` root and ``clkbuf_2`` leaf to the
+                    CLK pin
+==================  ===========================================================
+
+The loads are chosen so that each copy sees the edge and load of its
+original. The root copy carries three more ``clkbuf_2`` inputs and the
+extracted root wire (10.5 fF), and its light input buffer gives it the sharp
+edge that the tap buffer copy gives the array's root. The leaf copy drives
+the line's two driver inverters (about 8 fF) where a leaf drives four CLK
+pins and 5.7 fF of wire. In ``sclk_match`` the input buffer drives the
+driver copies as the leaf copy drives the line's driver, the driver cell
+copy carries the drawn row's output wire (2.1 and 2.7 fF) and the next
+pair's gates, and the tap buffer copy drives the root's input and the
+array's ``sclk`` wire (about 3 fF), as a tap buffer drives a D pin and its
+wire. Both front-end outputs see one ``clkbuf_2`` pin and 5 fF of wire, so
+``front_end_match`` gives 0.002 to 0.010 ps at the three corners (design
+run ``build/t17/fe``).
+
+With exact copies the search would aim one setup time short, and a
+successive-approximation search ends up to one step below its aim. Three
+driver-size inverters on the ``sclk_match`` input buffer delay the clock by
+about the setup time and half a step. Their delay is kit-logic delay and
+grows at slow, as the setup time does. With two copies and no such load the
+aim lay 13 to 47 ps short (``build/t17/diag_m2``), and with four inverters
+34 to 64 ps long (``build/t17/diag_m3``). Driving the root copy straight
+from the front end's weak ``dlclkp_1`` put the aim 48 to 112 ps short
+(``build/t17/diag_m1``).
+
+The ``trim`` bench bisects the clk period at the code found to 2.3 ps,
+which gives the setup time and the search's aim. The table below lists its
+figures at the six trim points (design run ``build/t17/trim_m4``, extracted
+array and kit cells).
+
+===================  ====  =========  =======  =======  =======  =============  ======  =========
+Trim point (1.8 V)   Code  Line (ns)  Error    T_0      Setup    T_0 + setup    Cell    Aim error
+===================  ====  =========  =======  =======  =======  =============  ======  =========
+tt, -40 C            12    2.015      15.2     63.1     28.5     91.6           126.0   39.8
+tt, 125 C            17    2.014      13.9     70.4     35.7     106.1          125.9   26.8
+ss, -40 C            9     2.012      12.4     50.3     45.8     96.0           125.8   34.7
+ss, 125 C            3     2.017      16.8     60.6     50.7     111.3          126.1   20.3
+ff, -40 C            15    2.023      22.9     69.8     21.2     91.0           126.4   40.4
+ff, 125 C            31    1.966      34.1     64.4     23.7     88.2           122.9   42.1
+===================  ====  =========  =======  =======  =======  =============  ======  =========
+
+Times are in ps except the line. The aim lies 20 to 42 ps above 2.0 ns, and
+the codes found sit up to one step below it. At ff, 125 C the search ends at
+code 31, the top of the range (``coverage_margin``).
+
+Every kit cell outside the array (the front end's ``mux2_1`` and
+``dlclkp_1``, the buffers of both copies, the logic's output buffers and the
+bench's loads) is simulated from the kit's layout, extracted with its
+junction areas and cell wiring, as the array's flip-flops and clock buffers
+are. The copies cost power: the front end share with both copies is
+0.456 mW at tt against 0.119 mW before (``power``, design run
+``build/t17/power``).
 
 4 Rows open after three attempts
 ================================
@@ -852,19 +924,21 @@ parameters come from a table that the ``model`` bench writes at each corner.
   the gate drive VDD - ``vc`` at 1.62, 1.80 and 1.98 V. The model takes a
   cubic through the four nearest tabulated codes at each supply and a
   quadratic across the three supplies.
-- The front end and the sampler are the clock-to-``line_in`` delay, the
-  clock-to-leaf delay of each of the four ``sclk`` leaves, the flip-flop's
-  setup time and its clock-to-Q, each against VDD. The calibration mode's
-  front-end delays serve both modes, since ``front_end_match`` holds the two
-  modes within 10 ps.
+- The front end and the sampler are the clock-to-``line_in`` delay (after
+  the tree copy), the flip-flop's setup time and its clock-to-Q, each
+  against VDD, and the clock-to-leaf delay of each of the four ``sclk``
+  leaves, which passes the driver cell copy and is therefore tabulated at
+  each code point as the driver is. The calibration mode's front-end delays
+  serve both modes, since ``front_end_match`` holds the two modes within
+  10 ps.
 - Flip-flop k takes its D pin's level one setup time before its leaf's
   clock edge. Both edges of ``line_in`` travel with the rising edge's delays.
 
 The ``model`` bench (``scripts/model_bench.py``, decks in
 ``benches/model``) runs four block runs at its corner through signoff's
 header and netlist, with the extracted array: the rails and the DAC at every
-code and supply (operating points), the front end, the array and the
-``sclk`` match in one calibration sample at each tabulated code (codes 0, 4
+code and supply (operating points), the front end, the tree copy, the
+``sclk`` match and the array in one calibration sample at each tabulated code (codes 0, 4
 to 28 and 31 at 1.80 V, and 0, 8, 16, 24 and 31 at 1.62 and 1.98 V), and a
 flip-flop driven by a tap buffer, whose setup time is bisected to 0.6 ps. It
 then trims the transistors with the ``trim`` bench's own deck and the model
@@ -873,17 +947,18 @@ line delays (pd to p16) as ``error_ps``. The table is written in the run
 folder and read there.
 
 Each code's sample is a transient of its own, from the operating point,
-with ``vc`` fed through 10 kOhm (the ladder's output resistance) and a 10 ps
-step limit, as in the ``trim`` bench. A design run at tt
-(``build/probe/model_tt``, extracted array) trimmed both at code 12, the
-transistors to 2.0327 ns and the model to 2.0317 ns (``error_ps`` 0.996),
-in 4 minutes 43 s of CPU.
+with ``vc`` fed through 3.6 kOhm (the ladder's unit R) and a 10 ps step
+limit, as in the ``trim`` bench. The kit cells come extracted from the
+signoff netlist, the stand-alone flip-flops of the setup deck too. A design
+run (``build/hm/model``, extracted array, the flip-flops of the setup deck
+still from the kit's SPICE) trimmed the transistors to codes 12, 9 and 31
+at tt, slow and fast and the model to 12, 10 and 31, with ``error_ps`` of
+1.38, 22.98 and 3.95 ps. The model's line at code 9 matches the
+transistors' at slow, and it trims one code higher because its setup time
+was 35.0 ps against the array's 45.8 ps.
 
-In the clean-clone signoff run of 939b275 the model agreed with the
-transistors within 1.00 ps at tt (both at code 12), 0.59 ps at slow (both
-at code 0) and 1.08 ps at fast (both at code 21).
-
-``make histogram`` on that run's tables and tap instants (10^5 hits a run,
+``make histogram`` on the tables and tap instants of the clean-clone signoff
+run of 939b275, an earlier revision, and not run on this one (10^5 hits a run,
 seed 1, 23 runs in 2 minutes on six threads) gave a largest DNL of 0.021,
 0.013 and 0.028 LSB and a largest INL of 0.022, 0.026 and 0.029 LSB at tt,
 slow and fast, and 0.337 LSB DNL and 0.277 LSB INL over the 20 mismatch
@@ -1097,6 +1172,26 @@ Each failure met is listed with its cause and fix.
      - One kit ``buf_1`` on ``sclk`` ahead of the array, with two inverters
        like the line's driver on the front end's ``sclk`` output to match
        its load (``sclk_match``). The tt trim moves to code 12 (signoff run).
+   * - The trim at ss, -40 C, 1.8 V ended at code 13 with a 2.116 ns line
+       once the kit cells outside the array were extracted (``trim``,
+       ``build/t17/trim_x``)
+     - The sampling clock passed a kit buffer and the kit tree, the line's
+       input its own inverters, the driver cell on ``vc`` and a tap buffer.
+       Kit delay grows at slow while a trimmed cell stays at 125 ps, so the
+       search aimed long, and the kit's plain SPICE, without junction areas
+       or cell wiring, had hidden most of it.
+     - Each path holds a copy of the other's stages, with three inverter
+       loads for the setup time (section 3.4), and every kit cell is
+       simulated extracted. The same point trims to code 9 and 2.012 ns
+       (``build/t17/trim_m4``).
+   * - The trim logic held trim at code 0 in reset, which loads ``vlo`` with
+       the whole ladder, while the ``startup`` bench measured the rails
+       with code 16 held
+     - The rails came up at a code that no trim starts from, so their
+       start-up after a fast ramp was not the one that ``rail_release``
+       measures.
+     - ``kahlin_trim`` holds trim at 16, the search's first trial code, in
+       reset.
    * - NMOS switches to fixed rails had a dead band (first cut)
      - With both rails near mid-supply, Vtn + abs(Vtp) exceeds VDD at ss,
        -40 C.

@@ -15,7 +15,7 @@ made it in a clean clone of 939b275, with the unit array extracted from its
 drawn layout (capacitance only) and every other block from its schematic.
 "array run" is ``signoff run signoff/kahlin_array.toml`` in the same run.
 Other runs are named by their make target. Results from the real-number
-model say so. Rows R20 to R25 and the CPU time name their own runs; "the
+model say so. Rows R20 to R26 and the CPU time name their own runs; "the
 clean-clone run of 3b78c30" is the same command on the present revision
 (dense row, 2.2/2.8 um cell, rails of the Kahlin Architecture, section 10).
 
@@ -305,6 +305,12 @@ The findings are listed in the table below. Severity is that of the review.
      - ``phase_margin_ends``
      - Met: 60.2 deg worst (``build/pm/final``); 47.9 deg at a crossing's
        end (pending).
+   * - R26
+     - Extracted kit cells put the ss, -40 C, 1.8 V trim 116 ps long.
+     - serious
+     - Each clock path holds a copy of the other's stages.
+     - ``trim``, ``trim_error_slow_cold``
+     - Met: 12.4 to 34.1 ps at the six points (``build/t17/trim_m4``).
 
 2 CPU time
 ==========

@@ -31,11 +31,11 @@ The macro is built as shown below. The trim logic is the synthesisable
 inputs through kit buffers.
 
 ```
- start --+-> mux2 -> dlclkp ----------------------------> line_in
+ start --+-> mux2 -> dlclkp -> tree copy --------------------> line_in
  clk  --+|            ^ launch (cal)
         ||
- stop --++-> mux2 -> dlclkp -> buf_1 -> sclk tree -------> sclk
-                      ^ sample (cal)
+ stop --++-> mux2 -> dlclkp -> line input copy -> sclk tree --> sclk
+                      ^ sample (cal)    (driver, LK on vc, tapbuf)
  line_in -> driver -> [LK 1]->[LK 2]-> ... ->[LK 16]-> [dummy]
                         |vc     |             |
                       tapbuf  tapbuf        tapbuf        (x16)
@@ -57,12 +57,14 @@ The blocks are listed in the following table, one subcircuit or module a file.
 | Tap buffer          | `spice/tap_buffer.spice`   | small inverter on both phases, larger inverter on the used one  |
 | Unit array (drawn)  | `spice/unit_array.spice`, `layout/unit_array.py` | driver, 16 cells and end dummy at a pitch of 4.14 um, 18 tap buffers under them, 16 `dfxtp_1` in two staggered rows, `clkbuf_8` root and four `clkbuf_2` leaves |
 | Front end           | `spice/front_end.spice`    | `mux2_1` then `dlclkp_1` on both the start and the stop path    |
+| Tree copy           | `spice/start_tree.spice`   | `clkbuf_2` input buffer, copy of the sampler's `clkbuf_8` root and one `clkbuf_2` leaf, on the line's input |
+| `sclk` match        | `spice/sclk_match.spice`   | `clkbuf_2` input buffer with three inverter loads, copies of the line's driver inverters, driver cell on `vc` and tap buffer, on the sampling clock |
 | DAC                 | `spice/dac_r2r.spice`      | 5-bit R-2R of 3.6 kOhm `res_high_po_1p41` units, transmission gates to both `vhi` and `vlo` |
 | Rails               | `spice/rails.spice`        | bias, replica of 24 starving devices, two difference stages; the rail values |
 | Difference stage    | `spice/rail_stage.spice`   | `res_high_po` network summing VDD, `vrep` and `vref` around one amplifier |
 | Rail amplifier      | `spice/rail_amp.spice`     | two-stage Miller op-amp, `pfet_01v8_lvt` input pair             |
 | Bias mirror         | `spice/bias_mirror.spice`  | wide-swing cascode on `ibias`, amplifier bias and replica feed  |
-| Top                 | `spice/kahlin.spice`       | all of the above, logic buffers, `sclk` match and estimated wire loads outside the array |
+| Top                 | `spice/kahlin.spice`       | all of the above, logic buffers and estimated wire loads outside the array |
 | Trim logic          | `rtl/kahlin_trim.sv`       | SAR with one-hot counters and synchronisers                     |
 | Model               | `rtl/model/kahlin_model.sv` | real-number model of the macro: rails, DAC, line, tap buffers, front end and sampler from tables |
 
@@ -71,8 +73,9 @@ The blocks are listed in the following table, one subcircuit or module a file.
 The table below gives every row of the Kahlin specification with the worst
 result over the corners, from `signoff run signoff/kahlin.toml` as `.ci/run`
 made it in a clean clone of 84b5351. Every row of the macro is simulated
-with the unit array extracted from its drawn layout (capacitance only) and
-the other blocks (front end, `sclk` match, DAC, rails, logic buffers) from
+with the unit array extracted from its drawn layout (capacitance only),
+every kit cell outside it extracted from the kit's layout, and the other
+blocks (front end, tree copy, `sclk` match, DAC, rails, logic buffers) from
 their schematics with estimated wire loads, which the table calls extracted
 array. Signoff's own tables label such mixed runs "schematic". The corners
 are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V,
@@ -161,7 +164,7 @@ below. Digital levels are VDD CMOS.
 | ibias       | in     | `kahlin`      | 10 uA sunk into a cascode input, which sits at 0.93 to 1.09 V  |
 | cal_start   | in     | `kahlin_trim` | rising edge starts a trim; high for at least 4 ns              |
 | rst_n       | in     | `kahlin_trim` | power-on reset, active low; its release starts a trim; released no earlier than 1 us after VDD and `ibias` reach their ranges |
-| q[15:0]     | out    | `kahlin`      | thermometer code, q[0] first cell, valid one clk-to-Q after stop |
+| q[15:0]     | out    | `kahlin`      | thermometer code, q[0] first cell, valid one clk-to-Q after the sampling clock reaches the flip-flops, which follows stop by the insertion delay of the front end, the `sclk` match and the tree |
 | cal_done    | out    | `kahlin_trim` | high once a trim has finished, low during a trim               |
 | trim[4:0]   | out    | `kahlin_trim` | DAC code found by the last trim                                |
 | cal, launch, sample | internal | both | calibration controls from the logic to the macro          |
@@ -174,7 +177,8 @@ The trim runs on `clk` and takes 280 cycles (560 ns).
    `cal_done` and sets `cal`, which routes `clk` to both the line input and
    the sampling clock.
 2. For each bit from trim[4] down to trim[0], the bit is set and the logic
-   waits 24 cycles for `vc` to settle.
+   waits 24 cycles before sampling. The code is 16 in reset, which is the
+   first trial code.
 3. Eight samples of four cycles follow. In each, `launch` passes one clk
    pulse into the line and `sample` passes only the next rising clk edge to
    the flip-flops, 2.0 ns later.
@@ -208,6 +212,7 @@ are recorded in `doc/design_notes.rst`.
 | `make crossings`       | each block's shortest bench at the four crossings of the ranges     |
 | `make supply-mismatch` | `supply` at typical over five fixed-seed mismatch samples           |
 | `make trim-mismatch`   | `trim` at slow and fast over ten fixed-seed mismatch samples each   |
+| `make trim-logic`      | the whole circuit with the trim logic at the six trim points: the power-up trim after a 50 ns ramp with `rst_n` released 1 us later, then a `cal_start` trim, each followed by the line delay at its code |
 | `make vc-sweep`        | line delay against `vc` at typical, slow and fast, with the rails in force |
 | `make supply-codes`    | supply shift at forced codes 2 to 29                                |
 | `make bin-edges`       | conversion of the intervals in `tests/cases/bin_edges.csv`          |
