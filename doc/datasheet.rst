@@ -123,7 +123,7 @@ during a trim aborts it, with ``cal_done`` low until a later trim ends.
 
 The table below gives every row of the Kahlin specification with its result
 at each corner, from ``signoff run signoff/kahlin.toml`` as ``.ci/run`` made
-it in a clean clone of 84b5351, called the signoff run below. The macro's
+it in a clean clone of 5ba0931, called the signoff run below. The macro's
 rows are simulated with the unit array extracted from its layout
 (capacitance only), every kit cell outside it extracted from the kit's
 layout, and the DAC, rails, front end, tree copy, ``sclk`` match and logic
@@ -134,24 +134,24 @@ at 1.8 V.
 ==============================  ===============  ==========  ==========  ==========  ================  =======
 Row                             Limit            tt          slow        fast        Netlist           Status
 ==============================  ===============  ==========  ==========  ==========  ================  =======
-Trimmed line delay error        at most 94 ps    45.8 ps     65.1 ps     36.2 ps     extracted array   met
-Supply shift, 1.62 to 1.98 V    at most 62.5 ps  69.4 ps     234 ps      138 ps      extracted array   open
-Max DNL                         at most 0.5 LSB  0.023 LSB   0.030 LSB   0.022 LSB   extracted array   met
-Max DNL, 20 mismatch samples    at most 0.5 LSB  0.409 LSB                           extracted array   met
-End-point INL                   at most 1 LSB    0.020 LSB   0.023 LSB   0.025 LSB   extracted array   met
+Trimmed line delay error        at most 94 ps    15.2 ps     16.8 ps     34.1 ps     extracted array   met
+Supply shift, 1.62 to 1.98 V    at most 62.5 ps  65.2 ps     266 ps      152 ps      extracted array   open
+Max DNL                         at most 0.5 LSB  0.024 LSB   0.031 LSB   0.023 LSB   extracted array   met
+Max DNL, 20 mismatch samples    at most 0.5 LSB  0.315 LSB                           extracted array   met
+End-point INL                   at most 1 LSB    0.019 LSB   0.024 LSB   0.025 LSB   extracted array   met
 Line at code 0                  at most 2.0 ns   1.78 ns     2.11 ns     1.53 ns     extracted array   open
-Line at code 31                 at least 2.0 ns  2.70 ns     2.87 ns     2.02 ns     extracted array   met
-Largest DAC step                at most 60 ps    51.5 ps     56.3 ps     24.4 ps     extracted array   met
+Line at code 31                 at least 2.0 ns  2.70 ns     2.87 ns     2.03 ns     extracted array   met
+Largest DAC step                at most 60 ps    51.7 ps     56.0 ps     24.7 ps     extracted array   met
 Rail amplifier phase margin     at least 55 deg  66.9 deg    84.9 deg    69.1 deg    schematic         met
-Power, 1.8 V, 27 C              at most 2.7 mW   2.83 mW                             extracted array   open
-Function errors                 0                0           0           0           extracted array   met
-Conversion accuracy             at most 1 LSB    0.732 LSB                           extracted array   met
-Model against transistors       at most 31 ps    1.19 ps     25.8 ps     4.63 ps     model             met
+Power, 1.8 V, 27 C              at most 2.7 mW   3.17 mW                             extracted array   open
+Function errors                 0                0           1           0           extracted array   open
+Conversion accuracy             at most 1 LSB    0.616 LSB                           extracted array   met
+Model against transistors       at most 31 ps    1.38 ps     1.94 ps     3.95 ps     model             met
 Logic bench failures            0                0                                   model             met
 Logic reset, unknown outputs    0                0                                   model             met
 Flow violations                 0                0                                   routed netlist    met
-Flow setup slack                at least 0 ns                0.0394 ns   1.0225 ns   routed netlist    met
-Flow hold slack                 at least 0 ns                0.4041 ns   0.1113 ns   routed netlist    met
+Flow setup slack                at least 0 ns                0.0433 ns   1.0277 ns   routed netlist    met
+Flow hold slack                 at least 0 ns                0.4087 ns   0.1119 ns   routed netlist    met
 ==============================  ===============  ==========  ==========  ==========  ================  =======
 
 At -40 and 125 C and 1.62 and 1.98 V within each corner the rail
@@ -162,21 +162,26 @@ the worst being the ``vlo`` loop at code 0 (the project's
 The supply row is not judged, because the sign-off command reads each
 out-of-reach record of the specification's lock as the path of a file and
 stops at the first, so its figures are those that the supply bench prints
-for its stretch row. The function rows convert after a trim to code 11 at
-tt, 3 at slow and 29 at fast. The model row compares the model's trimmed
-line at 1.8 V with that of the transistors on the extracted array. Both trim
-to code 12 at tt and to 31 at fast, but at slow the transistors trim to
-code 11 and the model to 12, so the row compares lines one code apart there
-(2.062 and 2.087 ns). The logic rows run the trim logic around the model. The flow rows are the
+for its stretch row. The trim rows' search aims 20 to 42 ps above 2.0 ns at
+the six trim points (the ``trim`` bench's ``aim_error_ps``), because the
+sampling clock's path holds a copy of the line's input path (section 1),
+and the codes found are 12 and 17 (tt, -40 and 125 C), 9 and 3 (ss) and 15
+and 31 (ff). The function rows convert after a trim to code 11 at tt, 0 at
+slow and 29 at fast. At slow the line at code 0 is already longer than the
+period (section 11), and the row counts a trim that ends at a range end as
+an error, although the 20 intervals convert with a monotonic code and a
+largest bin-centre error of 0.763 LSB. The model row compares the model's
+trimmed line at 1.8 V with that of the transistors on the extracted array,
+and both trim to codes 12, 9 and 31. The logic rows run the trim logic around the model. The flow rows are the
 routed trim logic timed with the kit's slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty, and the violations count the routed layout's
 DRC, antenna, slew, capacitance and fanout checks.
 
 The stretch rows gate nothing. The supply shift misses 25 ps at every trim
-point (38.5 to 234 ps), and the DNL meets 0.25 LSB at the corners but not in
-every mismatch sample (0.409 LSB).
+point (39.3 to 266 ps), and the DNL meets 0.25 LSB at the corners and in
+every mismatch sample (0.315 LSB at most).
 
-The signoff run ends SIGNOFF OPEN, open on the three rows above, on two of
+The signoff run ends SIGNOFF OPEN, open on the four rows above, on two of
 the project's own rows and on one planted fault that is not caught, each
 listed in ``signoff/pending`` (section 11).
 
@@ -212,15 +217,15 @@ same clean clone) runs the drawn array alone with ``vc`` searched for a
 =====================================  ===========  ===========  ===========  ===================
 Run and figure (LSB)                   tt           slow         fast         Netlist
 =====================================  ===========  ===========  ===========  ===================
-``linearity``, max DNL                 0.023        0.030        0.022        extracted array
-``linearity``, max INL                 0.020        0.023        0.025        extracted array
-``linearity``, mismatch, max DNL       0.409                                  extracted array
-``linearity``, mismatch, max INL       0.269                                  extracted array
+``linearity``, max DNL                 0.024        0.031        0.023        extracted array
+``linearity``, max INL                 0.019        0.024        0.025        extracted array
+``linearity``, mismatch, max DNL       0.315                                  extracted array
+``linearity``, mismatch, max INL       0.384                                  extracted array
 ``array``, max DNL                     0.022        0.035        0.023        extracted array
 =====================================  ===========  ===========  ===========  ===================
 
 The mismatch rows are the worst of the 20 fixed-seed samples at tt. The
-trim ends at code 12 at tt, 5 at slow and 30 at fast, and at codes 6 to 20
+trim ends at code 12 at tt, 0 at slow and 31 at fast, and at codes 6 to 15
 in the mismatch samples, because each sample's tap instants also move its
 trim decision. At slow the trimmed line is longer than the period
 (section 11). The ``array`` runs find ``vc`` for a line of 1.996 ns (tt),
@@ -249,19 +254,25 @@ q invalid                                    during a trim and in the first cycl
                                              ``cal_done`` rises
 ``cal_start`` high time                      4 ns or more
 ``rst_n`` release after supply and bias      1 us or more (``rail_release``: 847 ns at
-                                             slow, schematic rails and DAC)
+                                             slow with code 16, the reset code, held
+                                             through a 100 ns ramp, schematic rails
+                                             and DAC)
 Rails within 5 mV after a supply ramp        537 ns at slow, 582 ns at tt, 628 ns at
                                              fast (schematic rails)
-``vc`` time constant after a code step       6.91 ns at tt, 8.52 ns at slow, 1.62 V
+``vc`` time constant after a code step       6.88 ns at tt, 8.52 ns at slow, 1.62 V
                                              (schematic DAC)
-Trim logic setup slack                       0.0394 ns at slow, 1.0225 ns at fast
+Trim logic setup slack                       0.0433 ns at slow, 1.0277 ns at fast
                                              (routed netlist)
-Trim logic hold slack                        0.4041 ns at slow, 0.1113 ns at fast
+Trim logic hold slack                        0.4087 ns at slow, 0.1119 ns at fast
                                              (routed netlist)
 ===========================================  ============================================
 
 The rails' start-up misses the project's own 500 ns (section 11), which the
-1 us release time of ``rst_n`` still covers. The logic is timed with the
+1 us release time of ``rst_n`` still covers. With VDD and ``ibias`` ramped
+in 50 ns and ``rst_n`` released 1 us later, the power-up trim ends at the
+same code as a later ``cal_start`` trim at all six trim points, with the
+line 0.2 to 20.9 ps from 2.0 ns after either (``make trim-logic``, design
+run ``build/trim_logic``, extracted array with the trim logic in d_cosim). The logic is timed with the
 kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty.
 
 8 Power
@@ -278,23 +289,25 @@ Architecture, section 10.
 =============================================  ==========  ===========
 Share                                          Power (mW)  Budget (mW)
 =============================================  ==========  ===========
-Line, driver and dummy                         1.423       1.35
+Line, driver and dummy                         1.422       1.35
 Tap buffers                                    0.274       0.27
-Sampler and ``sclk`` tree                      0.812       0.55
-Front end and ``sclk`` match                   0.119       0.10
+Sampler and ``sclk`` tree                      0.810       0.55
+Front end, tree copy, ``sclk`` match           0.456       0.10
 DAC ladder                                     0.012       0.02
 Rails                                          0.138       0.15
 Trim logic                                     0.046       0.05
 ``ibias`` input                                0.010
 DAC drivers, logic buffers                     < 0.001
 Margin                                                     0.21
-Total                                          2.833       2.70
+Total                                          3.168       2.70
 =============================================  ==========  ===========
 
-The total misses the specification's 2.7 mW by 0.13 mW (section 11). The
-sampler is 0.26 mW over its share and the line 0.07 mW over its own, the
-tap buffers and the front end are slightly over theirs, and the DAC ladder,
-the rails and the trim logic stay within theirs. Every
+The total misses the specification's 2.7 mW by 0.47 mW (section 11). The
+front end is 0.36 mW over its share, because it now carries the tree copy
+on the line's input and the copies of the line's driver, driver cell and
+tap buffer on the sampling clock. The sampler is 0.26 mW over its share and
+the line 0.07 mW over its own, the tap buffers are slightly over theirs,
+and the DAC ladder, the rails and the trim logic stay within theirs. Every
 reference period toggles the last tap twice in the power window.
 
 9 Layout
@@ -352,10 +365,10 @@ behind a tap buffer).
   before its leaf's edge.
 
 The table is written in the bench's run folder at every run. In the signoff
-run the model trims at 1.8 V to the transistors' code at tt (12) and fast
-(31), where its trimmed line lies 1.19 ps and 4.63 ps from theirs, and one
-code above them at slow (12 against 11), 25.8 ps from theirs
-(``model_agreement``, model against extracted array). The model takes
+run the model trims at 1.8 V to the transistors' code at all three corners
+(12 at tt, 9 at slow and 31 at fast), where its trimmed line lies 1.38,
+1.94 and 3.95 ps from theirs (``model_agreement``, model against extracted
+array). The model takes
 ``vc`` as settled at each decision, while the transistors decide 24 cycles
 after each step of the rails. The model also runs the code-density
 histograms of ``make histogram``, which were not run on this signoff run's
@@ -376,14 +389,14 @@ its best figure and the run that gave it.
   line asks 0.36 V. A steeper ``vlo`` slope reaches it, but its stage then
   draws 6.34 uA from ``vref`` against 5 uA and the rails take 0.156 mW
   against 0.15 mW (design runs of ``rail_op`` and ``dac_range``, schematic
-  rails, extracted array). The whole circuit at slow still converts with
-  no error after a trim to code 3, with a largest bin-centre error of
-  1.5 LSB (``top``, signoff run, extracted array), which no row judges at
-  slow.
-- Supply shift. The trimmed line moves 38.5 to 234 ps from 1.62 to 1.98 V
-  (``supply``, signoff run, extracted array): 178 and 234 ps at the ss trim
-  points, 69.4 and 138 ps at the tt and ff points at -40 C, and 56.7 and
-  38.5 ps at those points at 125 C. The specification's lock records this
+  rails, extracted array). The whole circuit at slow therefore trims to
+  code 0, which the function row counts as an error, and then converts 20
+  intervals with a monotonic code and a largest bin-centre error of
+  0.763 LSB (``top``, signoff run, extracted array).
+- Supply shift. The trimmed line moves 39.3 to 266 ps from 1.62 to 1.98 V
+  (``supply``, signoff run, extracted array): 197 and 266 ps at the ss trim
+  points, 65.2 and 152 ps at the tt and ff points at -40 C, and 59.4 and
+  39.3 ps at those points at 125 C. The specification's lock records this
   row as out of reach, but the sign-off command cannot read that record and
   does not judge the row, so it is reported by its stretch row. The project's
   own row for the tt and ff points misses at -40 C, because the rails' slope
@@ -392,9 +405,9 @@ its best figure and the run that gave it.
   1.247 at tt from -40 to 125 C, ``rail_slope``, signoff run, schematic
   rails) against the 0.0002 to 0.0005 that the Kahlin Architecture,
   section 10, asks.
-- Power. The macro draws 2.833 mW at tt against 2.7 mW (``power``, signoff
-  run, extracted array). The sampler, the line, the tap buffers and the
-  front end are over their shares (section 8). The sampler draws twice its
+- Power. The macro draws 3.168 mW at tt against 2.7 mW (``power``, signoff
+  run, extracted array). The front end with its two copies, the sampler,
+  the line and the tap buffers are over their shares (section 8). The sampler draws twice its
   schematic figure once its flip-flops and ``sclk`` tree are drawn, and the
   dense row puts 2.106 fF of wire on every ``p`` output and 2.682 fF on
   every ``m`` output (``make array-wire``, extracted layout) against the 1.5
@@ -405,8 +418,9 @@ its best figure and the run that gave it.
   841 ns at the four crossings of the ranges (``make crossings``, design run
   ``build/crossings``, schematic rails). The ``vlo`` loop settles last at
   slow, and at tt and fast the stages' non-inverting inputs recover behind
-  900 kOhm. The least ``rst_n`` release delay is 847 ns (``startup``, signoff
-  run), within the 1 us of the port table.
+  900 kOhm. With code 16, the reset code, held through a 100 ns ramp, the
+  least ``rst_n`` release delay is 847 ns (``startup``, signoff run), within
+  the 1 us of the port table.
 - DAC charge kick. At the first sample after the 15 to 16 step ``vc`` stands
   0.01 to 0.39 of a code from its final value at the three corners and both
   supply ends (``dac_switch``, signoff run, schematic DAC and rails), within half a code, but 1.17 and 1.31 codes at ss, -40 C with
@@ -419,7 +433,7 @@ its best figure and the run that gave it.
   ``vc`` moves by 18 to 20 mV at 3 sigma (design run of ``rail_op``,
   schematic rails), against the two codes (8.9 mV of the 0.143 V span at
   tt) that it may move at 3 sigma.
-- Ends of the code range. ff, 125 C trims at code 31 (36.2 ps,
+- Ends of the code range. ff, 125 C trims at code 31 (34.1 ps,
   ``trim``, signoff run, extracted array), and its 2.0 ns line lies above
   code 29 at every supply, so it has no margin for mismatch. At 1.62 V both
   ss trim points lie below code 0 (design runs of ``slope_points``,
@@ -449,9 +463,11 @@ its best figure and the run that gave it.
   revision (0.143 V at tt) shrank the LSB and with it the error that one leg
   makes, while the row's limit stayed in millivolts.
 - Run time. By the elapsed times ngspice prints in each run's log (signoff
-  run, eight workers), ``top`` took 1242 s against the 900 s of design
-  review R10, and ``dac_range`` 618 s, ``supply`` 270 s and ``linearity``
-  239 s against 180 s (``trim`` 169 s); the whole of ``.ci/run`` took
-  2405 s against an aim of 30 minutes. The command benches (``model``,
-  ``power``, ``flow``) were not timed in this run; the clean-clone run of
-  3b78c30 is timed bench by bench in the design review, section 2.
+  run, eight workers), ``top`` took 1269 s against the 900 s of design
+  review R10, and ``dac_range`` 595 s, ``trim`` 544 s, ``supply`` 283 s and
+  ``linearity`` 185 s against 180 s. The ``trim`` bench spends eight more
+  transients at the code found to bisect the clk period for its aim. The
+  whole of ``.ci/run`` took 2658 s against an aim of 30 minutes. The command
+  benches (``model``, ``power``, ``flow``) were not timed in this run; the
+  clean-clone run of 3b78c30 is timed bench by bench in the design review,
+  section 2.

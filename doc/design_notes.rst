@@ -546,6 +546,31 @@ Times are in ps except the line. The aim lies 20 to 42 ps above 2.0 ns, and
 the codes found sit up to one step below it. At ff, 125 C the search ends at
 code 31, the top of the range (``coverage_margin``).
 
+The whole circuit with the trim logic in d_cosim (``make trim-logic``, run
+``build/trim_logic``, extracted array and kit cells) ramps VDD and ``ibias``
+from zero in 50 ns, releases ``rst_n`` 1 us later, measures the line after
+the power-up trim, raises ``cal_start`` 330 ns after ``cal_done`` and
+measures the line again after that trim. The table below lists both trims
+at the six trim points.
+
+===================  ===============  ==================  ===============  ==================
+Trim point (1.8 V)   Power-up code    Power-up error      cal_start code   cal_start error
+===================  ===============  ==================  ===============  ==================
+tt, -40 C            12               20.8 ps             12               20.9 ps
+tt, 125 C            16               6.8 ps              16               6.8 ps
+ss, -40 C            9                14.3 ps             9                13.3 ps
+ss, 125 C            2                0.3 ps              2                0.2 ps
+ff, -40 C            14               17.0 ps             14               17.0 ps
+ff, 125 C            31               5.5 ps              31               6.6 ps
+===================  ===============  ==================  ===============  ==================
+
+Both trims end at the same code at every point, so the rails' start-up
+with code 16 held in reset no longer moves the power-up trim. Three points
+end one code below the ``trim`` bench's search (16, 2 and 14 against 17, 3
+and 15), which decides each bit from one sample of settled rails, where the
+logic takes the majority of eight samples 24 cycles after each step. Each
+run took 78 to 82 minutes of CPU beside other runs.
+
 Every kit cell outside the array (the front end's ``mux2_1`` and
 ``dlclkp_1``, the buffers of both copies, the logic's output buffers and the
 bench's loads) is simulated from the kit's layout, extracted with its
@@ -666,6 +691,16 @@ flip-flops and ``sclk`` tree draw 0.812 mW extracted against 0.40 mW on the
 schematic, where the kit cells' own wiring is absent, and the line draws
 0.07 mW over its share because the outputs still carry 2.1 and 2.7 fF of
 wire and the pair and latch were raised to hold the slow floor (section 3.2).
+Since the sampling clock's path and the line's input took their copies
+(section 3.4), the front end draws 0.456 mW and the macro 3.168 mW
+(``power``, signoff run of 5ba0931).
+
+The ``function`` row misses at slow since the search aims near 2.0 ns
+(section 3.4). The whole circuit at ss, -40 C, 1.62 V trims to code 0,
+whose 2.108 ns line cannot come down to 2.0 ns, and the row counts a trim
+at a range end as an error. The 20 intervals still convert with a
+monotonic code and a largest bin-centre error of 0.763 LSB (``top``,
+signoff run of 5ba0931).
 
 The slow corner's bottom and the top step at tt together ask for Glo about
 0.3 above the slope of the trim points, and that slope's ``vref`` tap draws
@@ -879,7 +914,8 @@ operating point after the code changes) and the rest of about 9 s a code on
 the transient, at 3.3 to 3.5 iterations a timepoint. Its windows were first
 at least 5.5 ns long with ``stop`` and the falling ``start`` edge inside them; the bench now
 keeps ``start`` high and ``stop`` outside the window and sizes each window
-from the previous code's line (0.9 ns plus 1.1 times it), which gave the
+from the previous code's line (now 1.8 ns plus 1.1 times it, since ``pd``
+crosses up to 1.4 ns into the window behind the tree copy), which gave the
 same delays within 0.25 ps at tt (``signoff sim`` at tt). Those two runs
 took 376 and 287 s, but the first shared the eight cores with eight other
 runs and the second with fewer, so part of that difference is load. In the
@@ -949,12 +985,11 @@ folder and read there.
 Each code's sample is a transient of its own, from the operating point,
 with ``vc`` fed through 3.6 kOhm (the ladder's unit R) and a 10 ps step
 limit, as in the ``trim`` bench. The kit cells come extracted from the
-signoff netlist, the stand-alone flip-flops of the setup deck too. A design
-run (``build/hm/model``, extracted array, the flip-flops of the setup deck
-still from the kit's SPICE) trimmed the transistors to codes 12, 9 and 31
-at tt, slow and fast and the model to 12, 10 and 31, with ``error_ps`` of
-1.38, 22.98 and 3.95 ps. The model's line at code 9 matches the
-transistors' at slow, and it trims one code higher because its setup time
+signoff netlist, the stand-alone flip-flops of the setup deck too. In the
+signoff run of 5ba0931 both trim to codes 12, 9 and 31 at tt, slow and fast,
+with ``error_ps`` of 1.38, 1.94 and 3.95 ps. A design run with the setup
+deck's flip-flops from the kit's plain SPICE (``build/hm/model``) trimmed the
+model one code high at slow (22.98 ps), because that flip-flop's setup time
 was 35.0 ps against the array's 45.8 ps.
 
 ``make histogram`` on the tables and tap instants of the clean-clone signoff

@@ -19,8 +19,9 @@ extracted layout. A real-number SystemVerilog model takes its tables from
 block runs at each corner, the trim logic is checked by a self-checking
 testbench around that model, and the kit's OpenROAD flow places and routes
 the trim logic. The macro trims within 94 ps at all six trim points and
-converts with no error at every corner, but code 0 at slow, the supply
-shift, the power and the rails' start-up do not close. Every open item is
+converts with a monotonic code at every corner, but code 0 at slow (where
+the trim therefore ends at code 0), the supply shift, the power and the
+rails' start-up do not close. Every open item is
 listed in `signoff/pending`, and section 4 of `doc/design_notes.rst` records
 the attempts on each open row. `doc/datasheet.rst` is the datasheet.
 
@@ -72,7 +73,7 @@ The blocks are listed in the following table, one subcircuit or module a file.
 
 The table below gives every row of the Kahlin specification with the worst
 result over the corners, from `signoff run signoff/kahlin.toml` as `.ci/run`
-made it in a clean clone of 84b5351. Every row of the macro is simulated
+made it in a clean clone of 5ba0931. Every row of the macro is simulated
 with the unit array extracted from its drawn layout (capacitance only),
 every kit cell outside it extracted from the kit's layout, and the other
 blocks (front end, tree copy, `sclk` match, DAC, rails, logic buffers) from
@@ -83,57 +84,66 @@ are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V,
 
 | Row                          | Limit           | Result                                                   | Netlist | Status |
 |------------------------------|-----------------|----------------------------------------------------------|---------|--------|
-| Trimmed line delay error     | 94 ps           | 65.1 ps (ss, 125 C, code 7); 11.9 to 61.6 ps at the other five trim points, ff, 125 C at code 31 | extracted array | met |
-| Supply shift, 1.62 to 1.98 V | 62.5 ps         | 234 ps (ss, 125 C); 38.5 to 178 ps at the other trim points | extracted array | open, out of reach; signoff cannot read the lock's record, so the stretch row reports it |
-| Max DNL                      | 0.5 LSB         | 0.030 LSB (slow)                                         | extracted array | met |
-| Max DNL, 20 mismatch samples | 0.5 LSB         | 0.409 LSB (tt)                                           | extracted array | met |
+| Trimmed line delay error     | 94 ps           | 34.1 ps (ff, 125 C, code 31); 12.4 to 22.9 ps at the other five trim points, 12.4 ps at ss, -40 C (own row `trim_error_slow_cold`) | extracted array | met |
+| Supply shift, 1.62 to 1.98 V | 62.5 ps         | 266 ps (ss, 125 C); 39.3 to 197 ps at the other trim points | extracted array | open, out of reach; signoff cannot read the lock's record, so the stretch row reports it |
+| Max DNL                      | 0.5 LSB         | 0.031 LSB (slow)                                         | extracted array | met |
+| Max DNL, 20 mismatch samples | 0.5 LSB         | 0.315 LSB (tt)                                           | extracted array | met |
 | End-point INL                | 1 LSB           | 0.025 LSB (fast)                                         | extracted array | met |
 | DAC covers 2.0 ns, code 0    | at most 2.0 ns  | 2.11 ns (slow); 1.78 ns (tt), 1.53 ns (fast)             | extracted array | open, `vlo` at slow cannot fall further within the `vref` current and rails power rows |
-| DAC covers 2.0 ns, code 31   | at least 2.0 ns | 2.02 ns (fast)                                           | extracted array | met |
-| DAC step                     | 60 ps           | 56.3 ps (slow)                                           | extracted array | met |
+| DAC covers 2.0 ns, code 31   | at least 2.0 ns | 2.03 ns (fast)                                           | extracted array | met |
+| DAC step                     | 60 ps           | 56.0 ps (slow)                                           | extracted array | met |
 | Rail amplifier phase margin  | 55 deg          | 66.9 deg (tt, `vlo` loop at code 0); 60.2 deg worst at the supply and temperature ends (ff, -40 C, 1.98 V) | schematic | met |
-| Power at tt                  | 2.7 mW          | 2.83 mW, trim code 12                                    | extracted array | open, sampler and line over their shares |
-| Function (errors)            | 0               | 0 at every corner, after trims to codes 11 (tt), 3 (slow) and 29 (fast) | extracted array | met |
-| Conversion accuracy at tt    | 1 LSB           | 0.732 LSB, trim code 11                                  | extracted array | met |
-| Model against transistors    | 31 ps           | 25.8 ps (slow: transistors at code 11, model at 12)     | model against extracted array | met |
+| Power at tt                  | 2.7 mW          | 3.17 mW, trim code 12                                    | extracted array | open, front end with its copies, sampler and line over their shares |
+| Function (errors)            | 0               | 0 at tt and fast after trims to codes 11 and 29; 1 at slow, where the trim ends at code 0 and the 20 intervals convert with a monotonic code | extracted array | open at slow |
+| Conversion accuracy at tt    | 1 LSB           | 0.616 LSB, trim code 11                                  | extracted array | met |
+| Model against transistors    | 31 ps           | 3.95 ps (fast); both at codes 12, 9 and 31              | model against extracted array | met |
 | Logic bench                  | 0 failures      | 0                                                        | model | met |
 | Logic reset test             | 0 unknown       | 0 unknown outputs                                        | model | met |
 | Logic flow violations        | 0               | 0                                                        | routed netlist | met |
-| Logic flow setup slack       | 0 ns            | 0.0394 ns (kit's slow Liberty)                           | routed netlist | met |
-| Logic flow hold slack        | 0 ns            | 0.1113 ns (kit's fast Liberty)                           | routed netlist | met |
+| Logic flow setup slack       | 0 ns            | 0.0433 ns (kit's slow Liberty)                           | routed netlist | met |
+| Logic flow hold slack        | 0 ns            | 0.1119 ns (kit's fast Liberty)                           | routed netlist | met |
 | Drawn array DNL (array run)  | 0.5 LSB         | 0.035 LSB (slow), on lines of 1.996 to 2.002 ns          | extracted array alone | met |
 
 The stretch rows are printed and gate nothing. The supply shift misses
-25 ps at every trim point, and the DNL meets 0.25 LSB at the corners but not
-in every mismatch sample (0.409 LSB). The power shares against the budget of
-the Kahlin Architecture, section 10, are stretch rows as well: the sampler
-(0.812 mW against 0.55), the line (1.423 against 1.35), the tap buffers
-(0.274 against 0.27) and the front end (0.119 against 0.10) miss, and the DAC
-ladder (0.012 against 0.02), the rails (0.138 against 0.15) and the trim
-logic (0.046 against 0.05) meet.
+25 ps at every trim point, and the DNL meets 0.25 LSB at the corners and in
+every mismatch sample (0.315 LSB). The power shares against the budget of
+the Kahlin Architecture, section 10, are stretch rows as well: the front end
+with the tree copy and the `sclk` match (0.456 mW against 0.10), the sampler
+(0.810 against 0.55), the line (1.422 against 1.35) and the tap buffers
+(0.274 against 0.27) miss, and the DAC ladder (0.012 against 0.02), the
+rails (0.138 against 0.15) and the trim logic (0.046 against 0.05) meet.
+
+The trim's search aims 20 to 42 ps above 2.0 ns at the six trim points,
+where tap 0 plus the setup time leads its clock by 88 to 111 ps against
+cells of 123 to 126 ps (the `trim` bench's `aim_error_ps`, `t0_setup_ps`
+and `cell_delay_ps`). The whole circuit with the trim logic, after a 50 ns
+supply ramp and `rst_n` released 1 us later, trims to the same code at
+power-up and after a later `cal_start` at all six trim points, with the line
+0.2 to 20.9 ps from 2.0 ns (`make trim-logic`, design run
+`build/trim_logic`, extracted array).
 
 The project's own rows hold at every corner except where `signoff/pending`
 says otherwise, with these worst figures (limits in parentheses): shortest
 line at code 0 1.53 ns (at least 1.2), DAC switch resistance 101 Ohm at
 slow, 1.62 V (112), `vc` against the ideal ladder 0.38 mV (2.5), `vc` time
-constant 6.91 ns at tt (8) and 8.52 ns at slow (10), ladder power 3.32 uW
-(50), front-end match 6.76 ps (10), `sclk` skew 1.17 ps (5), capture of both
+constant 6.88 ns at tt (8) and 8.52 ns at slow (10), ladder power 3.32 uW
+(50), front-end match 0.010 ps (10), `sclk` skew 1.17 ps (5), capture of both
 levels with no error, rail headroom 288 mV (at least 50), common-mode margin
 288 mV (at least 50), `vref` current 4.75 uA (5), replica current move
 0.052 % (0.2), pull on `vrep` 4.80 % (5), rails power 0.149 mW at tt (0.15),
-`rst_n` release delay 847 ns (1000), rail slope 0.71 % of its G (2), `vc`
+`rst_n` release delay 847 ns with code 16, the reset code (1000), rail slope 0.71 % of its G (2), `vc`
 slope 0.234 % (0.3), phase margin at the supply and temperature ends of each
-corner 60.2 deg (55), and cell output swing 0.80 % of VDD from a rail at
-fast (10 %), and every reference period of the power window toggles the
+corner 60.2 deg (55), and cell output swing 1.41 % of VDD from a rail at
+fast (10 %), trim error at ss, -40 C, 1.8 V 12.4 ps (94), and every reference period of the power window toggles the
 last tap twice. Two own rows miss: the rails' start-up takes 537 to 628 ns
-(500), and the supply shift at the tt and ff trim points is 69.4 ps at tt,
--40 C and 138 ps at ff, -40 C (62.5), while the 125 C points meet it (56.7
-and 38.5 ps). The figures of the rails and the DAC (the rail rows, the
+(500), and the supply shift at the tt and ff trim points is 65.2 ps at tt,
+-40 C and 152 ps at ff, -40 C (62.5), while the 125 C points meet it (59.4
+and 39.3 ps). The figures of the rails and the DAC (the rail rows, the
 `rst_n` release, the switch, `vc` and ladder rows) are from their
 schematics, and the others from the extracted array.
 
 The run ends SIGNOFF OPEN, its rows open on the items of `signoff/pending`
-(`.ci/run` green in 2405 s). One of them is a planted fault that is not
+(`.ci/run` green in 2658 s). One of them is a planted fault that is not
 caught: with the DAC's least significant 2R leg drawn as one unit resistor,
 `vc` leaves the ideal ladder by 2.00 to 2.18 mV, under the 2.5 mV of
 `dac_vc_error`, because the narrower span of this revision shrank the LSB.
