@@ -639,11 +639,12 @@ with temperature, and a cell whose latch and pair are not in the delay path
 at the trimmed code, are the directions these runs point to.
 
 On the dense row of section 3 the span and the replica offset were set
-again (section 2.2). ``trim_error`` is then met at the six trim points
-(14.6 to 85.6 ps), and ``dac_cover_low`` stays open at slow. ``function``
-is met at every corner: the whole macro trims at slow (ss, -40 C, 1.62 V) to
-code 3, where code 0 still gives 2.108 ns, and converts with no error, as at
-tt (code 11) and fast (code 29) (``top``, design run ``build/final_check``,
+again (section 2.2), and ``dac_cover_low`` stays open at slow. With the
+sampling clock's path of section 3.4, ``trim_error`` is met at the six trim
+points (12.4 to 34.1 ps), and ``function`` misses at slow only: the whole
+macro trims there (ss, -40 C, 1.62 V) to code 0, where the line is
+2.108 ns, and the row counts a trim at a range end as an error, while tt
+(code 11) and fast (code 29) meet it (``top``, signoff run of 5ba0931,
 extracted array). The attempts on the dense row are listed in the table
 below (design runs on the extracted array, in the run folders named);
 ``function``'s attempts are kept for the record.
