@@ -643,7 +643,9 @@ again (section 2.2), and ``dac_cover_low`` stays open at slow. With the
 sampling clock's path of section 3.4, ``trim_error`` is met at the six trim
 points (12.4 to 34.1 ps), and ``function`` misses at slow only: the whole
 macro trims there (ss, -40 C, 1.62 V) to code 0, where the line is
-2.108 ns, and the row counts a trim at a range end as an error, while tt
+2.108 ns, and the row counts a trim at a range end as an error, although
+the 20 intervals convert with a monotonic code and a largest bin-centre
+error of 0.763 LSB, while tt
 (code 11) and fast (code 29) meet it (``top``, signoff run of 5ba0931,
 extracted array). The attempts on the dense row are listed in the table
 below (design runs on the extracted array, in the run folders named);
@@ -695,13 +697,6 @@ wire and the pair and latch were raised to hold the slow floor (section 3.2).
 Since the sampling clock's path and the line's input took their copies
 (section 3.4), the front end draws 0.456 mW and the macro 3.168 mW
 (``power``, signoff run of 5ba0931).
-
-The ``function`` row misses at slow since the search aims near 2.0 ns
-(section 3.4). The whole circuit at ss, -40 C, 1.62 V trims to code 0,
-whose 2.108 ns line cannot come down to 2.0 ns, and the row counts a trim
-at a range end as an error. The 20 intervals still convert with a
-monotonic code and a largest bin-centre error of 0.763 LSB (``top``,
-signoff run of 5ba0931).
 
 The slow corner's bottom and the top step at tt together ask for Glo about
 0.3 above the slope of the trim points, and that slope's ``vref`` tap draws
