@@ -1215,6 +1215,17 @@ Each failure met is listed with its cause and fix.
        loads for the setup time (section 3.4), and every kit cell is
        simulated extracted. The same point trims to code 9 and 2.012 ns
        (``build/t17/trim_m4``).
+   * - The trim bench's search ended at codes 0 to 30 far from 2.0 ns
+       (``build/t17/trim_m3``)
+     - The new ``period`` parameter of the calibration stimulus shared its
+       name with the interval stimulus's 8 ns ``period``, and the later one
+       set the clk period, so no sample edge fell in the window.
+     - The clk period is ``clk_period``.
+   * - ``dac_range`` measured no line at tt and slow (clean-clone run of
+       dff2840)
+     - ``pd`` moved up to 1.4 ns into each window behind the tree copy, and
+       the window, 0.9 ns plus 1.1 line delays, ended before ``p16``.
+     - The window is 1.8 ns plus 1.1 line delays.
    * - The trim logic held trim at code 0 in reset, which loads ``vlo`` with
        the whole ladder, while the ``startup`` bench measured the rails
        with code 16 held
