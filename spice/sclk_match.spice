@@ -4,8 +4,8 @@
 * The line's input passes its driver inverters, the driver cell on vc and a
 * tap buffer before tap 0's D pin. The sampling clock passes copies of the
 * same stages before the array's tree root, so that with the tree's copy on
-* the line (start_tree) the last tap is sampled 16 cells after the line's
-* first output, less the flip-flop's setup time.
+* the line (start_tree) the two paths differ only by the flip-flop's setup
+* time, which the setup load below covers.
 .subckt sclk_match sclk vc sclk_out vdd vss
 
 * input buffer
