@@ -85,7 +85,8 @@ Reference clock                 500 MHz, 50 %    both start and stop of the trim
 ``vref``                        0.9 V            input current under 5 uA
 ``ibias``                       10 uA            input sits at 0.93 to 1.09 V
 ``rst_n`` release               1 us or later    after VDD and ``ibias`` reach their
-                                                 ranges
+                                                 ranges, for ramps of 50 and 100 ns
+                                                 (section 7)
 ``cal_start`` high time         4 ns or more
 ==============================  ===============  ======================================
 
@@ -267,12 +268,18 @@ Trim logic hold slack                        0.4087 ns at slow, 0.1119 ns at fas
                                              (routed netlist)
 ===========================================  ============================================
 
-The rails' start-up misses the project's own 500 ns (section 11), which the
-1 us release time of ``rst_n`` still covers. With VDD and ``ibias`` ramped
-in 50 ns and ``rst_n`` released 1 us later, the power-up trim ends at the
-same code as a later ``cal_start`` trim at all six trim points, with the
-line 0.2 to 20.9 ps from 2.0 ns after either (``make trim-logic``, design
-run ``build/trim_logic``, extracted array with the trim logic in d_cosim). The logic is timed with the
+The rails' start-up misses the project's own 500 ns (section 11). With
+code 16, the reset code, held through a 100 ns ramp of VDD and ``ibias``,
+``vc`` is within half a code at the first sample for a release 847 ns or
+more after the ramp at slow (``rail_release``, signoff run, schematic rails
+and DAC), which the 1 us release time of ``rst_n`` covers. With VDD and
+``ibias`` ramped in 50 ns and ``rst_n`` released 1 us later, the power-up
+trim ends at the same code as a later ``cal_start`` trim at all six trim
+points, with the line 0.2 to 20.9 ps from 2.0 ns after either (``make
+trim-logic``, design run ``build/trim_logic``, extracted array with the
+trim logic in d_cosim). That run compares codes and line delays; it does
+not record ``vc``, so the rails' settling after a 50 ns ramp is not given.
+Other ramps and a release earlier than 1 us were not run. The logic is timed with the
 kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty.
 
 8 Power
@@ -428,7 +435,10 @@ its best figure and the run that gave it.
   high resistors and capacitors (``make crossings``). The channel charge of
   the wide switches kicks both rails, each is still 2.6 to 4.4 codes from
   its final value at that sample, and ``vc`` at code 16 lies midway, so its
-  error is the difference of the two rails' recoveries.
+  error is the difference of the two rails' recoveries. After the steps
+  from 0 to 16 (a ``cal_start`` trim after one that ended at code 0) and
+  from 16 to 8, ``vc`` has not settled within the wait, so those decisions
+  see a slower line.
 - Rail offset. In a ten-sample fixed-seed mismatch run of the rails,
   ``vc`` moves by 18 to 20 mV at 3 sigma (design run of ``rail_op``,
   schematic rails), against the two codes (8.9 mV of the 0.143 V span at

@@ -173,7 +173,7 @@ below. Digital levels are VDD CMOS.
 | vref        | in     | `kahlin`      | 0.9 V reference, input current under 5 uA                      |
 | ibias       | in     | `kahlin`      | 10 uA sunk into a cascode input, which sits at 0.93 to 1.09 V  |
 | cal_start   | in     | `kahlin_trim` | rising edge starts a trim; high for at least 4 ns              |
-| rst_n       | in     | `kahlin_trim` | power-on reset, active low; its release starts a trim; released no earlier than 1 us after VDD and `ibias` reach their ranges |
+| rst_n       | in     | `kahlin_trim` | power-on reset, active low; its release starts a trim; released no earlier than 1 us after VDD and `ibias` reach their ranges, which covers the rails' start-up with code 16, the reset code, held through a 100 ns ramp (847 ns at slow) and gave the same trim codes as a later `cal_start` after a 50 ns ramp (`make trim-logic`) |
 | q[15:0]     | out    | `kahlin`      | thermometer code, q[0] first cell, valid one clk-to-Q after the sampling clock reaches the flip-flops, which follows stop by the insertion delay of the front end, the `sclk` match and the tree |
 | cal_done    | out    | `kahlin_trim` | high once a trim has finished, low during a trim               |
 | trim[4:0]   | out    | `kahlin_trim` | DAC code found by the last trim                                |
