@@ -41,6 +41,7 @@ while code lt 32
 .include code_bits.inc
   tran 10p $&window
   meas tran line_delay trig v(xdut.xarray.pd) val=half rise=1 targ v(xdut.xarray.p16) val=half rise=1
+  meas tran pd_at trig at=0 targ v(xdut.xarray.pd) val=half rise=1
   let delay_ns = line_delay * 1e9
   echo "delay_code_$&code = $&delay_ns"
   if code gt 0
@@ -58,10 +59,11 @@ while code lt 32
   end
   let previous = line_delay
 
-  * pd crosses up to 1.4 ns after the window opens, behind the front end,
-  * the tree copy and the driver; the next window holds a line 10 % slower
-  * than this one, several times the largest step
-  let window = 1.8e-9 + 1.1 * line_delay
+  * the next window ends 1.1 line delays after this code's pd crossing, so
+  * it holds a line 10 % slower than this one, several times the largest
+  * step; pd's crossing is measured because it lies behind the front end,
+  * the tree copy and the driver, whose delays move with the corner
+  let window = pd_at + 1.1 * line_delay
   let code = code + 1
 end
 let delay_min_ns = shortest * 1e9

@@ -908,24 +908,24 @@ copy of its run deck for its first two codes, spends about 2 s on each
 code's operating point (417 and 566 iterations: each transient starts a new
 operating point after the code changes) and the rest of about 9 s a code on
 the transient, at 3.3 to 3.5 iterations a timepoint. Its windows were first
-at least 5.5 ns long with ``stop`` and the falling ``start`` edge inside them; the bench now
-keeps ``start`` high and ``stop`` outside the window and sizes each window
-from the previous code's line (now 1.8 ns plus 1.1 times it, since ``pd``
-crosses up to 1.4 ns into the window behind the tree copy), which gave the
-same delays within 0.25 ps at tt (``signoff sim`` at tt). Those two runs
-took 376 and 287 s, but the first shared the eight cores with eight other
-runs and the second with fewer, so part of that difference is load. In the
-two clean-clone signoff runs of this revision the slow case took 1.74 and
-1.13 times the previous revision's, against 1.95 and 1.29 times for
-``power``, whose deck did not change: 11 to 12 % less time. ``power`` at
-tt, timed the same way but run without signoff's ngspice start-up file (so
-its figures were not read), spent 45 to 50 s on each of the first four
-transients of its trim search,
-because the synthesised logic's netlist is in the circuit throughout. A
-parameter cannot take it out of the search: wrapping the logic's instance in
-ngspice's ``.if`` makes ngspice evaluate every model of the kit's resistor
-and capacitor files, and some of their parameters are undefined at the
-typical corner, so the run stops.
+at least 5.5 ns long with ``stop`` and the falling ``start`` edge inside
+them; the bench now keeps ``start`` high and ``stop`` outside the window and
+sizes each window from the previous code's line and ``pd`` crossing (the
+crossing plus 1.1 times the line, which gave the same delays within 0.25 ps
+at tt when the window was a fixed 0.9 ns plus 1.1 lines, ``signoff sim`` at
+tt). Those two runs took 376 and 287 s, but the first shared the eight cores
+with eight other runs and the second with fewer, so part of that difference
+is load. In the two clean-clone signoff runs of this revision the slow case
+took 1.74 and 1.13 times the previous revision's, against 1.95 and 1.29
+times for ``power``, whose deck did not change: 11 to 12 % less time.
+``power`` at tt, timed the same way but run without signoff's ngspice
+start-up file (so its figures were not read), spent 45 to 50 s on each of
+the first four transients of its trim search, because the synthesised
+logic's netlist is in the circuit throughout. A parameter cannot take it out
+of the search: wrapping the logic's instance in ngspice's ``.if`` makes
+ngspice evaluate every model of the kit's resistor and capacitor files, and
+some of their parameters are undefined at the typical corner, so the run
+stops.
 
 ``power`` now runs the macro and the routed logic in two decks, so the
 logic is no longer in the trim search. At tt on the schematic array
@@ -1225,7 +1225,11 @@ Each failure met is listed with its cause and fix.
        dff2840)
      - ``pd`` moved up to 1.4 ns into each window behind the tree copy, and
        the window, 0.9 ns plus 1.1 line delays, ended before ``p16``.
-     - The window is 1.8 ns plus 1.1 line delays.
+     - Each window ends 1.1 line delays after the previous code's ``pd``
+       crossing, measured in its transient, so it follows the front end and
+       the tree copy. At slow it gives the same 32 delays to the digits
+       printed as a fixed 1.8 ns plus 1.1 line delays (design run
+       ``build/dr_pd`` against the clean-clone run of 69c2a0f).
    * - The trim logic held trim at code 0 in reset, which loads ``vlo`` with
        the whole ladder, while the ``startup`` bench measured the rails
        with code 16 held
