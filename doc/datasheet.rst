@@ -27,8 +27,10 @@ the replica's Vsg. A successive-approximation trim in the logic block
 The macro is built as shown below. Each logic output reaches the macro
 through a kit buffer. The line's input passes a copy of the sampler's clock
 tree, and the sampling clock a copy of the line's driver, driver cell and
-tap buffer, so that the last tap is sampled 16 cells after the first over
-process, supply and temperature.
+tap buffer, so that the two paths track over process, supply and
+temperature and differ by the flip-flop's setup time, which three inverter
+loads on the sampling clock's input buffer stand in for (the search's aim
+is given in section 5).
 
 .. code-block:: text
 
@@ -129,8 +131,8 @@ rows are simulated with the unit array extracted from its layout
 (capacitance only), every kit cell outside it extracted from the kit's
 layout, and the DAC, rails, front end, tree copy, ``sclk`` match and logic
 buffers from their schematics with estimated wire loads, which the table
-calls extracted array. The trim and supply rows give the worse of the two temperature ends
-at 1.8 V.
+calls extracted array. The trim and supply rows give the worse of the two
+temperature ends at 1.8 V.
 
 ==============================  ===============  ==========  ==========  ==========  ================  =======
 Row                             Limit            tt          slow        fast        Netlist           Status
@@ -165,18 +167,18 @@ out-of-reach record of the specification's lock as the path of a file and
 stops at the first, so its figures are those that the supply bench prints
 for its stretch row. The trim rows' search aims 20 to 42 ps above 2.0 ns at
 the six trim points (the ``trim`` bench's ``aim_error_ps``), because the
-sampling clock's path holds a copy of the line's input path (section 1),
-and the codes found are 12 and 17 (tt, -40 and 125 C), 9 and 3 (ss) and 15
-and 31 (ff). The function rows convert after a trim to code 11 at tt, 0 at
-slow and 29 at fast. At slow the line at code 0 is already longer than the
-period (section 11), and the row counts a trim that ends at a range end as
-an error, although the 20 intervals convert with a monotonic code and a
-largest bin-centre error of 0.763 LSB. The model row compares the model's
-trimmed line at 1.8 V with that of the transistors on the extracted array,
-and both trim to codes 12, 9 and 31. The logic rows run the trim logic around the model. The flow rows are the
-routed trim logic timed with the kit's slow (ss, 100 C, 1.60 V) and fast
-(ff, -40 C, 1.95 V) Liberty, and the violations count the routed layout's
-DRC, antenna, slew, capacitance and fanout checks.
+sampling clock's path holds a copy of the line's input path (section 1), and
+the codes found are 12 and 17 (tt, -40 and 125 C), 9 and 3 (ss) and 15 and
+31 (ff). The function rows convert after a trim to code 11 at tt, 0 at slow
+and 29 at fast. At slow the line at code 0 is already longer than the period
+(section 11), and the row counts a trim that ends at a range end as an
+error, although the 20 intervals convert with a monotonic code and a largest
+bin-centre error of 0.763 LSB. The model row compares the model's trimmed
+line at 1.8 V with that of the transistors on the extracted array, and both
+trim to codes 12, 9 and 31. The logic rows run the trim logic around the
+model. The flow rows are the routed trim logic timed with the kit's slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, and the violations
+count the routed layout's DRC, antenna, slew, capacitance and fanout checks.
 
 The stretch rows gate nothing. The supply shift misses 25 ps at every trim
 point (39.3 to 266 ps), and the DNL meets 0.25 LSB at the corners and in
@@ -268,19 +270,18 @@ Trim logic hold slack                        0.4087 ns at slow, 0.1119 ns at fas
                                              (routed netlist)
 ===========================================  ============================================
 
-The rails' start-up misses the project's own 500 ns (section 11). With
-code 16, the reset code, held through a 100 ns ramp of VDD and ``ibias``,
-``vc`` is within half a code at the first sample for a release 847 ns or
-more after the ramp at slow (``rail_release``, signoff run, schematic rails
-and DAC), which the 1 us release time of ``rst_n`` covers. With VDD and
-``ibias`` ramped in 50 ns and ``rst_n`` released 1 us later, the power-up
-trim ends at the same code as a later ``cal_start`` trim at all six trim
-points, with the line 0.2 to 20.9 ps from 2.0 ns after either (``make
-trim-logic``, design run ``build/trim_logic``, extracted array with the
-trim logic in d_cosim). That run compares codes and line delays; it does
-not record ``vc``, so the rails' settling after a 50 ns ramp is not given.
-Other ramps and a release earlier than 1 us were not run. The logic is timed with the
-kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty.
+The rails' start-up misses the project's own 500 ns (section 11), but ``vc``
+is within half a code at the first sample for a release 847 ns or more after
+a 100 ns ramp (the ``rst_n`` row above), which the 1 us release time of
+``rst_n`` covers. With VDD and ``ibias`` ramped in 50 ns and ``rst_n``
+released 1 us later, the power-up trim ends at the same code as a later
+``cal_start`` trim at all six trim points, with the line 0.2 to 20.9 ps from
+2.0 ns after either (``make trim-logic``, design run ``build/trim_logic``,
+extracted array with the trim logic in d_cosim). That run compares codes and
+line delays; it does not record ``vc``, so the rails' settling after a 50 ns
+ramp is not given. Other ramps and a release earlier than 1 us were not run.
+The logic is timed with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40
+C, 1.95 V) Liberty.
 
 8 Power
 =======
@@ -413,32 +414,32 @@ its best figure and the run that gave it.
   rails) against the 0.0002 to 0.0005 that the Kahlin Architecture,
   section 10, asks.
 - Power. The macro draws 3.168 mW at tt against 2.7 mW (``power``, signoff
-  run, extracted array). The front end with its two copies, the sampler,
-  the line and the tap buffers are over their shares (section 8). The sampler draws twice its
-  schematic figure once its flip-flops and ``sclk`` tree are drawn, and the
-  dense row puts 2.106 fF of wire on every ``p`` output and 2.682 fF on
-  every ``m`` output (``make array-wire``, extracted layout) against the 1.5
-  and 2.5 fF of the Kahlin Architecture, section 10.
+  run, extracted array). The front end with its two copies, the sampler, the
+  line and the tap buffers are over their shares (section 8). The sampler
+  draws twice its schematic figure once its flip-flops and ``sclk`` tree are
+  drawn, and the dense row puts 2.106 fF of wire on every ``p`` output and
+  2.682 fF on every ``m`` output (``make array-wire``, extracted layout)
+  against the 1.5 and 2.5 fF of the Kahlin Architecture, section 10.
 - Rails' start-up. The rails settle within 5 mV 537 ns (slow), 582 ns (tt)
   and 628 ns (fast) after a 100 ns supply ramp against the project's 500 ns
   (``rail_op``, signoff run, schematic rails), and 416 to
   841 ns at the four crossings of the ranges (``make crossings``, design run
   ``build/crossings``, schematic rails). The ``vlo`` loop settles last at
   slow, and at tt and fast the stages' non-inverting inputs recover behind
-  900 kOhm. With code 16, the reset code, held through a 100 ns ramp, the
-  least ``rst_n`` release delay is 847 ns (``startup``, signoff run), within
-  the 1 us of the port table.
+  900 kOhm. The 1 us release of ``rst_n`` covers the rails' start-up
+  (section 7).
 - DAC charge kick. At the first sample after the 15 to 16 step ``vc`` stands
   0.01 to 0.39 of a code from its final value at the three corners and both
-  supply ends (``dac_switch``, signoff run, schematic DAC and rails), within half a code, but 1.17 and 1.31 codes at ss, -40 C with
-  low resistors and capacitors and 0.55 and 0.70 of a code at ff, 125 C with
-  high resistors and capacitors (``make crossings``). The channel charge of
-  the wide switches kicks both rails, each is still 2.6 to 4.4 codes from
-  its final value at that sample, and ``vc`` at code 16 lies midway, so its
-  error is the difference of the two rails' recoveries. After the steps
-  from 0 to 16 (a ``cal_start`` trim after one that ended at code 0) and
-  from 16 to 8, ``vc`` has not settled within the wait, so those decisions
-  see a slower line.
+  supply ends (``dac_switch``, signoff run, schematic DAC and rails), within
+  half a code, but 1.17 and 1.31 codes at ss, -40 C with low resistors and
+  capacitors and 0.55 and 0.70 of a code at ff, 125 C with high resistors
+  and capacitors (``make crossings``). The channel charge of the wide
+  switches kicks both rails, each is still 2.6 to 4.4 codes from its final
+  value at that sample, and ``vc`` at code 16 lies midway, so its error is
+  the difference of the two rails' recoveries. After the steps from 0 to 16
+  (a ``cal_start`` trim after one that ended at code 0) and from 16 to 8,
+  ``vc`` has not settled within the wait, so those decisions see a slower
+  line.
 - Rail offset. In a ten-sample fixed-seed mismatch run of the rails,
   ``vc`` moves by 18 to 20 mV at 3 sigma (design run of ``rail_op``,
   schematic rails), against the two codes (8.9 mV of the 0.143 V span at

@@ -84,7 +84,7 @@ are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V,
 
 | Row                          | Limit           | Result                                                   | Netlist | Status |
 |------------------------------|-----------------|----------------------------------------------------------|---------|--------|
-| Trimmed line delay error     | 94 ps           | 34.1 ps (ff, 125 C, code 31); 12.4 to 22.9 ps at the other five trim points, 12.4 ps at ss, -40 C (own row `trim_error_slow_cold`) | extracted array | met |
+| Trimmed line delay error     | 94 ps           | 34.1 ps (ff, 125 C, code 31); 12.4 to 22.9 ps at the other five trim points, the least at ss, -40 C (own row `trim_error_slow_cold`) | extracted array | met |
 | Supply shift, 1.62 to 1.98 V | 62.5 ps         | 266 ps (ss, 125 C); 39.3 to 197 ps at the other trim points | extracted array | open, out of reach; signoff cannot read the lock's record, so the stretch row reports it |
 | Max DNL                      | 0.5 LSB         | 0.031 LSB (slow)                                         | extracted array | met |
 | Max DNL, 20 mismatch samples | 0.5 LSB         | 0.315 LSB (tt)                                           | extracted array | met |
@@ -115,32 +115,33 @@ rails (0.138 against 0.15) and the trim logic (0.046 against 0.05) meet.
 
 The trim's search aims 20 to 42 ps above 2.0 ns at the six trim points,
 where tap 0 plus the setup time leads its clock by 88 to 111 ps against
-cells of 123 to 126 ps (the `trim` bench's `aim_error_ps`, `t0_setup_ps`
-and `cell_delay_ps`). The whole circuit with the trim logic, after a 50 ns
-supply ramp and `rst_n` released 1 us later, trims to the same code at
-power-up and after a later `cal_start` at all six trim points, with the line
-0.2 to 20.9 ps from 2.0 ns (`make trim-logic`, design run
-`build/trim_logic`, extracted array).
+cells of 123 to 126 ps (the `trim` bench's `aim_error_ps`, `t0_setup_ps` and
+`cell_delay_ps` in the clean-clone run of 5ba0931). The whole circuit with
+the trim logic, after a 50 ns supply ramp and `rst_n` released 1 us later,
+trims to the same code at power-up and after a later `cal_start` at all six
+trim points, with the line 0.2 to 20.9 ps from 2.0 ns (`make trim-logic`,
+design run `build/trim_logic`, extracted array).
 
 The project's own rows hold at every corner except where `signoff/pending`
-says otherwise, with these worst figures (limits in parentheses): shortest
-line at code 0 1.53 ns (at least 1.2), DAC switch resistance 101 Ohm at
-slow, 1.62 V (112), `vc` against the ideal ladder 0.38 mV (2.5), `vc` time
-constant 6.88 ns at tt (8) and 8.52 ns at slow (10), ladder power 3.32 uW
-(50), front-end match 0.010 ps (10), `sclk` skew 1.17 ps (5), capture of both
-levels with no error, rail headroom 288 mV (at least 50), common-mode margin
-288 mV (at least 50), `vref` current 4.75 uA (5), replica current move
-0.052 % (0.2), pull on `vrep` 4.80 % (5), rails power 0.149 mW at tt (0.15),
-`rst_n` release delay 847 ns with code 16, the reset code (1000), rail slope 0.71 % of its G (2), `vc`
-slope 0.234 % (0.3), phase margin at the supply and temperature ends of each
-corner 60.2 deg (55), and cell output swing 1.41 % of VDD from a rail at
-fast (10 %), trim error at ss, -40 C, 1.8 V 12.4 ps (94), and every reference period of the power window toggles the
-last tap twice. Two own rows miss: the rails' start-up takes 537 to 628 ns
-(500), and the supply shift at the tt and ff trim points is 65.2 ps at tt,
--40 C and 152 ps at ff, -40 C (62.5), while the 125 C points meet it (59.4
-and 39.3 ps). The figures of the rails and the DAC (the rail rows, the
-`rst_n` release, the switch, `vc` and ladder rows) are from their
-schematics, and the others from the extracted array.
+says otherwise, with these worst figures in the same run (limits in
+parentheses): shortest line at code 0 1.53 ns (at least 1.2), DAC switch
+resistance 101 Ohm at slow, 1.62 V (112), `vc` against the ideal ladder 0.38
+mV (2.5), `vc` time constant 6.88 ns at tt (8) and 8.52 ns at slow (10),
+ladder power 3.32 uW (50), front-end match 0.010 ps (10), `sclk` skew 1.17
+ps (5), capture of both levels with no error, rail headroom 288 mV (at least
+50), common-mode margin 288 mV (at least 50), `vref` current 4.75 uA (5),
+replica current move 0.052 % (0.2), pull on `vrep` 4.80 % (5), rails power
+0.149 mW at tt (0.15), `rst_n` release delay 847 ns with code 16, the reset
+code (1000), rail slope 0.71 % of its G (2), `vc` slope 0.234 % (0.3), phase
+margin at the supply and temperature ends of each corner 60.2 deg (55),
+cell output swing 1.41 % of VDD from a rail at fast (10 %), trim error at
+ss, -40 C, 1.8 V 12.4 ps (94), and every reference period of the power
+window toggles the last tap twice. Two own rows miss: the rails' start-up
+takes 537 to 628 ns (500), and the supply shift at the tt and ff trim points
+is 65.2 ps at tt, -40 C and 152 ps at ff, -40 C (62.5), while the 125 C
+points meet it (59.4 and 39.3 ps). The figures of the rails and the DAC (the
+rail rows, the `rst_n` release, the switch, `vc` and ladder rows) are from
+their schematics, and the others from the extracted array.
 
 The run ends SIGNOFF OPEN, its rows open on the items of `signoff/pending`
 (`.ci/run` green in 2658 s). One of them is a planted fault that is not
