@@ -341,7 +341,10 @@ it in the same clean clone) ends SIGNOFF PASS. It finds no DRC violation, an
 LVS match of 650 devices and 23 ports, 2869 um2 of layout and 620 fF of
 extracted wiring capacitance, and its planted fault, the end dummy left out
 of the layout script, is caught by LVS. Density and antenna rules are not
-run on the array.
+run on the array. The kit's implant rules nsd.5a and psd.5a (0.125 um of
+n+ or p+ implant round diffusion and tap), which neither the KLayout deck
+``sky130A_mr.drc`` nor Magic's rules of that run hold, are measured on the
+drawn array by ``tests/test_layout_rules.py`` in ``make unit``.
 
 .. image:: unit_array.png
    :alt: drawn unit array

@@ -425,9 +425,9 @@ and 2.8 um, a size of that section's table. Section 10 puts the cost near
 
 The array run (``signoff run signoff/kahlin_array.toml -j 2`` on this
 revision's working tree, which ends SIGNOFF PASS) finds no DRC error in
-KLayout's deck or in Magic's full rules, an LVS match, and 2869 um2 of
-layout. Its planted fault, the end
-dummy left out of the layout script, is caught by LVS. The ``array``
+the kit's KLayout deck ``sky130A_mr.drc`` or in Magic's full rules, an LVS
+match, and 2869 um2 of layout. Its planted fault, the end dummy left out of
+the layout script, is caught by LVS. The ``array``
 testbench bisects ``vc`` (through 10 kOhm) for a 2.0 ns line on the
 extracted array and takes the DNL from each tap's arrival at its D pin less
 ``sclk``'s arrival at the same flip-flop's CLK pin. The table below gives the
@@ -1322,6 +1322,18 @@ Each failure met is listed with its cause and fix.
      - The cross-coupled contact pads sat where a 0.35 um gate ends, now
        0.1 um from the output strips.
      - The pads keep the 0.35 um positions on a poly bridge.
+   * - The n+ implant of the ``vdd_line`` tap between the columns, and of
+       the driver's tap where its strip meets the rail's, cleared the tap by
+       0.120 um against the 0.125 um of the kit's rule nsd.5a: 37 markers
+       on the drawn array, which the sign-off run did not report
+     - The tap column's implant was drawn 0.325 um either side of the tap's
+       centre, 0.005 um short, and the driver's rail strip started 0.005 um
+       right of the tap below it. The KLayout deck and the Magic rules that
+       the sign-off run applies hold no implant enclosure rule.
+     - The implant lies 0.330 um either side of the tap's centre, and the
+       rail strip starts flush with the tap below it.
+       ``tests/test_layout_rules.py`` measures nsd.5a and psd.5a on the
+       drawn array in ``make unit``.
    * - Two trim points end at the limits of the code range: ff, -40 C at
        code 31 and tt, 125 C at code 0 (clean-clone signoff run, ``trim``)
      - The 0.40 V span reaches 2.0 ns at ff, -40 C only at code 31

@@ -300,7 +300,8 @@ def draw_lk(layout):
     # vdd_line tap between the columns, from the latch up to the rail
     x_tap = g["x_ntap"]
     pen.box("tap", x_tap - 0.205, p_bottom, x_tap + 0.205, s_top)
-    pen.box("nsdm", x_tap - 0.325, p_bottom - 0.125, x_tap + 0.325, s_top + 0.125)
+    # n implant 0.125 past the tap on every side (kit rule nsd.5a)
+    pen.box("nsdm", x_tap - 0.33, p_bottom - 0.125, x_tap + 0.33, s_top + 0.125)
     pen.contacts(x_tap, p_bottom, s_top)
     pen.box("li", x_tap - STRIP, p_bottom + 0.06, x_tap + STRIP, g["y_vdd"])
 
@@ -425,7 +426,9 @@ def draw_driver(pen):
     pen.rail(0, -6.20, 0)
     pen.rail(g["y_vdd"], -6.20, 0)
     pen.tap("psdm", -5.80, -4.90, 0)
-    pen.tap("nsdm", -5.80, 0, g["y_vdd"])
+    # the vdd_line strip starts flush with the tap below it, so that one n
+    # implant edge lies 0.125 past both (kit rule nsd.5a)
+    pen.tap("nsdm", -5.805, 0, g["y_vdd"])
     pen.box("tap", -5.805, p_bottom, -5.395, g["y_vdd"])
     pen.box("nsdm", -5.93, p_bottom - 0.125, -5.27, g["y_vdd"])
     pen.contacts(-5.60, p_bottom, g["y_vdd"] - 0.60)

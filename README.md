@@ -153,7 +153,11 @@ The array run (`signoff run signoff/kahlin_array.toml` in the same clean
 clone) ends SIGNOFF PASS. It finds no DRC violation, an LVS match of 650
 devices and 23 ports and 2869 um2 of layout, the array's own line row met at
 every corner (1.996 to 2.002 ns), and its planted fault, the end dummy left
-out, caught by LVS.
+out, caught by LVS. Its DRC runs the kit's KLayout deck `sky130A_mr.drc` and
+Magic's rules, neither of which holds the kit's implant rules nsd.5a and
+psd.5a (0.125 um of n+ or p+ implant round diffusion and tap).
+`tests/test_layout_rules.py`, in `make unit`, measures those two on the
+drawn array and fails on any miss.
 
 Design runs outside CI are recorded in the design notes, sections 2 to 5,
 each with its run folder. `make histogram` was not run on the tables of
@@ -237,7 +241,8 @@ The project needs these tools, as installed on the build machine: ngspice 45
 with the XSPICE `ivlng` code model, Icarus Verilog, Yosys, Magic, Netgen,
 KLayout with its Python module (`PYTHON_EXE`), OpenROAD with the
 OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`,
-Python 3 with pytest (matplotlib only for the datasheet's plots), and
+Python 3 with pytest and the klayout module (matplotlib only for the
+datasheet's plots), and
 `signoff`, the sign-off command.
 `signoff run signoff/kahlin.toml` judges every row of the specification at the
 typical, slow and fast corners on the extracted array, and
