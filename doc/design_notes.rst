@@ -1325,13 +1325,15 @@ Each failure met is listed with its cause and fix.
    * - The n+ implant of the ``vdd_line`` tap between the columns, and of
        the driver's tap where its strip meets the rail's, cleared the tap by
        0.120 um against the 0.125 um of the kit's rule nsd.5a: 37 markers
-       on the drawn array, which the sign-off run did not report
-     - The tap column's implant was drawn 0.325 um either side of the tap's
-       centre, 0.005 um short, and the driver's rail strip started 0.005 um
-       right of the tap below it. The KLayout deck and the Magic rules that
-       the sign-off run applies hold no implant enclosure rule.
-     - The implant lies 0.330 um either side of the tap's centre, and the
-       rail strip starts flush with the tap below it.
+       on the drawn array (``tests/test_layout_rules.py`` on the earlier
+       script), which the sign-off run did not report
+     - The layout script drew each implant by hand, the tap column's 0.325 um
+       either side of the tap's centre, 0.005 um short, and the driver's
+       rail strip started 0.005 um right of the tap below it. The KLayout
+       deck and the Magic rules that the sign-off run applies hold no implant
+       enclosure rule.
+     - One helper draws every diffusion and tap with its implant 0.125 um
+       past it, and the rail strip starts flush with the tap below it.
        ``tests/test_layout_rules.py`` measures nsd.5a and psd.5a on the
        drawn array in ``make unit``.
    * - Two trim points end at the limits of the code range: ff, -40 C at

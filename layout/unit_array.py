@@ -47,6 +47,7 @@ COLUMN = 0.29               # source or drain strip beside one gate
 SHARED = 0.34               # strip between two gates
 DRAIN = 0.28                # output strip between two gates, at the contact's minimum
 STRIP = 0.085               # half width of a li strip over a contact column
+IMPLANT = 0.125             # n+ or p+ implant past diffusion and tap (nsd.5a, psd.5a)
 
 
 # ------------------------------------------------------------------------------
@@ -59,6 +60,12 @@ class Pen:
     def box(self, layer, x1, y1, x2, y2):
         shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
+
+    def implanted(self, layer, implant, x1, y1, x2, y2):
+        """Diffusion or tap with its implant IMPLANT past it on every side."""
+        self.box(layer, x1, y1, x2, y2)
+        self.box(implant, min(x1, x2) - IMPLANT, min(y1, y2) - IMPLANT,
+                 max(x1, x2) + IMPLANT, max(y1, y2) + IMPLANT)
 
     def square(self, layer, x, y, half):
         self.box(layer, x - half, y - half, x + half, y + half)
@@ -102,8 +109,7 @@ class Pen:
 
     def tap(self, kind, x1, x2, y):
         """A tap strip under a rail, tied to the rail through li and mcons."""
-        self.box("tap", x1, y - 0.205, x2, y + 0.205)
-        self.box(kind, x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+        self.implanted("tap", kind, x1, y - 0.205, x2, y + 0.205)
         self.box("li", x1, y - 0.15, x2, y + 0.15)
         x = x1 + 0.205
         while x + 0.205 <= x2 + 1e-9:
@@ -127,8 +133,7 @@ def device(pen, x, y1, y2, parts, implant):
             pen.box("poly", cursor, y1 - 0.13, cursor + width, y2 + 0.13)
             gates.append((cursor, cursor + width))
         cursor += width
-    pen.box("diff", x, y1, cursor, y2)
-    pen.box(implant, x - 0.125, y1 - 0.125, cursor + 0.125, y2 + 0.125)
+    pen.implanted("diff", implant, x, y1, cursor, y2)
     return columns, gates, cursor
 
 
@@ -299,9 +304,7 @@ def draw_lk(layout):
 
     # vdd_line tap between the columns, from the latch up to the rail
     x_tap = g["x_ntap"]
-    pen.box("tap", x_tap - 0.205, p_bottom, x_tap + 0.205, s_top)
-    # n implant 0.125 past the tap on every side (kit rule nsd.5a)
-    pen.box("nsdm", x_tap - 0.33, p_bottom - 0.125, x_tap + 0.33, s_top + 0.125)
+    pen.implanted("tap", "nsdm", x_tap - 0.205, p_bottom, x_tap + 0.205, s_top)
     pen.contacts(x_tap, p_bottom, s_top)
     pen.box("li", x_tap - STRIP, p_bottom + 0.06, x_tap + STRIP, g["y_vdd"])
 
@@ -310,8 +313,8 @@ def draw_lk(layout):
     pen.rail(g["y_vdd"], 0, PITCH)
     pen.tap("nsdm", 0, PITCH, g["y_vdd"])
     pen.box("nwell", s_left - 0.20, p_bottom - 0.18, PITCH, g["y_vdd"] + 0.48)
-    pen.box("nsdm", -0.125, n_bottom - 0.125, right + width + 0.125, n_top + 0.125)
-    pen.box("psdm", -0.125, p_bottom - 0.125, right + width + 0.125, p_top + 0.125)
+    pen.box("nsdm", -IMPLANT, n_bottom - IMPLANT, right + width + IMPLANT, n_top + IMPLANT)
+    pen.box("psdm", -IMPLANT, p_bottom - IMPLANT, right + width + IMPLANT, p_top + IMPLANT)
     pen.box("lvtn", -0.18, n_bottom - 0.18, right + width + 0.18, n_top + 0.18)
     pen.box("lvtn", s_left - 0.18, s_bottom - 0.18, s_right + 0.18, s_top + 0.18)
     return cell
@@ -372,14 +375,15 @@ def draw_tap(layout):
     upright.tap("psdm", x_ptap, x_ptap + 0.41, 0)
 
     # vdd_tap rail, its n well and the implants, continuous along the row
-    left = x_ptap - 0.125
+    left = x_ptap - IMPLANT
     pen.rail(g["y_tap"], left, left + PITCH)
     pen.tap("nsdm", left, left + PITCH, g["y_tap"])
     pen.box("nwell", left - 0.20, g["t_p_bottom"] - 0.18, left + PITCH + 0.20, g["y_tap"] + 0.385)
     top_n = g["t_n_bottom"] + max(w_in_n, w_out_n)
     top_p = g["t_p_bottom"] + max(w_in_p, w_out_p)
-    pen.box("nsdm", x_ptap + 0.535, g["t_n_bottom"] - 0.125, left + PITCH, top_n + 0.125)
-    pen.box("psdm", left, g["t_p_bottom"] - 0.125, left + PITCH, top_p + 0.125)
+    pen.box("nsdm", x_ptap + 0.41 + IMPLANT, g["t_n_bottom"] - IMPLANT,
+            left + PITCH, top_n + IMPLANT)
+    pen.box("psdm", left, g["t_p_bottom"] - IMPLANT, left + PITCH, top_p + IMPLANT)
     return cell
 
 
@@ -426,16 +430,15 @@ def draw_driver(pen):
     pen.rail(0, -6.20, 0)
     pen.rail(g["y_vdd"], -6.20, 0)
     pen.tap("psdm", -5.80, -4.90, 0)
-    # the vdd_line strip starts flush with the tap below it, so that one n
-    # implant edge lies 0.125 past both (kit rule nsd.5a)
+    # the vdd_line strip starts flush with the tap below it, so that their
+    # implants share one edge
     pen.tap("nsdm", -5.805, 0, g["y_vdd"])
-    pen.box("tap", -5.805, p_bottom, -5.395, g["y_vdd"])
-    pen.box("nsdm", -5.93, p_bottom - 0.125, -5.27, g["y_vdd"])
+    pen.implanted("tap", "nsdm", -5.805, p_bottom, -5.395, g["y_vdd"])
     pen.contacts(-5.60, p_bottom, g["y_vdd"] - 0.60)
     pen.box("li", -5.60 - STRIP, p_bottom + 0.06, -5.60 + STRIP, g["y_vdd"])
     pen.box("nwell", -6.20, p_bottom - 0.18, 0, g["y_vdd"] + 0.48)
-    pen.box("nsdm", -4.20 - 0.49, n_bottom - 0.125, -1.80 + 0.49, n_top + 0.125)
-    pen.box("psdm", -4.20 - 0.49, p_bottom - 0.125, -1.80 + 0.49, p_top + 0.125)
+    pen.box("nsdm", -4.20 - 0.49, n_bottom - IMPLANT, -1.80 + 0.49, n_top + IMPLANT)
+    pen.box("psdm", -4.20 - 0.49, p_bottom - IMPLANT, -1.80 + 0.49, p_top + IMPLANT)
     return -5.30, y_in
 
 
